@@ -1,0 +1,75 @@
+* bomgain im3: two-tone intermodulation of bomgain_core at both ends of vc
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../circuits/bomgain_core.sp
+.param vdd=1.2
+
+* supply and reference current, 0.6 V over a kit rppd of 60 kOhm
+vsupply vdd 0 {vdd}
+vbandgap bg 0 0.6
+vsense bg bgr 0
+xrref bgr 0 0 rppd w=1u l=230u
+fref 0 iref vsense 1
+
+* 2 x 100 Ohm differential source, common mode copied from vcm
+ecm cm 0 vcm 0 1
+.param tone=1m
+vtone1p sp1 cm dc 0 ac 0.5 sin(0 {tone/2} 2.0e6)
+vtone2p sp sp1 dc 0 sin(0 {tone/2} 2.1e6)
+vtone1n sn1 cm dc 0 ac 0.5 180 sin(0 {-tone/2} 2.0e6)
+vtone2n sn sn1 dc 0 sin(0 {-tone/2} 2.1e6)
+rsp sp inp 100
+rsn sn inn 100
+
+* gain control through 10 kOhm
+vcontrol vcs 0 0.8
+rvc vcs vc 10k
+
+* logic held idle: code 128, no rounding, comparator off
+vcal cal 0 0
+vclk clk 0 0
+ven comp_en 0 0
+vrnd rnd 0 0
+vb7 b7 0 {vdd}
+vb6 b6 0 0
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+xdut vdd 0 inp inn vcm outp outn vc iref clk cal comp_en rnd b7 b6 b5 b4 b3 b2 b1 b0 dec rst_n bomgain_core
+cloadp outp 0 2p
+cloadn outn 0 2p
+cdec dec 0 5f
+crst rst_n 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach end min max
+  if $end eq 'min'
+    let control = 0.3
+  else
+    let control = 0.8
+  end
+  alter vcontrol dc = $&control
+
+  * input level for 100 mV peak per tone at the output
+  ac lin 1 2e6 2e6
+  let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let level = 0.1 / gain[0]
+  alterparam tone = $&level
+  reset
+  alter vcontrol dc = $&control
+
+  tran 2n 12.5u 0 2n
+  linearize v(outp) v(outn)
+  let vout = v(outp) - v(outn)
+  wrdata im3_$end.dat vout
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+* bomgain offset: input offset before calibration and DAC span, bomgain_core under mismatch
+
+.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ
+.include ../circuits/bomgain_core.sp
+.param vdd=1.2
+
+* supply and reference current, 0.6 V over a kit rppd of 60 kOhm
+vsupply vdd 0 {vdd}
+vbandgap bg 0 0.6
+vsense bg bgr 0
+xrref bgr 0 0 rppd w=1u l=230u
+fref 0 iref vsense 1
+
+* differential dc input across 2 x 100 Ohm, common mode copied from vcm
+ecm cm 0 vcm 0 1
+vinp sp cm 0
+einn sn cm sp cm -1
+rsp sp inp 100
+rsn sn inn 100
+
+* maximum gain with calibrate high, as while the search runs
+vcontrol vcs 0 0.8
+rvc vcs vc 10k
+vcal cal 0 {vdd}
+vclk clk 0 0
+ven comp_en 0 0
+vrnd rnd 0 0
+vb7 b7 0 {vdd}
+vb6 b6 0 0
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+xdut vdd 0 inp inn vcm outp outn vc iref clk cal comp_en rnd b7 b6 b5 b4 b3 b2 b1 b0 dec rst_n bomgain_core
+cloadp outp 0 2p
+cloadn outn 0 2p
+cdec dec 0 5f
+crst rst_n 0 5f
+
+.control
+op
+let supply_v = v(vdd)
+
+* mid code: where the output crosses zero, and the slope there
+dc vinp -20m 20m 0.05m
+let vdiff_in = v(inp) - v(inn)
+let vdiff_out = v(outp) - v(outn)
+meas dc cross_mid find vdiff_in when vdiff_out = 0 cross = 1
+meas dc out_low find vdiff_out when vdiff_in = -1m
+meas dc out_high find vdiff_out when vdiff_in = 1m
+let gain_dc = (out_high - out_low) / 2m
+let offset_before_mv = 1000 * abs(cross_mid) * gain_dc
+let input_offset_mv = 1000 * cross_mid
+print gain_dc input_offset_mv offset_before_mv
+
+* full scale up: code 255
+alter vb6 dc = $&supply_v
+alter vb5 dc = $&supply_v
+alter vb4 dc = $&supply_v
+alter vb3 dc = $&supply_v
+alter vb2 dc = $&supply_v
+alter vb1 dc = $&supply_v
+alter vb0 dc = $&supply_v
+dc vinp -40m 20m 0.05m
+let vdiff_in = v(inp) - v(inn)
+let vdiff_out = v(outp) - v(outn)
+meas dc cross_top find vdiff_in when vdiff_out = 0 cross = 1
+
+* full scale down: code 0
+alter vb7 dc = 0
+alter vb6 dc = 0
+alter vb5 dc = 0
+alter vb4 dc = 0
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+dc vinp -20m 40m 0.05m
+let vdiff_in = v(inp) - v(inn)
+let vdiff_out = v(outp) - v(outn)
+meas dc cross_bottom find vdiff_in when vdiff_out = 0 cross = 1
+
+let span_up_mv = 1000 * (cross_mid - cross_top)
+let span_down_mv = 1000 * (cross_bottom - cross_mid)
+let dac_span_mv = (span_up_mv + span_down_mv) / 2 - abs(span_up_mv - span_down_mv) / 2
+print span_up_mv span_down_mv dac_span_mv
+.endc
+.end

@@ -1,0 +1,65 @@
+* bomgain startup: power-up, offset calibration and a tone through the whole circuit
+
+.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuits/bomgain.sp
+.param vdd=1.2
+.param ramp=5u
+.param tone_start=27u
+.param tone=0.5m
+
+* supply ramp, and the reference current rising with it
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vbandgap bg 0 pwl(0 0 {ramp} 0.6)
+vsense bg bgr 0
+xrref bgr 0 0 rppd w=1u l=230u
+fref 0 iref vsense 1
+
+* input held at zero difference until the tone starts
+ecm cm 0 vcm 0 1
+vsigp sp cm dc 0 sin(0 {tone/2} 2e6 {tone_start})
+vsign sn cm dc 0 sin(0 {-tone/2} 2e6 {tone_start})
+rsp sp inp 100
+rsn sn inn 100
+
+* maximum gain through 10 kOhm
+vcontrol vcs 0 0.8
+rvc vcs vc 10k
+
+* 2 MHz clock, 1 ns edges, through 50 Ohm
+vclock clks 0 pulse(0 {vdd} {ramp} 1n 1n 249n 500n)
+rclk clks clk 50
+
+xdut vdd 0 inp inn vcm outp outn vc iref clk ready bomgain
+cloadp outp 0 2p
+cloadn outn 0 2p
+cready ready 0 10f
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
+tran 1n 31u
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+meas tran t_reset when v(xdut.rst_n) = 0.5 rise = 1
+meas tran t_ready when v(ready) = 0.5 rise = 1
+let calibration_cycles = floor((t_ready - t_reset) / 500n + 0.5)
+
+* offset with the input held, after ready
+let t_from = t_ready + 1u
+meas tran offset_avg avg vout from = $&t_from to = 26.9u
+let offset_after_mv = 1000 * abs(offset_avg)
+
+* supply current after ready, reference excluded
+meas tran supply_avg avg i(vsupply) from = $&t_from to = 26.9u
+let supply_ma = -1000 * supply_avg
+
+* tone gain over four whole periods
+meas tran out_pp pp vout from = 29u to = 31u
+meas tran in_pp pp vin from = 29u to = 31u
+let signal_gain_db = 20 * log10(out_pp / in_pp)
+
+print t_reset t_ready calibration_cycles offset_after_mv supply_ma signal_gain_db
+.endc
+.end
