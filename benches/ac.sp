@@ -10,7 +10,7 @@
 vsupply vdd 0 {vdd}
 vbandgap bg 0 0.6
 vsense bg bgr 0
-xrref bgr 0 0 rppd w=1u l=230u
+xrref bgr 0 0 rppd w=1u l=233.2u
 fref 0 iref vsense 1
 
 * 2 x 100 Ohm differential source, common mode copied from vcm
@@ -47,23 +47,38 @@ crst rst_n 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply_v = v(vdd)
+* results live in the constant plot, which every analysis can reach
 let vc = vector(11)
 let gain_db = vector(11)
 let k = 0
-while k < 11
-  let vcval = 0.3 + 0.05 * k
+let vcval = 0
+let supply_v = 0
+let gain_min_db = 0
+let gain_max_db = 0
+let gain_range_db = 0
+let bandwidth_mhz = 0
+let g_run = 0
+let g_cal = 0
+let cal_gain_delta_db = 0
+let cm1_low = 0
+let cm2_low = 0
+let cm3_low = 0
+let cm1_high = 0
+let cm2_high = 0
+let cm3_high = 0
+op
+let const.supply_v = v(vdd)
+while const.k < 11
+  let const.vcval = 0.3 + 0.05 * const.k
   alter vcontrol dc = $&vcval
   ac lin 1 2e6 2e6
-  let vc[k] = vcval
-  let gain_db[k] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let k = k + 1
+  let const.vc[const.k] = const.vcval
+  let const.gain_db[const.k] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let const.k = const.k + 1
 end
-let gain_min_db = gain_db[0]
-let gain_max_db = gain_db[10]
-let gain_range_db = gain_max_db - gain_min_db
-print gain_min_db gain_max_db gain_range_db
+let const.gain_min_db = const.gain_db[0]
+let const.gain_max_db = const.gain_db[10]
+let const.gain_range_db = const.gain_max_db - const.gain_min_db
 
 * bandwidth at maximum gain
 alter vcontrol dc = 0.8
@@ -72,39 +87,53 @@ let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac gain_low find gdb at=200k
 let cut = gain_low - 3
 meas ac f3db when gdb = cut fall = 1
-let bandwidth_mhz = f3db / 1e6
-print bandwidth_mhz
+let const.bandwidth_mhz = f3db / 1e6
 
 * gain with calibrate high against low
 ac lin 1 2e6 2e6
-let g_run = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let const.g_run = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 alter vcal dc = $&supply_v
 ac lin 1 2e6 2e6
-let g_cal = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let cal_gain_delta_db = abs(g_cal - g_run)
-print g_run g_cal cal_gain_delta_db
+let const.g_cal = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let const.cal_gain_delta_db = abs(const.g_cal - const.g_run)
 alter vcal dc = 0
 
 * output common modes at both ends of vc
 alter vcontrol dc = 0.3
 op
-let cm1_low = (v(xdut.o1p) + v(xdut.o1n)) / 2
-let cm2_low = (v(xdut.o2p) + v(xdut.o2n)) / 2
-let cm3_low = (v(xdut.o3p) + v(xdut.o3n)) / 2
+let const.cm1_low = (v(xdut.o1p) + v(xdut.o1n)) / 2
+let const.cm2_low = (v(xdut.o2p) + v(xdut.o2n)) / 2
+let const.cm3_low = (v(xdut.o3p) + v(xdut.o3n)) / 2
 alter vcontrol dc = 0.8
 op
-let cm1_high = (v(xdut.o1p) + v(xdut.o1n)) / 2
-let cm2_high = (v(xdut.o2p) + v(xdut.o2n)) / 2
-let cm3_high = (v(xdut.o3p) + v(xdut.o3n)) / 2
+let const.cm1_high = (v(xdut.o1p) + v(xdut.o1n)) / 2
+let const.cm2_high = (v(xdut.o2p) + v(xdut.o2n)) / 2
+let const.cm3_high = (v(xdut.o3p) + v(xdut.o3n)) / 2
+
+setplot const
 let cm_shift_vga1_mv = 1000 * abs(cm1_high - cm1_low)
 let cm_shift_vga2_mv = 1000 * abs(cm2_high - cm2_low)
 let cm_shift_fga_mv = 1000 * abs(cm3_high - cm3_low)
 let fga_drop_low_mv = 1000 * (supply_v - cm3_low)
 let fga_drop_high_mv = 1000 * (supply_v - cm3_high)
-print cm1_low cm1_high cm2_low cm2_high
-print cm_shift_vga1_mv cm_shift_vga2_mv cm_shift_fga_mv fga_drop_low_mv fga_drop_high_mv
-
-setplot const
+print gain_min_db
+print gain_max_db
+print gain_range_db
+print bandwidth_mhz
+print g_run
+print g_cal
+print cal_gain_delta_db
+print cm1_low
+print cm1_high
+print cm2_low
+print cm2_high
+print cm3_low
+print cm3_high
+print cm_shift_vga1_mv
+print cm_shift_vga2_mv
+print cm_shift_fga_mv
+print fga_drop_low_mv
+print fga_drop_high_mv
 setscale vc
 wrdata law.dat gain_db
 .endc

@@ -10,7 +10,7 @@
 vsupply vdd 0 {vdd}
 vbandgap bg 0 0.6
 vsense bg bgr 0
-xrref bgr 0 0 rppd w=1u l=230u
+xrref bgr 0 0 rppd w=1u l=233.2u
 fref 0 iref vsense 1
 
 * differential dc input across 2 x 100 Ohm, common mode copied from vcm

@@ -14,7 +14,7 @@
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vbandgap bg 0 pwl(0 0 {ramp} 0.6)
 vsense bg bgr 0
-xrref bgr 0 0 rppd w=1u l=230u
+xrref bgr 0 0 rppd w=1u l=233.2u
 fref 0 iref vsense 1
 
 * input held at zero difference until the tone starts

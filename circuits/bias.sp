@@ -21,8 +21,8 @@ xrcm  vcm vss vss rppd w=1u l=241u               $ 62 kohm, 0.62 V at 10 uA
 
 * control and reset taps
 xmpt  vpr pb vdd vdd sg13_lv_pmos w=6u l=2u      $ unit, 10 uA
-xrt3  vpr  vcal vss rppd w=1u l=90.5u            $ 23.33 kohm
-xrt2  vcal vmid vss rppd w=1u l=32.15u           $ 8.33 kohm
-xrt1  vmid vss  vss rppd w=1u l=71.06u           $ 18.33 kohm
+xrt3  vpr  vcal vss rppd w=1u l=91.58u           $ 23.6 kohm
+xrt2  vcal vmid vss rppd w=1u l=31.82u           $ 8.3 kohm
+xrt1  vmid vss  vss rppd w=1u l=70.31u           $ 18.27 kohm, vc/3 at 0.55 V after the 10 kohm source
 
 .ends bias

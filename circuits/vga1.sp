@@ -5,6 +5,8 @@ xrgp inp inps vss rppd w=1u l=49.5u b=0 ; 12.8k, vbg 0.2 V at x = +0.56
 xrgn inn inns vss rppd w=1u l=49.5u b=0
 xsgp inps bgp vss vss sg13_lv_nmos w=2u l=2u ; unit sink, 10u(1+x)
 xsgn inns bgp vss vss sg13_lv_nmos w=2u l=2u
+xcgp inp inps cap_cmim w=40u l=40u ; 2.4 pF across the string to cut its delay into the lower gate
+xcgn inn inns cap_cmim w=40u l=40u
 
 * gm quad
 xg1 outn inp  sg vss sg13_lv_nmos w=36u l=2u ng=8 ; k = 3 mA/V2, 2k vbg = 1.2 mS, fingers as wide as the replica
@@ -24,11 +26,16 @@ xklp opb bgm vss vss sg13_lv_nmos w=2u l=2u ; unit sink, 10u(1-x)
 xkln onb bgm vss vss sg13_lv_nmos w=2u l=2u
 
 * load quad
-xl1 outp opt sl vss sg13_lv_nmos w=28u l=2u ng=4 ; kl = kg / 1.29
-xl2 outp onb sl vss sg13_lv_nmos w=28u l=2u ng=4
-xl3 outn ont sl vss sg13_lv_nmos w=28u l=2u ng=4
-xl4 outn opb sl vss sg13_lv_nmos w=28u l=2u ng=4
+xl1 outp opt sl vss sg13_lv_nmos w=20u l=2u ng=4 ; kl = kg / 1.8, places the top near +15.5 dB with the chain loads
+xl2 outp onb sl vss sg13_lv_nmos w=20u l=2u ng=4
+xl3 outn ont sl vss sg13_lv_nmos w=20u l=2u ng=4
+xl4 outn opb sl vss sg13_lv_nmos w=20u l=2u ng=4
 xrl sl vss vss rppd w=2u l=9.05u b=0 ; 1.2k, sets the output common mode
+
+* negative conductance
+xnp outp outn sn vss sg13_lv_nmos w=2u l=2u ; cancels about half of the drain conductance
+xnn outn outp sn vss sg13_lv_nmos w=2u l=2u
+xnt sn nb vss vss sg13_lv_nmos w=3u l=2u ; 15 uA tail
 
 * gm replica, 1/8, on the live inputs
 xr1 pr inp  sr vss sg13_lv_nmos w=4.5u l=2u
@@ -36,7 +43,7 @@ xr2 pr inn  sr vss sg13_lv_nmos w=4.5u l=2u
 xr3 pr inps sr vss sg13_lv_nmos w=4.5u l=2u
 xr4 pr inns sr vss sg13_lv_nmos w=4.5u l=2u
 xrr sr vss vss rppd w=1u l=10.6u b=0 ; 8 x quad source resistor
-xrf pr nb vss vss sg13_lv_nmos w=5.6u l=2u ; (100u load + 10u dac + 2.5u next strings) / 4
+xrf pr nb vss vss sg13_lv_nmos w=6.2u l=2u ; (100u load + 10u dac + 2.5u next strings + 7.5u pair) / 4
 
 * pmos sources, 4 x the diode per side
 xpd pr pr pd vdd sg13_lv_pmos w=30u l=1u ng=4

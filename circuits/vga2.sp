@@ -5,6 +5,8 @@ xrgp inp inps vss rppd w=1u l=198.6u b=0 ; 51.2k, vbg 0.2 V at x = +0.56
 xrgn inn inns vss rppd w=1u l=198.6u b=0
 xsgp inps bgp vss vss sg13_lv_nmos w=0.5u l=2u ; quarter unit
 xsgn inns bgp vss vss sg13_lv_nmos w=0.5u l=2u
+xcgp inp inps cap_cmim w=20u l=20u ; 0.6 pF, quarter of vga1
+xcgn inn inns cap_cmim w=20u l=20u
 
 * gm quad
 xg1 outn inp  sg vss sg13_lv_nmos w=9u l=2u ng=8 ; quarter of vga1, fingers as wide as the replica
@@ -24,11 +26,16 @@ xklp opb bgm vss vss sg13_lv_nmos w=0.5u l=2u
 xkln onb bgm vss vss sg13_lv_nmos w=0.5u l=2u
 
 * load quad
-xl1 outp opt sl vss sg13_lv_nmos w=7u l=2u ; quarter of vga1
-xl2 outp onb sl vss sg13_lv_nmos w=7u l=2u
-xl3 outn ont sl vss sg13_lv_nmos w=7u l=2u
-xl4 outn opb sl vss sg13_lv_nmos w=7u l=2u
+xl1 outp opt sl vss sg13_lv_nmos w=5u l=2u ; quarter of vga1
+xl2 outp onb sl vss sg13_lv_nmos w=5u l=2u
+xl3 outn ont sl vss sg13_lv_nmos w=5u l=2u
+xl4 outn opb sl vss sg13_lv_nmos w=5u l=2u
 xrl sl vss vss rppd w=1u l=18.4u b=0 ; 4.8k
+
+* negative conductance
+xnp outp outn sn vss sg13_lv_nmos w=0.5u l=2u ; quarter of vga1
+xnn outn outp sn vss sg13_lv_nmos w=0.5u l=2u
+xnt sn nb vss vss sg13_lv_nmos w=0.75u l=2u
 
 * gm replica, 1/8, on the live inputs
 xr1 pr inp  sr vss sg13_lv_nmos w=1.125u l=2u
@@ -36,7 +43,7 @@ xr2 pr inn  sr vss sg13_lv_nmos w=1.125u l=2u
 xr3 pr inps sr vss sg13_lv_nmos w=1.125u l=2u
 xr4 pr inns sr vss sg13_lv_nmos w=1.125u l=2u
 xrr sr vss vss rppd w=1u l=43.2u b=0 ; 8 x quad source resistor
-xrf pr nb vss vss sg13_lv_nmos w=1.25u l=2u ; 25u load / 4
+xrf pr nb vss vss sg13_lv_nmos w=1.55u l=2u ; (25u load + 3.75u pair) / 4
 
 * pmos sources, 4 x the diode per side
 xpd pr pr pd vdd sg13_lv_pmos w=7.5u l=1u

@@ -84,6 +84,9 @@ foreach xv -0.56 0 0.56
   let lim2 = gain2_lf - 3
   meas ac bw1 when g1db=lim1 fall=last
   meas ac bw2 when g2db=lim2 fall=last
+  let peaking1_db = peak1_db - gain1_lf
+  let peaking2_db = peak2_db - gain2_lf
+  print peaking1_db peaking2_db
 end
 
 * input noise of vga1 at maximum gain

@@ -1,0 +1,53 @@
+.subckt por vdd vss nb vpr rst_n
+
+* supply divider, trips at 1.0 V rising
+* the top segment is shorted while the supply is good, so a dip must reach about 0.96 V to trip
+xd1a vdd dt vss rhigh w=0.5u l=8.8u      ; 24k, sets the 40 mV hysteresis
+xd1b dt dv vss rhigh w=0.5u l=101.5u     ; 276k
+xd2 dv vss vss rhigh w=0.5u l=110u       ; 300k, 2 uA at 1.2 V
+xdh dt okb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; shorts the 24k segment
+cdv dv vss 20f                          ; divider tap run to the comparator
+
+* comparator against vpr, tail from nb so it is dead until iref is there
+xct ct nb vss vss sg13_lv_nmos w=0.4u l=2u ; fifth of a unit, 2 uA
+xc1 c1 dv ct vss sg13_lv_nmos w=2u l=2u  ; long, low offset against the 40 mV window
+xc2 c2 vpr ct vss sg13_lv_nmos w=2u l=2u
+xc3 c1 c1 vdd vdd sg13_lv_pmos w=2u l=2u
+xc4 c2 c1 vdd vdd sg13_lv_pmos w=2u l=2u
+xci c2 okb vdd vss por_inv               ; okb low when the supply is above the trip
+
+* iref detector
+xid iok nb vss vss sg13_lv_nmos w=0.4u l=2u  ; 2 uA when iref is there
+xiu iok vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak pull-up, holds iok high without iref
+
+* release of the delay capacitor
+xen okb iok en vdd vss por_nor
+
+* 2 us delay, capacitor held at vdd and then discharged by an nb copy
+xdn vc nb vss vss sg13_lv_nmos w=0.2u l=2u   ; tenth of a unit, 1 uA
+xrs vc en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds the capacitor at vdd until released
+xcd vc vss cap_cmim w=47u l=47u              ; 3.3 pF, falls 0.6 V in 2 us at 1 uA
+
+* output
+xs1 vc s1 vdd vss por_inv_slow
+xs2 s1 s2 vdd vss por_inv
+xs3 s2 rst_n vdd vss por_inv
+
+.ends por
+
+.subckt por_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; minimum
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
+.ends por_inv
+
+.subckt por_inv_slow a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=2u  ; long, limits the crowbar current on the slow ramp
+xn y a vss vss sg13_lv_nmos w=0.3u l=2u
+.ends por_inv_slow
+
+.subckt por_nor a b y vdd vss
+xpa m a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two in series
+xpb y b m vdd sg13_lv_pmos w=1u l=0.13u
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends por_nor
