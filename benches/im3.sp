@@ -50,26 +50,26 @@ crst rst_n 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-foreach end min max
-  if $end eq 'min'
-    let control = 0.3
+foreach control 0.3 0.8
+  if $control < 0.5
+    set record = im3_min.dat
   else
-    let control = 0.8
+    set record = im3_max.dat
   end
-  alter vcontrol dc = $&control
+  alter vcontrol dc = $control
 
   * input level for 100 mV peak per tone at the output
   ac lin 1 2e6 2e6
   let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let level = 0.1 / gain[0]
+  let level = 0.1 / gain
   alterparam tone = $&level
   reset
-  alter vcontrol dc = $&control
+  alter vcontrol dc = $control
 
   tran 2n 12.5u 0 2n
   linearize v(outp) v(outn)
   let vout = v(outp) - v(outn)
-  wrdata im3_$end.dat vout
+  wrdata $record vout
 end
 .endc
 .end

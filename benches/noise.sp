@@ -45,8 +45,8 @@ crst rst_n 0 5f
 
 .control
 noise v(outp, outn) vsig lin 1 2e6 2e6
-let input_noise_nv = inoise_spectrum[0] * 1e9
-let output_noise_uv = onoise_spectrum[0] * 1e6
+let input_noise_nv = inoise_spectrum * 1e9
+let output_noise_uv = onoise_spectrum * 1e6
 print input_noise_nv output_noise_uv
 .endc
 .end

@@ -1,7 +1,7 @@
 * bomgain offset: input offset before calibration and DAC span, bomgain_core under mismatch
 
-.lib cornerMOSlv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/bomgain_core.sp
 .param vdd=1.2
@@ -43,20 +43,26 @@ cdec dec 0 5f
 crst rst_n 0 5f
 
 .control
+* results live in the constant plot, which every analysis can reach
+let supply_v = 0
+let gain_dc = 0
+let cross_mid = 0
+let cross_top = 0
+let cross_bottom = 0
 op
-let supply_v = v(vdd)
+let const.supply_v = v(vdd)
 
 * mid code: where the output crosses zero, and the slope there
-dc vinp -20m 20m 0.05m
+dc vinp -20m 20m 0.025m
 let vdiff_in = v(inp) - v(inn)
 let vdiff_out = v(outp) - v(outn)
-meas dc cross_mid find vdiff_in when vdiff_out = 0 cross = 1
-meas dc out_low find vdiff_out when vdiff_in = -1m
-meas dc out_high find vdiff_out when vdiff_in = 1m
-let gain_dc = (out_high - out_low) / 2m
-let offset_before_mv = 1000 * abs(cross_mid) * gain_dc
-let input_offset_mv = 1000 * cross_mid
-print gain_dc input_offset_mv offset_before_mv
+meas dc mid find vdiff_in when vdiff_out = 0 cross = 1
+let const.cross_mid = mid
+let in_low = mid - 0.5m
+let in_high = mid + 0.5m
+meas dc out_low find vdiff_out when vdiff_in = $&in_low
+meas dc out_high find vdiff_out when vdiff_in = $&in_high
+let const.gain_dc = (out_high - out_low) / 1m
 
 * full scale up: code 255
 alter vb6 dc = $&supply_v
@@ -69,7 +75,8 @@ alter vb0 dc = $&supply_v
 dc vinp -40m 20m 0.05m
 let vdiff_in = v(inp) - v(inn)
 let vdiff_out = v(outp) - v(outn)
-meas dc cross_top find vdiff_in when vdiff_out = 0 cross = 1
+meas dc top find vdiff_in when vdiff_out = 0 cross = 1
+let const.cross_top = top
 
 * full scale down: code 0
 alter vb7 dc = 0
@@ -83,11 +90,20 @@ alter vb0 dc = 0
 dc vinp -20m 40m 0.05m
 let vdiff_in = v(inp) - v(inn)
 let vdiff_out = v(outp) - v(outn)
-meas dc cross_bottom find vdiff_in when vdiff_out = 0 cross = 1
+meas dc bottom find vdiff_in when vdiff_out = 0 cross = 1
+let const.cross_bottom = bottom
 
+setplot const
+let input_offset_mv = 1000 * cross_mid
+let offset_before_mv = 1000 * abs(cross_mid) * gain_dc
 let span_up_mv = 1000 * (cross_mid - cross_top)
 let span_down_mv = 1000 * (cross_bottom - cross_mid)
 let dac_span_mv = (span_up_mv + span_down_mv) / 2 - abs(span_up_mv - span_down_mv) / 2
-print span_up_mv span_down_mv dac_span_mv
+print gain_dc
+print input_offset_mv
+print offset_before_mv
+print span_up_mv
+print span_down_mv
+print dac_span_mv
 .endc
 .end

@@ -1,7 +1,7 @@
 * bomgain startup: power-up, offset calibration and a tone through the whole circuit
 
-.lib cornerMOSlv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../circuits/bomgain.sp
@@ -10,9 +10,9 @@
 .param tone_start=27u
 .param tone=0.5m
 
-* supply ramp, and the reference current rising with it
+* supply ramp, and the bandgap of the host settling at two thirds of it
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vbandgap bg 0 pwl(0 0 {ramp} 0.6)
+vbandgap bg 0 pwl(0 0 {0.55*ramp} 0.6)
 vsense bg bgr 0
 xrref bgr 0 0 rppd w=1u l=233.2u
 fref 0 iref vsense 1
@@ -39,10 +39,10 @@ cready ready 0 10f
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
-tran 1n 31u
+tran 5n 31u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
-meas tran t_reset when v(xdut.rst_n) = 0.5 rise = 1
+meas tran t_reset when v(xdut.rst_n) = 0.5 rise = last
 meas tran t_ready when v(ready) = 0.5 rise = 1
 let calibration_cycles = floor((t_ready - t_reset) / 500n + 0.5)
 

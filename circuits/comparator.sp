@@ -8,8 +8,8 @@ xsw ps enb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; series switch, a few mV drop at
 xpt pt pb ps vdd sg13_lv_pmos w=12u l=2u       ; two units, 20 uA
 xpa am inp pt vdd sg13_lv_pmos w=32u l=1u      ; large area, 0.55 mV pair sigma
 xpb ap inn pt vdd sg13_lv_pmos w=32u l=1u      ; same
-xra am vss vss rppd w=1u l=154u                ; 40k, 0.4 V output common mode and a gain near 6
-xrb ap vss vss rppd w=1u l=154u                ; same
+xra am vss vss rppd w=1u l=231u                ; 60k, 0.5 V output common mode and a gain near 8
+xrb ap vss vss rppd w=1u l=231u                ; same
 cam am vss 10f                                 ; run to the latch
 cap ap vss 10f                                 ; same
 
@@ -17,8 +17,8 @@ cap ap vss 10f                                 ; same
 xlt tn clk vss vss sg13_lv_nmos w=4u l=0.13u   ; fast tail
 xl1 x1 ap tn vss sg13_lv_nmos w=16u l=0.5u     ; wide and long against latch offset
 xl2 x2 am tn vss sg13_lv_nmos w=16u l=0.5u     ; same
-xl3 lm lp x1 vss sg13_lv_nmos w=1u l=0.13u
-xl4 lp lm x2 vss sg13_lv_nmos w=1u l=0.13u
+xl3 lm lp x1 vss sg13_lv_nmos w=2u l=0.3u   ; longer, its offset is only partly divided by the preamplifier
+xl4 lp lm x2 vss sg13_lv_nmos w=2u l=0.3u   ; same
 xl5 lm lp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xl6 lp lm vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr1 lm clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; reset
@@ -27,7 +27,7 @@ xr3 x1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; reset of the internal nodes aga
 xr4 x2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * sr latch holds the decision through reset
-* the latch nodes see only equal inverters, because a gate whose load depends on the held state gave a few mV of hysteresis
+* the latch nodes see only equal inverters, because a nand load that depends on the held state moved the trip by more than 0.5 mV
 xb1 lm sm vdd vss cmp_inv
 xb2 lp rm vdd vss cmp_inv
 xn1 sm q qb vdd vss cmp_nor

@@ -1,7 +1,7 @@
 .subckt por vdd vss nb vpr rst_n
 
-* supply divider, trips at 1.0 V rising
-* the top segment is shorted while the supply is good, so a dip must reach about 0.96 V to trip
+* supply divider, trips near 1.0 V rising
+* the top segment is shorted while the supply is good, so a dip must reach about 0.93 V to trip
 xd1a vdd dt vss rhigh w=0.5u l=8.8u      ; 24k, sets the 40 mV hysteresis
 xd1b dt dv vss rhigh w=0.5u l=101.5u     ; 276k
 xd2 dv vss vss rhigh w=0.5u l=110u       ; 300k, 2 uA at 1.2 V
@@ -23,10 +23,10 @@ xiu iok vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak pull-up, holds iok high wi
 * release of the delay capacitor
 xen okb iok en vdd vss por_nor
 
-* 2 us delay, capacitor held at vdd and then discharged by an nb copy
+* 2 us delay, capacitor node held at vdd and then discharged by an nb copy
 xdn vc nb vss vss sg13_lv_nmos w=0.2u l=2u   ; tenth of a unit, 1 uA
 xrs vc en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds the capacitor at vdd until released
-xcd vc vss cap_cmim w=47u l=47u              ; 3.3 pF, falls 0.6 V in 2 us at 1 uA
+xcd vdd vc cap_cmim w=47u l=47u              ; 3.3 pF to vdd, so the node starts at vdd on power-up; falls 0.6 V in 2 us at 1 uA
 
 * output
 xs1 vc s1 vdd vss por_inv_slow
