@@ -55,10 +55,17 @@ let offset_after_mv = 1000 * abs(offset_avg)
 meas tran supply_avg avg i(vsupply) from = $&t_from to = 26.9u
 let supply_ma = -1000 * supply_avg
 
-* tone gain over four whole periods
-meas tran out_pp pp vout from = 29u to = 31u
-meas tran in_pp pp vin from = 29u to = 31u
-let signal_gain_db = 20 * log10(out_pp / in_pp)
+* tone gain over four whole periods, from the 2 MHz Fourier terms so that a drift does not count
+let phase = 2 * pi * 2e6 * time
+let out_sin = vout * sin(phase)
+let out_cos = vout * cos(phase)
+let in_sin = vin * sin(phase)
+let in_cos = vin * cos(phase)
+meas tran out_s integ out_sin from = 29u to = 31u
+meas tran out_c integ out_cos from = 29u to = 31u
+meas tran in_s integ in_sin from = 29u to = 31u
+meas tran in_c integ in_cos from = 29u to = 31u
+let signal_gain_db = 10 * log10((out_s^2 + out_c^2) / (in_s^2 + in_c^2))
 
 print t_reset t_ready calibration_cycles offset_after_mv supply_ma signal_gain_db
 .endc

@@ -28,10 +28,11 @@ xspb ub sp vdd vdd sg13_lv_pmos w=2u l=2u  ; feeds string b
 xlb rb rb vdd vdd sg13_lv_pmos w=8u l=2u   ; wide for headroom at 1.08 V
 xlm ra rb vdd vdd sg13_lv_pmos w=8u l=2u   ; copies the rb side current into ra
 xld ra ra vdd vdd sg13_lv_pmos w=6u l=2u   ; carries ra minus rb, about 2.8 uA
-xlo dref ra vdd vdd sg13_lv_pmos w=6u l=2u ; 1:1 into the dac reference diode
+xlo dref ra vdd vdd sg13_lv_pmos w=60u l=2u ng=10 ; 10:1 into the dac reference diode, so the gate line settles within the settle cycles
 
-* dac reference, 23 unit fingers
-xdr dref dref vss vss sg13_lv_nmos w=11.5u l=80u ng=23 ; 0.5u x 80u unit, 0.4% sigma at 0.12 uA; 23 sets the 26 mV span
+* dac reference, 230 unit fingers
+* the gate line carries about 160 pF of bit gates, so the diode runs at ten times the replica current
+xdr dref dref vss vss sg13_lv_nmos w=115u l=80u ng=230 ; 0.5u x 80u unit, 0.4% sigma at 0.12 uA; 230 sets the 26 mV span
 cdref dref vss 20f                        ; gate line along the dac array
 
 * bit complements

@@ -104,9 +104,31 @@ Comparator offset 2.3 mV on one sample
    preamplifier pair went to 32/1 um with 60 kOhm loads, the latch input pair to
    16/0.5 um and the cross-coupled NMOS to 2/0.3 um.
 
+DAC gate line settled for tens of microseconds
+   In the whole-circuit startup run the output kept drifting by tens of mV per
+   microsecond through the search, and one mismatch sample ended 80 mV off. The
+   bit gates load the DAC reference line with roughly 160 pF, which the 2.8 uA
+   reference diode charged in about 28 us and then settled with a time constant
+   near 6 us. The reference diode now runs at ten times the replica current
+   through 230 unit fingers, and the line settles within 10 us of the supply
+   ramp, before the search starts.
+
+Negative-conductance pair raises the gain of some mismatch samples
+   One mismatch sample at typical reached 46.3 dB through the whole circuit
+   against 41.9 dB nominal, so its output LSB grew and its residual offset came
+   to 28 mV. The cross-coupled pair's cancellation of the drain conductance is
+   sensitive to mismatch near maximum gain. This stays open with the gain range,
+   since cascoded Gm drains would remove the pair.
+
 Power-on reset never released
    The charging PMOS had a floating gate, since the block has no pb pin. The
    3.3 pF delay capacitor is now held at vdd and discharged by a 1 uA copy of nb.
+
+Power-on reset high while the supply ramped through 0.4 to 0.7 V
+   The delay capacitor sat between its node and vss, so at power-up the node
+   started at 0 V, which reads as a finished delay, and rst_n followed vdd
+   until the hold device turned on. The capacitor now goes from the node to
+   vdd, so the node starts at vdd and the reset stays low.
 
 Power-on reset released at 0.5 V in the whole circuit
    With a bandgap stand-in that rose in proportion to vdd, the ladder tap vpr
