@@ -30,9 +30,9 @@ xlm ra rb vdd vdd sg13_lv_pmos w=8u l=2u   ; copies the rb side current into ra
 xld ra ra vdd vdd sg13_lv_pmos w=6u l=2u   ; carries ra minus rb, about 2.8 uA
 xlo dref ra vdd vdd sg13_lv_pmos w=60u l=2u ng=10 ; 10:1 into the dac reference diode, so the gate line settles within the settle cycles
 
-* dac reference, 230 unit fingers
+* dac reference, 200 unit fingers
 * the gate line carries about 160 pF of bit gates, so the diode runs at ten times the replica current
-xdr dref dref vss vss sg13_lv_nmos w=115u l=80u ng=230 ; 0.5u x 80u unit, 0.4% sigma at 0.12 uA; 230 sets the 26 mV span
+xdr dref dref vss vss sg13_lv_nmos w=100u l=80u ng=200 ; 0.5u x 80u unit, 0.4% sigma at 0.14 uA; 200 sets the 30 mV span, which leaves 20 mV after a replica offset of several mV
 cdref dref vss 20f                        ; gate line along the dac array
 
 * bit complements

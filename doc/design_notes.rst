@@ -113,6 +113,12 @@ DAC gate line settled for tens of microseconds
    through 230 unit fingers, and the line settles within 10 us of the supply
    ramp, before the search starts.
 
+DAC span 18.9 mV on one cold sample
+   With the span row run at every corner under mismatch, one cold sample fell
+   to 18.9 mV against the required 20 mV, since the replica's own offset adds to
+   its reference. The reference diode went from 230 to 200 fingers, which sets
+   the nominal span to 30 mV, and the worst sample now reaches 21.6 mV.
+
 Negative-conductance pair raises the gain of some mismatch samples
    One mismatch sample at typical reached 46.3 dB through the whole circuit
    against 41.9 dB nominal, so its output LSB grew and its residual offset came
