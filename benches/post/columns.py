@@ -1,6 +1,7 @@
 """Reading of the column files that ngspice's wrdata writes."""
 
 import math
+import sys
 from pathlib import Path
 
 
@@ -33,3 +34,12 @@ def read(path, names):
         for name in names:
             columns[name].append(values[header.index(name.lower())])
     return columns
+
+
+def run(main, name):
+    """Run a measurement's main on the command line; a failed measurement exits 1 with its reason on stderr."""
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -15,7 +15,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from columns import MeasureError, read  # noqa: E402
+from columns import MeasureError, read, run  # noqa: E402
 
 TONE_LOW = 2.0e6
 TONE_HIGH = 2.1e6
@@ -68,8 +68,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"im3: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "im3")

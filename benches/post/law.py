@@ -12,7 +12,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from columns import MeasureError, read  # noqa: E402
+from columns import MeasureError, read, run  # noqa: E402
 
 
 def law_error(control, gain_db):
@@ -37,8 +37,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"law: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "law")
