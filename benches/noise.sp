@@ -44,9 +44,15 @@ cdec dec 0 5f
 crst rst_n 0 5f
 
 .control
-noise v(outp, outn) vsig lin 1 2e6 2e6
+noise v(outp, outn) vsig lin 1 2e6 2e6 1
+setplot noise1
 let input_noise_nv = inoise_spectrum * 1e9
 let output_noise_uv = onoise_spectrum * 1e6
-print input_noise_nv output_noise_uv
+print input_noise_nv
+print output_noise_uv
+
+* device summary for each block's share
+set filetype=ascii
+write noise.raw
 .endc
 .end

@@ -58,7 +58,7 @@ Findings
      - serious
      - The load quad's common source sits on an rppd, and each PMOS source is
        degenerated.
-     - noise at every corner (input_noise). Result: input_noise open: 16.9 nV/rtHz at typ, 23.3 at slow.
+     - noise at every corner (input_noise). Result: input_noise open: 16.9 nV/rtHz at typ (vga1 15.8, vga2 5.6, DAC 1.8, FGA 0.3), 23.3 at slow.
    * - 6
      - At maximum gain the load conductance is small against the drains at the
        output, which costs about 2.4 dB per stage.
@@ -98,7 +98,7 @@ Findings
      - moderate
      - Faults aim at ac, noise, loop, logic and lvs; a startup run is budgeted
        at 4 CPU minutes.
-     - CI time in the README. Result: CI took 7 minutes 37 seconds on 8 cores; no fault is planted yet.
+     - CI time in the README. Result: CI took 7 minutes 37 seconds on 8 cores, and one startup run about 2.7 CPU minutes at typical; no fault is planted yet.
    * - 12
      - With coupled loads the stages' IM3 adds in phase to -39 dBc at minimum
        gain.

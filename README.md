@@ -45,7 +45,7 @@ and over five mismatch samples where the row has them. Rows not met stand in
 | -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 17.7 MHz | 13.2 MHz, slow | met |
 | IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -46.9 dBc | -41.3 dBc, cold | met |
 | IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -51.8 dBc | -45.4 dBc, cold | met |
-| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 16.9 nV/rtHz | 23.3 nV/rtHz, slow | open |
+| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 16.9 nV/rtHz (vga1 15.8, vga2 5.6, DAC 1.8) | 23.3 nV/rtHz, slow | open |
 | offset after calibration (offset_calibrated) | at most 25 mV | 20.0 mV (worst of 5 samples) | 40.1 mV, cold sample 4 | open at cold and slow |
 | calibration cycles (calibration_cycles) | at most 128 | 34 | 35 | met |
 | offset before calibration (offset_uncalibrated) | reported | 835 mV (worst of 5 samples) | 923 mV, fast sample 4 | reported |
@@ -85,7 +85,7 @@ the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off. `SIGNOFF OPEN` means that every miss stands in
 `signoff/pending`, which CI prints.
 
-On the 8-core machine of the last CI run, `.ci/run` took 7 minutes 37 seconds of wall time (54 CPU minutes), most of it in the 24 startup runs.
+On the 8-core machine of the last CI run, `.ci/run` took 7 minutes 37 seconds of wall time (54 CPU minutes), most of it in the 24 startup runs. One startup run takes about 2.7 CPU minutes at the typical corner (six runs of `signoff sim signoff/bomgain.toml startup --corner typ` took 16 CPU minutes).
 
 ## Layout of the repository
 
