@@ -98,7 +98,7 @@ Findings
      - moderate
      - Faults aim at ac, noise, loop, logic and lvs; a startup run is budgeted
        at 4 CPU minutes.
-     - CI time in the README. Result: CI took 7 minutes 37 seconds on 8 cores, and one startup run about 2.7 CPU minutes at typical; no fault is planted yet.
+     - CI time in the README. Result: CI took 8 minutes 53 seconds on 8 cores, and one startup run about 2.7 CPU minutes at typical; no fault is planted yet.
    * - 12
      - With coupled loads the stages' IM3 adds in phase to -39 dBc at minimum
        gain.

@@ -85,7 +85,7 @@ the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off. `SIGNOFF OPEN` means that every miss stands in
 `signoff/pending`, which CI prints.
 
-On the 8-core machine of the last CI run, `.ci/run` took 7 minutes 37 seconds of wall time (54 CPU minutes), most of it in the 24 startup runs. One startup run takes about 2.7 CPU minutes at the typical corner (six runs of `signoff sim signoff/bomgain.toml startup --corner typ` took 16 CPU minutes).
+On the 8-core machine of the last CI run, `.ci/run` took 8 minutes 53 seconds of wall time (61 CPU minutes), most of it in the 24 startup runs. One startup run takes about 2.7 CPU minutes at the typical corner (six runs of `signoff sim signoff/bomgain.toml startup --corner typ` took 16 CPU minutes).
 
 ## Layout of the repository
 
