@@ -4,14 +4,8 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/bomgain_core.sp
+.include core_fixture.sp
 .param vdd=1.2
-
-* supply and reference current, 0.6 V over a kit rppd of 60 kOhm
-vsupply vdd 0 {vdd}
-vbandgap bg 0 0.6
-vsense bg bgr 0
-xrref bgr 0 0 rppd w=1u l=233.2u
-fref 0 iref vsense 1
 
 * 2 x 100 Ohm differential source, common mode copied from vcm
 ecm cm 0 vcm 0 1
@@ -23,26 +17,6 @@ rsn sn inn 100
 * gain control through 10 kOhm
 vcontrol vcs 0 0.8
 rvc vcs vc 10k
-
-* logic held idle: code 128, no rounding, comparator off
-vcal cal 0 0
-vclk clk 0 0
-ven comp_en 0 0
-vrnd rnd 0 0
-vb7 b7 0 {vdd}
-vb6 b6 0 0
-vb5 b5 0 0
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-
-xdut vdd 0 inp inn vcm outp outn vc iref clk cal comp_en rnd b7 b6 b5 b4 b3 b2 b1 b0 dec rst_n bomgain_core
-cloadp outp 0 2p
-cloadn outn 0 2p
-cdec dec 0 5f
-crst rst_n 0 5f
 
 .control
 set wr_singlescale

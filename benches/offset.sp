@@ -4,14 +4,8 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/bomgain_core.sp
+.include core_fixture.sp
 .param vdd=1.2
-
-* supply and reference current, 0.6 V over a kit rppd of 60 kOhm
-vsupply vdd 0 {vdd}
-vbandgap bg 0 0.6
-vsense bg bgr 0
-xrref bgr 0 0 rppd w=1u l=233.2u
-fref 0 iref vsense 1
 
 * differential dc input across 2 x 100 Ohm, common mode copied from vcm
 ecm cm 0 vcm 0 1
@@ -20,27 +14,9 @@ einn sn cm sp cm -1
 rsp sp inp 100
 rsn sn inn 100
 
-* maximum gain with calibrate high, as while the search runs
+* maximum gain, with calibrate raised in the control section as while the search runs
 vcontrol vcs 0 0.8
 rvc vcs vc 10k
-vcal cal 0 {vdd}
-vclk clk 0 0
-ven comp_en 0 0
-vrnd rnd 0 0
-vb7 b7 0 {vdd}
-vb6 b6 0 0
-vb5 b5 0 0
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-
-xdut vdd 0 inp inn vcm outp outn vc iref clk cal comp_en rnd b7 b6 b5 b4 b3 b2 b1 b0 dec rst_n bomgain_core
-cloadp outp 0 2p
-cloadn outn 0 2p
-cdec dec 0 5f
-crst rst_n 0 5f
 
 .control
 * results live in the constant plot, which every analysis can reach
@@ -51,6 +27,7 @@ let cross_top = 0
 let cross_bottom = 0
 op
 let const.supply_v = v(vdd)
+alter vcal dc = $&supply_v
 
 * mid code: where the output crosses zero, and the slope there
 dc vinp -20m 20m 0.025m

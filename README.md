@@ -93,7 +93,7 @@ On the 8-core machine of the last CI run, `.ci/run` took 8 minutes 53 seconds of
 |---|---|
 | circuits | one hand-written SPICE subcircuit a block, and the two top levels `bomgain_core` (analog blocks, DAC code as ports) and `bomgain` (with the logic) |
 | logic | `offset_search.sv`, run inside ngspice through d_cosim and Icarus |
-| benches | the sign-off decks (ac, im3, noise, offset, loop, gm_bias, startup), the block testbenches in `blocks`, and the measurement scripts in `post` |
+| benches | the sign-off decks (ac, im3, noise, offset, loop, gm_bias, startup) with the shared fixture of the bomgain_core decks, the block testbenches in `blocks`, and the measurement scripts in `post` |
 | signoff | the configuration, the copied limits and the list of open items |
 | tests | tests of the measurement scripts, and their inputs in `cases` |
 | doc | design notes and the review table |
