@@ -10,7 +10,7 @@
 .param tone_start=27u
 .param tone=0.5m
 
-* supply ramp, and the bandgap of the host settling at two thirds of it
+* supply ramp, and the bandgap of the host reaching 0.6 V at 55 % of the ramp
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vbandgap bg 0 pwl(0 0 {0.55*ramp} 0.6)
 vsense bg bgr 0
