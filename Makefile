@@ -26,8 +26,13 @@ typical: logic
 sim: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every configuration in signoff/, the models one last
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: logic
-	signoff run $(CONFIG)
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		signoff run $$config || exit 1; \
+	done
 
 check: logic test signoff
 	@echo "open items (signoff/pending):"

@@ -33,6 +33,7 @@ let gain_range_db = 0
 let bandwidth_mhz = 0
 let g_run = 0
 let g_cal = 0
+let g_run_stiff = 0
 let cal_gain_delta_db = 0
 let cm1_low = 0
 let cm2_low = 0
@@ -63,13 +64,17 @@ let cut = gain_low - 3
 meas ac f3db when gdb = cut fall = 1
 let const.bandwidth_mhz = f3db / 1e6
 
-* gain with calibrate high against low
+* gain with calibrate high against low, with the vc source at 10 kOhm and at 0 Ohm
 ac lin 1 2e6 2e6
 let const.g_run = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+alter rvc = 1m
+ac lin 1 2e6 2e6
+let const.g_run_stiff = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+alter rvc = 10k
 alter vcal dc = $&supply_v
 ac lin 1 2e6 2e6
 let const.g_cal = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let const.cal_gain_delta_db = abs(const.g_cal - const.g_run)
+let const.cal_gain_delta_db = max(abs(const.g_cal - const.g_run), abs(const.g_cal - const.g_run_stiff))
 alter vcal dc = 0
 
 * output common modes at both ends of vc
@@ -95,6 +100,7 @@ print gain_max_db
 print gain_range_db
 print bandwidth_mhz
 print g_run
+print g_run_stiff
 print g_cal
 print cal_gain_delta_db
 print cm1_low

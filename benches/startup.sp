@@ -7,12 +7,19 @@
 .include ../circuits/bomgain.sp
 .param vdd=1.2
 .param ramp=5u
-.param tone_start=27u
+.param iref_delay=0
 .param tone=0.5m
 
-* supply ramp, and the bandgap of the host reaching 0.6 V at 55 % of the ramp
+* the search takes 99 cycles after the reset releases, so the tone starts 57 us after the supply and the reference are up
+.param t_up={max(ramp, iref_delay + 0.55*ramp)}
+.param tone_start={t_up + 57u}
+.csparam t_quiet={tone_start - 0.1u}
+.csparam t_tone={tone_start + 2u}
+.csparam t_stop={tone_start + 4u}
+
+* supply ramp, and the bandgap of the host reaching 0.6 V at 55 % of the ramp (iref_delay later)
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vbandgap bg 0 pwl(0 0 {0.55*ramp} 0.6)
+vbandgap bg 0 pwl(0 0 {iref_delay} 0 {iref_delay + 0.55*ramp} 0.6)
 vsense bg bgr 0
 xrref bgr 0 0 rppd w=1u l=233.2u
 fref 0 iref vsense 1
@@ -39,7 +46,7 @@ cready ready 0 10f
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
-tran 5n 31u
+tran 5n $&t_stop
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 meas tran t_reset when v(xdut.rst_n) = 0.5 rise = last
@@ -48,11 +55,11 @@ let calibration_cycles = floor((t_ready - t_reset) / 500n + 0.5)
 
 * offset with the input held, after ready
 let t_from = t_ready + 1u
-meas tran offset_avg avg vout from = $&t_from to = 26.9u
+meas tran offset_avg avg vout from = $&t_from to = $&t_quiet
 let offset_after_mv = 1000 * abs(offset_avg)
 
 * supply current after ready, reference excluded
-meas tran supply_avg avg i(vsupply) from = $&t_from to = 26.9u
+meas tran supply_avg avg i(vsupply) from = $&t_from to = $&t_quiet
 let supply_ma = -1000 * supply_avg
 
 * tone gain over four whole periods, from the 2 MHz Fourier terms so that a drift does not count
@@ -61,10 +68,10 @@ let out_sin = vout * sin(phase)
 let out_cos = vout * cos(phase)
 let in_sin = vin * sin(phase)
 let in_cos = vin * cos(phase)
-meas tran out_s integ out_sin from = 29u to = 31u
-meas tran out_c integ out_cos from = 29u to = 31u
-meas tran in_s integ in_sin from = 29u to = 31u
-meas tran in_c integ in_cos from = 29u to = 31u
+meas tran out_s integ out_sin from = $&t_tone to = $&t_stop
+meas tran out_c integ out_cos from = $&t_tone to = $&t_stop
+meas tran in_s integ in_sin from = $&t_tone to = $&t_stop
+meas tran in_c integ in_cos from = $&t_tone to = $&t_stop
 let signal_gain_db = 10 * log10((out_s^2 + out_c^2) / (in_s^2 + in_c^2))
 
 print t_reset t_ready calibration_cycles offset_after_mv supply_ma signal_gain_db

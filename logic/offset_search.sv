@@ -2,7 +2,7 @@
 
 module offset_search #(
     parameter int SETTLE_CYCLES = 16,
-    parameter int VOTES = 1
+    parameter int VOTES = 9
 ) (
     input  logic clk,
     input  logic rst_n,
