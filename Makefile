@@ -4,6 +4,7 @@ BENCH ?= startup
 CORNER ?= typ
 
 .PHONY: all logic test typical sim signoff check clean
+.PHONY: layout
 
 all: logic
 
@@ -12,6 +13,14 @@ logic: $(BUILD)/offset_search.vvp
 $(BUILD)/offset_search.vvp: logic/offset_search.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# vga1 from the kit's generators, with the EXTBlock that Magic leaves out
+layout: $(BUILD)/layout/vga1.gds
+
+$(BUILD)/layout/vga1.gds: layout/vga1.tcl layout/extblock.py
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vga1.tcl > $(BUILD)/layout/magic.log
+	klayout -zz -rd gds=$@ -r layout/extblock.py
 
 # measurement scripts
 test:

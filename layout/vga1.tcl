@@ -1,0 +1,490 @@
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vga1.tcl
+
+# sizes of circuits/vga1.sp: total width, length and fingers of each transistor
+set mos_size [dict create \
+    gm          {36 2 8} \
+    gm_cascode  {20 0.5 4} \
+    load        {20 2 4} \
+    load_cascode {20 0.5 4} \
+    sink        {2 2 1} \
+    source      {6 2 1} \
+    diode       {5 0.5 1} \
+    replica     {4.5 2 1} \
+    fixed       {6 2 3} \
+    pdiode      {30 2 4} \
+    pout        {120 2 16} \
+]
+
+# width, total length and units in series of each rppd
+set res_size [dict create \
+    gm_string   {1 49.5 1} \
+    degeneration {1 19.3 1} \
+    gm_common   {4 5.2 1} \
+    load_string {1 17.2 1} \
+    load_common {2 9.05 1} \
+    vcg         {1 166 4} \
+    vcl         {1 193 4} \
+    replica_common {1 10.6 1} \
+    pdiode_degeneration {1 5.94 1} \
+    pout_degeneration {4 5.94 1} \
+]
+
+# each bypass cap is split into an array of equal units, at most 30 um on a side
+set cap_size {80 80}
+set cap_array {4 4}
+
+# devices: kind, size, nets (drain gate source, or top bottom)
+set devices [dict create \
+    xrgp  {rppd gm_string {inp inps}} \
+    xrgn  {rppd gm_string {inn inns}} \
+    xsgp  {nmos sink {inps bgp sgp}} \
+    xsgn  {nmos sink {inns bgp sgn}} \
+    xdgp  {rppd degeneration {sgp vss}} \
+    xdgn  {rppd degeneration {sgn vss}} \
+    xg1   {nmos gm {an inp sg}} \
+    xg2   {nmos gm {ap inn sg}} \
+    xg3   {nmos gm {ap inps sg}} \
+    xg4   {nmos gm {an inns sg}} \
+    xrg   {rppd gm_common {sg vss}} \
+    xcap  {nmos gm_cascode {outp vcg ap}} \
+    xcan  {nmos gm_cascode {outn vcg an}} \
+    xslp  {pmos source {opt bpm vdd}} \
+    xsln  {pmos source {ont bpm vdd}} \
+    xrlp1 {rppd load_string {opt outp}} \
+    xrlp2 {rppd load_string {outp opb}} \
+    xrln1 {rppd load_string {ont outn}} \
+    xrln2 {rppd load_string {outn onb}} \
+    xklp  {nmos sink {opb bgm skp}} \
+    xkln  {nmos sink {onb bgm skn}} \
+    xdkp  {rppd degeneration {skp vss}} \
+    xdkn  {rppd degeneration {skn vss}} \
+    xl1   {nmos load {bp opt sl}} \
+    xl2   {nmos load {bp onb sl}} \
+    xl3   {nmos load {bn ont sl}} \
+    xl4   {nmos load {bn opb sl}} \
+    xrl   {rppd load_common {sl vss}} \
+    xclp  {nmos load_cascode {outp vcl bp}} \
+    xcln  {nmos load_cascode {outn vcl bn}} \
+    xpcg  {pmos source {vcg pb vdd}} \
+    xncg  {nmos diode {vcg vcg rcg}} \
+    xrcg  {rppd vcg {rcg vss}} \
+    xpcl  {pmos source {vcl pb vdd}} \
+    xncl  {nmos diode {vcl vcl rcl}} \
+    xrcl  {rppd vcl {rcl vss}} \
+    xr1   {nmos replica {pr inp sr}} \
+    xr2   {nmos replica {pr inn sr}} \
+    xr3   {nmos replica {pr inps sr}} \
+    xr4   {nmos replica {pr inns sr}} \
+    xrr   {rppd replica_common {sr vss}} \
+    xrf   {nmos fixed {pr nb vss}} \
+    xpd   {pmos pdiode {pr pr pd}} \
+    xrpd  {rppd pdiode_degeneration {vdd pd}} \
+    xpp   {pmos pout {outp pr pp}} \
+    xrpp  {rppd pout_degeneration {vdd pp}} \
+    xpn   {pmos pout {outn pr pn}} \
+    xrpn  {rppd pout_degeneration {vdd pn}} \
+]
+
+# rows from the bottom up; NAME/a and NAME/b are the halves of a quad member,
+# dummy:SIZE is a dummy of that size tied to its supply
+set rows {
+    {dummy:degeneration xdgp xdkp xdkn xdgn dummy:degeneration
+     dummy:load_string xrlp1 xrln1 xrln2 xrlp2 dummy:load_string
+     xrg xrl xrr
+     dummy:gm_string xrgn dummy:gm_string xrgp dummy:gm_string
+     xrcg xrcl xrpd xrpp xrpn}
+    {dummy:sink xsgp xsgn xklp xkln dummy:sink xncg xncl xrf dummy:fixed}
+    {dummy:gm xg1/a xg2/a xg3/a xg4/a dummy:gm}
+    {dummy:gm xg4/b xg3/b xg2/b xg1/b dummy:gm}
+    {dummy:gm_cascode xcap/a xcan/a xcan/b xcap/b dummy:gm_cascode}
+    {dummy:load xl1/a xl2/a xl3/a xl4/a dummy:load}
+    {dummy:load xl4/b xl3/b xl2/b xl1/b dummy:load}
+    {dummy:load_cascode xclp/a xcln/a xcln/b xclp/b dummy:load_cascode}
+    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica}
+    {dummy:source xslp xsln xpcg xpcl dummy:source xpd dummy:pdiode}
+    {dummy:pout xpp/a xpn/a xpn/b xpp/b dummy:pout}
+}
+
+set ports {vdd vss inp inn outp outn bgp bgm bpm nb pb}
+set power {vdd vss}
+
+# wiring rules, um
+set grid 0.005
+set cut 0.2
+set track_width 0.3
+set power_width 1.0
+set track_space 0.4
+set spine_width 0.3
+set power_spine 2.0
+set spine_space 0.5
+set channel_margin 1.0
+
+set root [pwd]
+set outdir [file join $root build layout]
+file mkdir $outdir
+
+# the generators name their cells from Tcl's random numbers
+random seed 1
+drc off
+load vga1 -silent
+box 0 0 0 0
+
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc put_rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# a cut of size 0.2 with its two metals 0.05 beyond it
+proc put_via {via below above x y} {
+    global cut
+    set h [expr {$cut / 2}]
+    set m [expr {$h + 0.05}]
+    put_rect $below [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    put_rect $above [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    put_rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc fixed_box {inst} {
+    return [cellname property [instance list celldef $inst] FIXED_BBOX]
+}
+
+# pins of every device: net x y, where an M4 riser starts on M3
+set pins {}
+proc add_pin {net x y} {
+    global pins
+    lappend pins [list $net $x $y]
+}
+
+# a transistor with its fingers strapped on M3 and its gates joined on M2;
+# x y is the lower left corner of its guard ring
+proc place_mos {inst kind width length fingers nets x y} {
+    lassign $nets drain gate source
+    set finger [expr {$width / double($fingers)}]
+    box $x $y $x $y
+    magic::gencell sg13g2::sg13_lv_$kind $inst w $finger l $length nf $fingers guard 1
+    lassign [fixed_box $inst] fx1 fy1 fx2 fy2
+    set cx [expr {$x - $fx1}]
+    set cy [expr {$y - $fy1}]
+    set pitch [expr {$length + 0.38}]
+    set half [expr {$finger / 2.0}]
+
+    # drain and source straps, drains on the even contact columns
+    set columns {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend columns [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+    }
+    foreach parity {0 1} net [list $drain $source] level [list [expr {$cy + $finger / 4.0}] [expr {$cy - $finger / 4.0}]] {
+        set xs {}
+        for {set k $parity} {$k <= $fingers} {incr k 2} {
+            lappend xs [lindex $columns $k]
+        }
+        put_rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$level - 0.15}] \
+            [expr {[lindex $xs end] + 0.15}] [expr {$level + 0.15}]
+        foreach column $xs {
+            put_via via2 metal2 metal3 $column $level
+        }
+        add_pin $net [lindex $xs 0] $level
+    }
+
+    # gate bar above the upper gate contacts
+    set bar [expr {$cy + $half + 0.45}]
+    put_rect metal2 [lindex $columns 0] [expr {$bar - 0.15}] [lindex $columns end] [expr {$bar + 0.15}]
+    if {$fingers >= 2} {
+        set gx [lindex $columns 2]
+    } else {
+        set gx $cx
+    }
+    put_via via2 metal2 metal3 $gx $bar
+    add_pin $gate $gx $bar
+
+    return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}]]
+}
+
+# a dummy transistor also ties its guard ring to its first contact column
+proc tie_ring {inst x y} {
+    lassign [fixed_box $inst] fx1 fy1 fx2 fy2
+    set cy [expr {$y - $fy1}]
+    put_rect metal1 $x [expr {$cy - 0.15}] [expr {$x + 0.6}] [expr {$cy + 0.15}]
+}
+
+# one rppd unit; the top contact is pinned right of centre, the bottom one left
+proc place_res {inst width length nets x y} {
+    lassign $nets top bottom
+    box $x $y $x $y
+    magic::gencell sg13g2::rppd $inst w $width l $length bar 0
+    lassign [fixed_box $inst] fx1 fy1 fx2 fy2
+    set cx [expr {$x - $fx1}]
+    set cy [expr {$y - $fy1}]
+    set end [expr {$length / 2.0 + 0.24}]
+    put_via via2 metal2 metal3 [expr {$cx + 0.25}] [expr {$cy + $end}]
+    put_via via2 metal2 metal3 [expr {$cx - 0.25}] [expr {$cy - $end}]
+    add_pin $top [expr {$cx + 0.25}] [expr {$cy + $end}]
+    add_pin $bottom [expr {$cx - 0.25}] [expr {$cy - $end}]
+    return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}] $cx]
+}
+
+# a dummy takes the kind of the devices of its size
+set kind_of [dict create]
+dict for {name device} $devices {
+    dict set kind_of [lindex $device 1] [lindex $device 0]
+}
+
+# placement, one row at a time, each followed by its channel of M3 tracks
+set channels {}
+set centre [dict create]
+set y 0.0
+set row_base {}
+set row_index 0
+foreach row $rows {
+    set pins {}
+    set x 0.0
+    set top $y
+    lappend row_base $y
+    foreach entry $row {
+        set half ""
+        if {[string match dummy:* $entry]} {
+            set size [string range $entry 6 end]
+            set dummy 1
+        } else {
+            lassign [regexp -inline -all {[^/]+} $entry] name half
+            lassign [dict get $devices $name] kind size nets
+            set dummy 0
+        }
+        if {[dict exists $mos_size $size]} {
+            lassign [dict get $mos_size $size] width length fingers
+            if {$dummy} {
+                set kind [dict get $kind_of $size]
+                set net [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+                set width [expr {$width / double($fingers)}]
+                set fingers 1
+                set nets [list $net $net $net]
+                set inst dummy_${row_index}_[incr dummy_count]
+            } elseif {$half ne ""} {
+                set width [expr {$width / 2.0}]
+                set fingers [expr {$fingers / 2}]
+                set inst ${name}_$half
+            } else {
+                set inst $name
+            }
+            lassign [place_mos $inst $kind $width $length $fingers $nets $x $y] dx dy
+            if {$dummy} {
+                tie_ring $inst $x $y
+            }
+        } else {
+            lassign [dict get $res_size $size] width length units
+            set unit [expr {$length / double($units)}]
+            if {$dummy} {
+                set nodes {vss vss}
+                set units 1
+                set base dummy_${row_index}_[incr dummy_count]
+            } else {
+                set nodes [list [lindex $nets 0]]
+                for {set k 1} {$k < $units} {incr k} {
+                    lappend nodes ${name}_$k
+                }
+                lappend nodes [lindex $nets 1]
+                set base $name
+            }
+            for {set k 0} {$k < $units} {incr k} {
+                set inst [expr {$units > 1 ? "${base}_u$k" : $base}]
+                lassign [place_res $inst $width $unit [lrange $nodes $k [expr {$k + 1}]] $x $y] dx dy cx
+                dict set centre $inst $cx
+                set top [expr {max($top, $y + $dy)}]
+                if {$k < $units - 1} {
+                    set x [expr {$x + $dx}]
+                }
+            }
+        }
+        set top [expr {max($top, $y + $dy)}]
+        set x [expr {$x + $dx}]
+    }
+
+    # one track per net above the row, and an M4 riser from each pin
+    set nets_here [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    set level [expr {$top + $channel_margin}]
+    set tracks [dict create]
+    foreach net $nets_here {
+        set w [expr {$net in $power ? $power_width : $track_width}]
+        dict set tracks $net [expr {$level + $w / 2.0}]
+        set level [expr {$level + $w + $track_space}]
+    }
+    foreach pin $pins {
+        lassign $pin net px py
+        set ty [dict get $tracks $net]
+        put_rect metal4 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+        put_via via3 metal3 metal4 $px $py
+    }
+    lappend channels [list $tracks $pins]
+    set y [expr {$level + $channel_margin}]
+    incr row_index
+}
+set height $y
+
+# spines left of the rows, one per net that leaves its row or is a port
+set rows_of [dict create]
+foreach channel $channels {
+    foreach net [dict keys [lindex $channel 0]] {
+        dict lappend rows_of $net 1
+    }
+}
+set spine_x [dict create]
+set x -1.0
+foreach net [lsort [dict keys $rows_of]] {
+    if {[llength [dict get $rows_of $net]] < 2 && $net ni $ports} {
+        continue
+    }
+    set w [expr {$net in $power ? $power_spine : $spine_width}]
+    set x [expr {$x - $spine_space - $w}]
+    dict set spine_x $net [list [expr {$x + $w / 2.0}] $w]
+}
+set left [expr {$x - 1.0}]
+
+# spine extents
+set span [dict create]
+foreach channel $channels {
+    dict for {net ty} [lindex $channel 0] {
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] lo hi
+            dict set span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+        } else {
+            dict set span $net [list $ty $ty]
+        }
+    }
+}
+
+# tracks, then spines, then the cuts between them, so that no paint covers a cut
+set joints {}
+foreach channel $channels {
+    lassign $channel tracks pins
+    dict for {net ty} $tracks {
+        set w [expr {$net in $power ? $power_width : $track_width}]
+        set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spine_x $net]} {
+            lassign [dict get $spine_x $net] sx sw
+            set x1 [expr {min($x1, $sx - $sw / 2.0)}]
+            set h [expr {min($sw, $w) / 2.0 - 0.05}]
+            lappend joints [list [expr {$sx - ($sw / 2.0 - 0.05)}] [expr {$ty - $h}] [expr {$sx + ($sw / 2.0 - 0.05)}] [expr {$ty + $h}]]
+        }
+        put_rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $w / 2.0}] [expr {$x2 + 0.15}] [expr {$ty + $w / 2.0}]
+        foreach pin $pins {
+            lassign $pin pin_net px py
+            if {$pin_net eq $net} {
+                lappend joints [list [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]]
+            }
+        }
+    }
+}
+dict for {net spine} $spine_x {
+    lassign $spine sx sw
+    lassign [dict get $span $net] lo hi
+    set lo [expr {$lo - 1.0}]
+    set hi [expr {max($hi + 1.0, $lo + 4.0)}]
+    put_rect metal4 [expr {$sx - $sw / 2.0}] $lo [expr {$sx + $sw / 2.0}] $hi
+    dict set span $net [list $lo $hi]
+}
+foreach joint $joints {
+    put_rect via3 {*}$joint
+}
+
+# bypass caps across the gm strings: bottom plate on the shifted gate,
+# top plate on the input, reached from each string's own risers below the row
+lassign $cap_size cap_w cap_l
+lassign $cap_array cap_nx cap_ny
+set unit_w [expr {$cap_w / double($cap_nx)}]
+set unit_l [expr {$cap_l / double($cap_ny)}]
+set y0 [lindex $row_base 0]
+set cap_bottom [expr {$y0 + 0.5}]
+foreach side {n p} sense {-1 1} {
+    set string xrg$side
+    set cx [dict get $centre $string]
+    set plate_net [expr {$side eq "p" ? "inps" : "inns"}]
+
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim xcg$side w $unit_w l $unit_l nx $cap_nx ny $cap_ny
+    select cell xcg$side
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    if {$sense > 0} {
+        set cap_x [expr {$cx - 1.5}]
+    } else {
+        set cap_x [expr {$cx + 1.5 - ($bx2 - $bx1)}]
+    }
+    select cell xcg$side
+    delete
+    box [snap [expr {$cap_x - $bx1}]] [snap [expr {$cap_bottom - $by1}]] \
+        [snap [expr {$cap_x - $bx1}]] [snap [expr {$cap_bottom - $by1}]]
+    magic::gencell sg13g2::cap_cmim xcg$side w $unit_w l $unit_l nx $cap_nx ny $cap_ny
+    select clear
+
+    # the generator joins the units of a column only, so bridge the columns
+    set plate_w [expr {$unit_w + 1.2}]
+    set plate_l [expr {$unit_l + 1.2}]
+    for {set i 1} {$i < $cap_nx} {incr i} {
+        set gap [expr {$cap_x + $i * ($plate_w + 0.6) - 0.3}]
+        for {set j 0} {$j < $cap_ny} {incr j} {
+            set middle [expr {$cap_bottom + 0.3 + $j * ($plate_l + 0.6) + $plate_l / 2.0}]
+            put_rect metal5 [expr {$gap - 1.0}] [expr {$middle - 0.5}] [expr {$gap + 1.0}] [expr {$middle + 0.5}]
+            put_rect metal6 [expr {$gap - 2.5}] [expr {$middle - 0.82}] [expr {$gap + 2.5}] [expr {$middle + 0.82}]
+        }
+    }
+
+    # risers of the string continue below the row
+    set bottom_pin [expr {$cx - 0.25}]
+    set top_pin [expr {$cx + 0.25}]
+    set plate_x [expr {$cx + $sense * 3.0}]
+    set top_x [expr {$cx + $sense * 7.0}]
+    set plate_y [expr {$y0 - 1.0}]
+    set top_y [expr {$y0 - 1.8}]
+    foreach pin [lindex $channels 0 1] {
+        lassign $pin net px py
+        if {abs($px - $bottom_pin) < 0.001} {
+            set bottom_end $py
+        } elseif {abs($px - $top_pin) < 0.001} {
+            set top_end $py
+        }
+    }
+    put_rect metal4 [expr {$bottom_pin - 0.1}] [expr {$plate_y - 0.15}] [expr {$bottom_pin + 0.1}] $bottom_end
+    put_rect metal4 [expr {$top_pin - 0.1}] [expr {$top_y - 0.15}] [expr {$top_pin + 0.1}] $top_end
+    put_via via3 metal3 metal4 $bottom_pin $bottom_end
+    put_via via3 metal3 metal4 $top_pin $top_end
+    put_rect metal3 $bottom_pin [expr {$plate_y - 0.15}] $plate_x [expr {$plate_y + 0.15}]
+    put_rect metal3 $top_pin [expr {$top_y - 0.15}] $top_x [expr {$top_y + 0.15}]
+    put_via via3 metal3 metal4 $bottom_pin $plate_y
+    put_via via3 metal3 metal4 $top_pin $top_y
+
+    # bottom plate: a tab of M5 down to a via stack
+    put_via via3 metal3 metal4 $plate_x $plate_y
+    put_via via4 metal4 metal5 $plate_x $plate_y
+    put_rect metal5 [expr {$plate_x - 0.5}] [expr {$plate_y - 0.3}] [expr {$plate_x + 0.5}] [expr {$cap_bottom + 1.0}]
+
+    # top plate: TopMetal1 down to a TopVia1 on an M5 pad
+    put_via via3 metal3 metal4 $top_x $top_y
+    put_rect metal4 [expr {$top_x - 0.15}] [expr {$y0 - 3.55}] [expr {$top_x + 0.15}] $top_y
+    put_via via4 metal4 metal5 $top_x [expr {$y0 - 3.4}]
+    put_rect metal5 [expr {$top_x - 0.5}] [expr {$y0 - 5.25}] [expr {$top_x + 0.5}] [expr {$y0 - 3.15}]
+    put_rect metal6 [expr {$top_x - 0.82}] [expr {$y0 - 5.4}] [expr {$top_x + 0.82}] [expr {$cap_bottom + 4.0}]
+    put_rect via5 [expr {$top_x - 0.31}] [expr {$y0 - 5.01}] [expr {$top_x + 0.31}] [expr {$y0 - 4.39}]
+}
+
+# port labels on the spines
+foreach port $ports {
+    lassign [dict get $spine_x $port] sx sw
+    lassign [dict get $span $port] lo hi
+    box [snap [expr {$sx - $sw / 2.0}]] [snap $lo] [snap [expr {$sx + $sw / 2.0}]] [snap [expr {$lo + 1.0}]]
+    label $port c metal4
+    port make
+}
+
+select top cell
+puts "vga1 bounding box: [box values]"
+gds write [file join $outdir vga1.gds]
+quit -noprompt
