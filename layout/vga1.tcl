@@ -119,6 +119,7 @@ set spine_width 0.3
 set power_spine 2.0
 set spine_space 0.5
 set channel_margin 1.0
+set ring_gap 0.6
 
 set root [pwd]
 set outdir [file join $root build layout]
@@ -141,13 +142,15 @@ proc put_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a cut of size 0.2 with its two metals 0.05 beyond it
-proc put_via {via below above x y} {
+# a cut of size 0.2, with pads long enough for the minimum metal area; the
+# upper pad of a via3 is no wider than the cut, so risers can sit 0.44 apart
+proc put_via {via below above x y {below_length 0.5}} {
     global cut
     set h [expr {$cut / 2}]
-    set m [expr {$h + 0.05}]
-    put_rect $below [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    put_rect $above [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    foreach layer [list $below $above] length [list $below_length 0.5] {
+        set half_w [expr {$layer eq "metal4" ? $h : $h + 0.05}]
+        put_rect $layer [expr {$x - $half_w}] [expr {$y - $length / 2}] [expr {$x + $half_w}] [expr {$y + $length / 2}]
+    }
     put_rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
@@ -193,15 +196,17 @@ proc place_mos {inst kind width length fingers nets x y} {
         add_pin $net [lindex $xs 0] $level
     }
 
-    # gate bar above the upper gate contacts
+    # gate bars over both rows of gate contacts
     set bar [expr {$cy + $half + 0.45}]
-    put_rect metal2 [lindex $columns 0] [expr {$bar - 0.15}] [lindex $columns end] [expr {$bar + 0.15}]
+    foreach level [list $bar [expr {$cy - $half - 0.45}]] {
+        put_rect metal2 [lindex $columns 0] [expr {$level - 0.15}] [lindex $columns end] [expr {$level + 0.15}]
+    }
     if {$fingers >= 2} {
         set gx [lindex $columns 2]
     } else {
         set gx $cx
     }
-    put_via via2 metal2 metal3 $gx $bar
+    put_via via2 metal2 metal3 $gx $bar 0.3
     add_pin $gate $gx $bar
 
     return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}]]
@@ -298,12 +303,12 @@ foreach row $rows {
                 dict set centre $inst $cx
                 set top [expr {max($top, $y + $dy)}]
                 if {$k < $units - 1} {
-                    set x [expr {$x + $dx}]
+                    set x [expr {$x + $dx + $ring_gap}]
                 }
             }
         }
         set top [expr {max($top, $y + $dy)}]
-        set x [expr {$x + $dx}]
+        set x [expr {$x + $dx + $ring_gap}]
     }
 
     # one track per net above the row, and an M4 riser from each pin
@@ -441,7 +446,7 @@ foreach side {n p} sense {-1 1} {
     set bottom_pin [expr {$cx - 0.25}]
     set top_pin [expr {$cx + 0.25}]
     set plate_x [expr {$cx + $sense * 3.0}]
-    set top_x [expr {$cx + $sense * 7.0}]
+    set top_x [expr {$cx + $sense * 5.0}]
     set plate_y [expr {$y0 - 1.0}]
     set top_y [expr {$y0 - 1.8}]
     foreach pin [lindex $channels 0 1] {
@@ -462,6 +467,7 @@ foreach side {n p} sense {-1 1} {
     put_via via3 metal3 metal4 $top_pin $top_y
 
     # bottom plate: a tab of M5 down to a via stack
+    put_rect metal4 [expr {$plate_x - 0.1}] [expr {$plate_y - 0.4}] [expr {$plate_x + 0.1}] [expr {$plate_y + 0.4}]
     put_via via3 metal3 metal4 $plate_x $plate_y
     put_via via4 metal4 metal5 $plate_x $plate_y
     put_rect metal5 [expr {$plate_x - 0.5}] [expr {$plate_y - 0.3}] [expr {$plate_x + 0.5}] [expr {$cap_bottom + 1.0}]
