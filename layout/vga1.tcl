@@ -121,12 +121,15 @@ set spine_space 0.5
 set channel_margin 1.0
 set ring_gap 0.6
 
+# offsets of the kit's generators: the space of a contact column between
+# two gates, and the centre of an rppd contact beyond the body
+set contact_column 0.38
+set res_contact 0.24
+
 set root [pwd]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
-# the generators name their cells from Tcl's random numbers
-random seed 1
 drc off
 load vga1 -silent
 box 0 0 0 0
@@ -168,6 +171,7 @@ proc add_pin {net x y} {
 # a transistor with its fingers strapped on M3 and its gates joined on M2;
 # x y is the lower left corner of its guard ring
 proc place_mos {inst kind width length fingers nets x y} {
+    global contact_column
     lassign $nets drain gate source
     set finger [expr {$width / double($fingers)}]
     box $x $y $x $y
@@ -175,7 +179,7 @@ proc place_mos {inst kind width length fingers nets x y} {
     lassign [fixed_box $inst] fx1 fy1 fx2 fy2
     set cx [expr {$x - $fx1}]
     set cy [expr {$y - $fy1}]
-    set pitch [expr {$length + 0.38}]
+    set pitch [expr {$length + $contact_column}]
     set half [expr {$finger / 2.0}]
 
     # drain and source straps, drains on the even contact columns
@@ -221,13 +225,14 @@ proc tie_ring {inst x y} {
 
 # one rppd unit; the top contact is pinned right of centre, the bottom one left
 proc place_res {inst width length nets x y} {
+    global res_contact
     lassign $nets top bottom
     box $x $y $x $y
     magic::gencell sg13g2::rppd $inst w $width l $length bar 0
     lassign [fixed_box $inst] fx1 fy1 fx2 fy2
     set cx [expr {$x - $fx1}]
     set cy [expr {$y - $fy1}]
-    set end [expr {$length / 2.0 + 0.24}]
+    set end [expr {$length / 2.0 + $res_contact}]
     put_via via2 metal2 metal3 [expr {$cx + 0.25}] [expr {$cy + $end}]
     put_via via2 metal2 metal3 [expr {$cx - 0.25}] [expr {$cy - $end}]
     add_pin $top [expr {$cx + 0.25}] [expr {$cy + $end}]
@@ -272,6 +277,9 @@ foreach row $rows {
                 set nets [list $net $net $net]
                 set inst dummy_${row_index}_[incr dummy_count]
             } elseif {$half ne ""} {
+                if {$fingers % 2} {
+                    error "$name has $fingers fingers, which do not split into two halves"
+                }
                 set width [expr {$width / 2.0}]
                 set fingers [expr {$fingers / 2}]
                 set inst ${name}_$half
@@ -330,7 +338,6 @@ foreach row $rows {
     set y [expr {$level + $channel_margin}]
     incr row_index
 }
-set height $y
 
 # spines left of the rows, one per net that leaves its row or is a port
 set rows_of [dict create]
@@ -349,7 +356,6 @@ foreach net [lsort [dict keys $rows_of]] {
     set x [expr {$x - $spine_space - $w}]
     dict set spine_x $net [list [expr {$x + $w / 2.0}] $w]
 }
-set left [expr {$x - 1.0}]
 
 # spine extents
 set span [dict create]
@@ -411,7 +417,6 @@ set cap_bottom [expr {$y0 + 0.5}]
 foreach side {n p} sense {-1 1} {
     set string xrg$side
     set cx [dict get $centre $string]
-    set plate_net [expr {$side eq "p" ? "inps" : "inns"}]
 
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim xcg$side w $unit_w l $unit_l nx $cap_nx ny $cap_ny
@@ -473,8 +478,8 @@ foreach side {n p} sense {-1 1} {
     put_rect metal5 [expr {$plate_x - 0.5}] [expr {$plate_y - 0.3}] [expr {$plate_x + 0.5}] [expr {$cap_bottom + 1.0}]
 
     # top plate: TopMetal1 down to a TopVia1 on an M5 pad
-    put_via via3 metal3 metal4 $top_x $top_y
     put_rect metal4 [expr {$top_x - 0.15}] [expr {$y0 - 3.55}] [expr {$top_x + 0.15}] $top_y
+    put_via via3 metal3 metal4 $top_x $top_y
     put_via via4 metal4 metal5 $top_x [expr {$y0 - 3.4}]
     put_rect metal5 [expr {$top_x - 0.5}] [expr {$y0 - 5.25}] [expr {$top_x + 0.5}] [expr {$y0 - 3.15}]
     put_rect metal6 [expr {$top_x - 0.82}] [expr {$y0 - 5.4}] [expr {$top_x + 0.82}] [expr {$cap_bottom + 4.0}]
