@@ -86,22 +86,27 @@ set devices [dict create \
     xrpn  {rppd pout_degeneration {vdd pn}} \
 ]
 
-# rows from the bottom up; NAME/a and NAME/b are the halves of a quad member,
-# dummy:SIZE is a dummy of that size tied to its supply
-set rows {
-    {dummy:degeneration xdgp xdkp xdkn xdgn dummy:degeneration
-     dummy:load_string xrlp1 xrln1 xrln2 xrlp2 dummy:load_string
-     xrg xrl xrr
-     dummy:gm_string xrgn dummy:gm_string xrgp dummy:gm_string
-     xrcg xrcl xrpd xrpp xrpn}
+# rows from the bottom up, in two columns over a row of resistors; NAME/a and
+# NAME/b are the halves of a quad member, dummy:SIZE is a dummy of that size
+# tied to its supply
+set bottom_row {
+    dummy:degeneration xdgp xdkp xdkn xdgn dummy:degeneration
+    dummy:load_string xrlp1 xrln1 xrln2 xrlp2 dummy:load_string
+    xrg xrl xrr
+    dummy:gm_string xrgn dummy:gm_string xrgp dummy:gm_string
+    xrcg xrcl xrpd xrpp xrpn
+}
+set left_rows {
     {dummy:sink xsgp xsgn xklp xkln dummy:sink xncg xncl xrf dummy:fixed}
     {dummy:gm xg1/a xg2/a xg3/a xg4/a dummy:gm}
     {dummy:gm xg4/b xg3/b xg2/b xg1/b dummy:gm}
     {dummy:gm_cascode xcap/a xcan/a xcan/b xcap/b dummy:gm_cascode}
+    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica}
+}
+set right_rows {
     {dummy:load xl1/a xl2/a xl3/a xl4/a dummy:load}
     {dummy:load xl4/b xl3/b xl2/b xl1/b dummy:load}
     {dummy:load_cascode xclp/a xcln/a xcln/b xclp/b dummy:load_cascode}
-    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica}
     {dummy:source xslp xsln xpcg xpcl dummy:source xpd dummy:pdiode}
     {dummy:pout xpp/a xpn/a xpn/b xpp/b dummy:pout}
 }
@@ -120,6 +125,7 @@ set power_spine 2.0
 set spine_space 0.5
 set channel_margin 1.0
 set ring_gap 0.6
+set column_gap 3.0
 
 # offsets of the kit's generators: the space of a contact column between
 # two gates, and the centre of an rppd contact beyond the body
@@ -246,18 +252,33 @@ dict for {name device} $devices {
     dict set kind_of [lindex $device 1] [lindex $device 0]
 }
 
-# placement, one row at a time, each followed by its channel of M3 tracks
-set channels {}
-set centre [dict create]
-set y 0.0
-set row_base {}
-set row_index 0
-foreach row $rows {
-    set pins {}
-    set x 0.0
+# nets of a row, before it is placed
+proc row_nets {entries} {
+    global devices res_size kind_of
+    set nets {}
+    foreach entry $entries {
+        if {[string match dummy:* $entry]} {
+            set size [string range $entry 6 end]
+            lappend nets [expr {[dict get $kind_of $size] eq "pmos" ? "vdd" : "vss"}]
+            continue
+        }
+        set name [lindex [regexp -inline -all {[^/]+} $entry] 0]
+        lassign [dict get $devices $name] kind size device_nets
+        lappend nets {*}$device_nets
+        if {$kind eq "rppd"} {
+            for {set k 1} {$k < [lindex [dict get $res_size $size] 2]} {incr k} {
+                lappend nets ${name}_$k
+            }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# places one row with its lower left corner at x y; gives its top and right edge
+proc place_row {entries x y} {
+    global devices mos_size res_size kind_of ring_gap centre dummy_count
     set top $y
-    lappend row_base $y
-    foreach entry $row {
+    foreach entry $entries {
         set half ""
         if {[string match dummy:* $entry]} {
             set size [string range $entry 6 end]
@@ -275,7 +296,7 @@ foreach row $rows {
                 set width [expr {$width / double($fingers)}]
                 set fingers 1
                 set nets [list $net $net $net]
-                set inst dummy_${row_index}_[incr dummy_count]
+                set inst dummy_[incr dummy_count]
             } elseif {$half ne ""} {
                 if {$fingers % 2} {
                     error "$name has $fingers fingers, which do not split into two halves"
@@ -296,7 +317,7 @@ foreach row $rows {
             if {$dummy} {
                 set nodes {vss vss}
                 set units 1
-                set base dummy_${row_index}_[incr dummy_count]
+                set base dummy_[incr dummy_count]
             } else {
                 set nodes [list [lindex $nets 0]]
                 for {set k 1} {$k < $units} {incr k} {
@@ -309,7 +330,6 @@ foreach row $rows {
                 set inst [expr {$units > 1 ? "${base}_u$k" : $base}]
                 lassign [place_res $inst $width $unit [lrange $nodes $k [expr {$k + 1}]] $x $y] dx dy cx
                 dict set centre $inst $cx
-                set top [expr {max($top, $y + $dy)}]
                 if {$k < $units - 1} {
                     set x [expr {$x + $dx + $ring_gap}]
                 }
@@ -318,12 +338,16 @@ foreach row $rows {
         set top [expr {max($top, $y + $dy)}]
         set x [expr {$x + $dx + $ring_gap}]
     }
+    return [list $top [expr {$x - $ring_gap}]]
+}
 
-    # one track per net above the row, and an M4 riser from each pin
-    set nets_here [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+# one M3 track per net above a row, and an M4 riser from each pin to its track;
+# gives the tracks and the top of the channel
+proc make_channel {nets top} {
+    global pins power power_width track_width track_space channel_margin
     set level [expr {$top + $channel_margin}]
     set tracks [dict create]
-    foreach net $nets_here {
+    foreach net [lsort -unique [concat $nets [lmap pin $pins {lindex $pin 0}]]] {
         set w [expr {$net in $power ? $power_width : $track_width}]
         dict set tracks $net [expr {$level + $w / 2.0}]
         set level [expr {$level + $w + $track_space}]
@@ -334,57 +358,95 @@ foreach row $rows {
         put_rect metal4 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
         put_via via3 metal3 metal4 $px $py
     }
-    lappend channels [list $tracks $pins]
-    set y [expr {$level + $channel_margin}]
-    incr row_index
+    return [list $tracks [expr {$level + $channel_margin}]]
 }
 
-# spines left of the rows, one per net that leaves its row or is a port
-set rows_of [dict create]
+# nets that both columns use meet on the bottom row's tracks
+set centre [dict create]
+set dummy_count 0
+set left_nets [concat {*}[lmap row $left_rows {row_nets $row}]]
+set right_nets [concat {*}[lmap row $right_rows {row_nets $row}]]
+set shared [lsort -unique [lmap net $left_nets {expr {$net in $right_nets ? $net : [continue]}}]]
+
+# bottom row, then the left column, then the right column beside it
+set channels {}
+set pins {}
+lassign [place_row $bottom_row 0.0 0.0] top bottom_right
+lassign [make_channel $shared $top] tracks y
+lappend channels [list bottom $tracks $pins]
+set bottom_pins $pins
+set column_base $y
+
+set left_right 0.0
+foreach row $left_rows {
+    set pins {}
+    lassign [place_row $row 0.0 $y] top right
+    set left_right [expr {max($left_right, $right)}]
+    lassign [make_channel {} $top] tracks y
+    lappend channels [list left $tracks $pins]
+}
+set right_x [expr {$left_right + $column_gap}]
+set right_right $bottom_right
+set y $column_base
+foreach row $right_rows {
+    set pins {}
+    lassign [place_row $row $right_x $y] top right
+    set right_right [expr {max($right_right, $right)}]
+    lassign [make_channel {} $top] tracks y
+    lappend channels [list right $tracks $pins]
+}
+
+# spines beside the columns, one per net that leaves its row or is a port;
+# the bottom row's tracks reach the spines on both sides
+set count [dict create]
 foreach channel $channels {
-    foreach net [dict keys [lindex $channel 0]] {
-        dict lappend rows_of $net 1
+    lassign $channel side tracks
+    foreach net [dict keys $tracks] {
+        dict lappend count $net $side
     }
 }
 set spine_x [dict create]
-set x -1.0
-foreach net [lsort [dict keys $rows_of]] {
-    if {[llength [dict get $rows_of $net]] < 2 && $net ni $ports} {
-        continue
-    }
+set left_x -1.0
+set far_x [expr {$right_right + 1.0}]
+foreach net [lsort [dict keys $count]] {
+    set sides [dict get $count $net]
     set w [expr {$net in $power ? $power_spine : $spine_width}]
-    set x [expr {$x - $spine_space - $w}]
-    dict set spine_x $net [list [expr {$x + $w / 2.0}] $w]
-}
-
-# spine extents
-set span [dict create]
-foreach channel $channels {
-    dict for {net ty} [lindex $channel 0] {
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] lo hi
-            dict set span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
-        } else {
-            dict set span $net [list $ty $ty]
-        }
+    set many [expr {[llength $sides] > 1 || $net in $ports}]
+    if {$many && ("left" in $sides || "right" ni $sides)} {
+        set left_x [expr {$left_x - $spine_space - $w}]
+        dict set spine_x $net,left [list [expr {$left_x + $w / 2.0}] $w]
+    }
+    if {$many && "right" in $sides} {
+        dict set spine_x $net,right [list [expr {$far_x + $spine_space + $w / 2.0}] $w]
+        set far_x [expr {$far_x + $spine_space + $w}]
     }
 }
 
 # tracks, then spines, then the cuts between them, so that no paint covers a cut
 set joints {}
+set span [dict create]
 foreach channel $channels {
-    lassign $channel tracks pins
+    lassign $channel side tracks pins
     dict for {net ty} $tracks {
         set w [expr {$net in $power ? $power_width : $track_width}]
         set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $spine_x $net]} {
-            lassign [dict get $spine_x $net] sx sw
-            set x1 [expr {min($x1, $sx - $sw / 2.0)}]
+        foreach spine_side {left right} {
+            if {$side ni [list bottom $spine_side] || ![dict exists $spine_x $net,$spine_side]} {
+                continue
+            }
+            lassign [dict get $spine_x $net,$spine_side] sx sw
+            lappend xs [expr {$sx - $sw / 2.0 + 0.15}] [expr {$sx + $sw / 2.0 - 0.15}]
             set h [expr {min($sw, $w) / 2.0 - 0.05}]
             lappend joints [list [expr {$sx - ($sw / 2.0 - 0.05)}] [expr {$ty - $h}] [expr {$sx + ($sw / 2.0 - 0.05)}] [expr {$ty + $h}]]
+            if {[dict exists $span $net,$spine_side]} {
+                lassign [dict get $span $net,$spine_side] lo hi
+                dict set span $net,$spine_side [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+            } else {
+                dict set span $net,$spine_side [list $ty $ty]
+            }
         }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
         put_rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $w / 2.0}] [expr {$x2 + 0.15}] [expr {$ty + $w / 2.0}]
         foreach pin $pins {
             lassign $pin pin_net px py
@@ -394,13 +456,13 @@ foreach channel $channels {
         }
     }
 }
-dict for {net spine} $spine_x {
+dict for {key spine} $spine_x {
     lassign $spine sx sw
-    lassign [dict get $span $net] lo hi
+    lassign [dict get $span $key] lo hi
     set lo [expr {$lo - 1.0}]
     set hi [expr {max($hi + 1.0, $lo + 4.0)}]
     put_rect metal4 [expr {$sx - $sw / 2.0}] $lo [expr {$sx + $sw / 2.0}] $hi
-    dict set span $net [list $lo $hi]
+    dict set span $key [list $lo $hi]
 }
 foreach joint $joints {
     put_rect via3 {*}$joint
@@ -412,7 +474,7 @@ lassign $cap_size cap_w cap_l
 lassign $cap_array cap_nx cap_ny
 set unit_w [expr {$cap_w / double($cap_nx)}]
 set unit_l [expr {$cap_l / double($cap_ny)}]
-set y0 [lindex $row_base 0]
+set y0 0.0
 set cap_bottom [expr {$y0 + 0.5}]
 foreach side {n p} sense {-1 1} {
     set string xrg$side
@@ -454,7 +516,7 @@ foreach side {n p} sense {-1 1} {
     set top_x [expr {$cx + $sense * 5.0}]
     set plate_y [expr {$y0 - 1.0}]
     set top_y [expr {$y0 - 1.8}]
-    foreach pin [lindex $channels 0 1] {
+    foreach pin $bottom_pins {
         lassign $pin net px py
         if {abs($px - $bottom_pin) < 0.001} {
             set bottom_end $py
@@ -488,8 +550,9 @@ foreach side {n p} sense {-1 1} {
 
 # port labels on the spines
 foreach port $ports {
-    lassign [dict get $spine_x $port] sx sw
-    lassign [dict get $span $port] lo hi
+    set key [expr {[dict exists $spine_x $port,left] ? "$port,left" : "$port,right"}]
+    lassign [dict get $spine_x $key] sx sw
+    lassign [dict get $span $key] lo hi
     box [snap [expr {$sx - $sw / 2.0}]] [snap $lo] [snap [expr {$sx + $sw / 2.0}]] [snap [expr {$lo + 1.0}]]
     label $port c metal4
     port make
