@@ -86,6 +86,13 @@ set devices [dict create \
     xrpn  {rppd pout_degeneration {vdd pn}} \
 ]
 
+# bypass caps: the string each one sits across, its top and bottom plate nets;
+# the first lies left of its string, the second right
+set bypass {
+    xcgn {xrgn inn inns}
+    xcgp {xrgp inp inps}
+}
+
 # rows from the bottom up, in two columns over a row of resistors; NAME/a and
 # NAME/b are the halves of a quad member, dummy:SIZE is a dummy of that size
 # tied to its supply
@@ -476,25 +483,38 @@ set unit_w [expr {$cap_w / double($cap_nx)}]
 set unit_l [expr {$cap_l / double($cap_ny)}]
 set y0 0.0
 set cap_bottom [expr {$y0 + 0.5}]
-foreach side {n p} sense {-1 1} {
-    set string xrg$side
-    set cx [dict get $centre $string]
+foreach {cap string_nets} $bypass sense {-1 1} {
+    lassign $string_nets string top_net plate_net
+    set xs [dict values [dict filter $centre key $string ${string}_u*]]
+    set near [expr {$sense > 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+    set far [expr {$sense > 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+    foreach pin $bottom_pins {
+        lassign $pin net px py
+        if {abs($px - $near) > abs($far - $near) + 0.5} {
+            continue
+        }
+        if {$net eq $plate_net} {
+            lassign [list $px $py] bottom_pin bottom_end
+        } elseif {$net eq $top_net} {
+            lassign [list $px $py] top_pin top_end
+        }
+    }
 
     box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim xcg$side w $unit_w l $unit_l nx $cap_nx ny $cap_ny
-    select cell xcg$side
+    magic::gencell sg13g2::cap_cmim $cap w $unit_w l $unit_l nx $cap_nx ny $cap_ny
+    select cell $cap
     lassign [box values] bx1 by1 bx2 by2
     select clear
     if {$sense > 0} {
-        set cap_x [expr {$cx - 1.5}]
+        set cap_x [expr {$near - 1.5}]
     } else {
-        set cap_x [expr {$cx + 1.5 - ($bx2 - $bx1)}]
+        set cap_x [expr {$near + 1.5 - ($bx2 - $bx1)}]
     }
-    select cell xcg$side
+    select cell $cap
     delete
     box [snap [expr {$cap_x - $bx1}]] [snap [expr {$cap_bottom - $by1}]] \
         [snap [expr {$cap_x - $bx1}]] [snap [expr {$cap_bottom - $by1}]]
-    magic::gencell sg13g2::cap_cmim xcg$side w $unit_w l $unit_l nx $cap_nx ny $cap_ny
+    magic::gencell sg13g2::cap_cmim $cap w $unit_w l $unit_l nx $cap_nx ny $cap_ny
     select clear
 
     # the generator joins the units of a column only, so bridge the columns
@@ -510,20 +530,10 @@ foreach side {n p} sense {-1 1} {
     }
 
     # risers of the string continue below the row
-    set bottom_pin [expr {$cx - 0.25}]
-    set top_pin [expr {$cx + 0.25}]
-    set plate_x [expr {$cx + $sense * 3.0}]
-    set top_x [expr {$cx + $sense * 5.0}]
+    set plate_x [expr {$far + $sense * 3.0}]
+    set top_x [expr {$far + $sense * 5.0}]
     set plate_y [expr {$y0 - 1.0}]
     set top_y [expr {$y0 - 1.8}]
-    foreach pin $bottom_pins {
-        lassign $pin net px py
-        if {abs($px - $bottom_pin) < 0.001} {
-            set bottom_end $py
-        } elseif {abs($px - $top_pin) < 0.001} {
-            set top_end $py
-        }
-    }
     put_rect metal4 [expr {$bottom_pin - 0.1}] [expr {$plate_y - 0.15}] [expr {$bottom_pin + 0.1}] $bottom_end
     put_rect metal4 [expr {$top_pin - 0.1}] [expr {$top_y - 0.15}] [expr {$top_pin + 0.1}] $top_end
     put_via via3 metal3 metal4 $bottom_pin $bottom_end
