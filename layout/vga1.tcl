@@ -86,16 +86,16 @@ set devices [dict create \
     xrpn  {rppd pout_degeneration {vdd pn}} \
 ]
 
-# bypass caps: the string each one sits across, its top and bottom plate nets;
-# the first lies left of its string, the second right
+# bypass caps with the string under each, and the top and bottom plate nets
+# (the first cap is placed left of its string, the second right)
 set bypass {
     xcgn {xrgn inn inns}
     xcgp {xrgp inp inps}
 }
 
-# rows from the bottom up, in two columns over a row of resistors; NAME/a and
-# NAME/b are the halves of a quad member, dummy:SIZE is a dummy of that size
-# tied to its supply
+# rows from the bottom up, in two columns over a row of resistors
+# (NAME/a and NAME/b are the halves of a quad member, and dummy:SIZE is a
+# dummy of that size tied to its supply)
 set bottom_row {
     dummy:degeneration xdgp xdkp xdkn xdgn dummy:degeneration
     dummy:load_string xrlp1 xrln1 xrln2 xrlp2 dummy:load_string
@@ -158,8 +158,8 @@ proc put_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a cut of size 0.2, with pads long enough for the minimum metal area; the
-# upper pad of a via3 is no wider than the cut, so risers can sit 0.44 apart
+# Pads are 0.5 um long to meet the minimum metal area. The upper pad of a
+# via3 is no wider than the cut, so that risers can sit 0.44 um apart.
 proc put_via {via below above x y {below_length 0.5}} {
     global cut
     set h [expr {$cut / 2}]
@@ -181,8 +181,7 @@ proc add_pin {net x y} {
     lappend pins [list $net $x $y]
 }
 
-# a transistor with its fingers strapped on M3 and its gates joined on M2;
-# x y is the lower left corner of its guard ring
+# a transistor at the lower left corner of its guard ring
 proc place_mos {inst kind width length fingers nets x y} {
     global contact_column
     lassign $nets drain gate source
@@ -236,7 +235,7 @@ proc tie_ring {inst x y} {
     put_rect metal1 $x [expr {$cy - 0.15}] [expr {$x + 0.6}] [expr {$cy + 0.15}]
 }
 
-# one rppd unit; the top contact is pinned right of centre, the bottom one left
+# an rppd unit, top contact pinned right of centre and bottom contact left
 proc place_res {inst width length nets x y} {
     global res_contact
     lassign $nets top bottom
@@ -281,7 +280,7 @@ proc row_nets {entries} {
     return [lsort -unique $nets]
 }
 
-# places one row with its lower left corner at x y; gives its top and right edge
+# a row from its lower left corner, giving its top and right edge
 proc place_row {entries x y} {
     global devices mos_size res_size kind_of ring_gap centre dummy_count
     set top $y
@@ -348,8 +347,7 @@ proc place_row {entries x y} {
     return [list $top [expr {$x - $ring_gap}]]
 }
 
-# one M3 track per net above a row, and an M4 riser from each pin to its track;
-# gives the tracks and the top of the channel
+# channel of M3 tracks above a row, one per net, with M4 risers from the pins
 proc make_channel {nets top} {
     global pins power power_width track_width track_space channel_margin
     set level [expr {$top + $channel_margin}]
@@ -403,8 +401,8 @@ foreach row $right_rows {
     lappend channels [list right $tracks $pins]
 }
 
-# spines beside the columns, one per net that leaves its row or is a port;
-# the bottom row's tracks reach the spines on both sides
+# M4 spines beside the columns for nets that leave their row and for ports
+# (the bottom row's tracks reach the spines on both sides)
 set count [dict create]
 foreach channel $channels {
     lassign $channel side tracks
@@ -429,7 +427,8 @@ foreach net [lsort [dict keys $count]] {
     }
 }
 
-# tracks, then spines, then the cuts between them, so that no paint covers a cut
+# Tracks and spines are painted before the cuts between them, so that no
+# later paint lands on a cut.
 set joints {}
 set span [dict create]
 foreach channel $channels {
@@ -475,8 +474,7 @@ foreach joint $joints {
     put_rect via3 {*}$joint
 }
 
-# bypass caps across the gm strings: bottom plate on the shifted gate,
-# top plate on the input, reached from each string's own risers below the row
+# bypass caps over the gm strings, wired from the strings' risers below the row
 lassign $cap_size cap_w cap_l
 lassign $cap_array cap_nx cap_ny
 set unit_w [expr {$cap_w / double($cap_nx)}]
