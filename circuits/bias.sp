@@ -1,28 +1,68 @@
 .subckt bias vdd vss iref vcm vcal vmid vpr nb pb
 
 * iref input
-* self-cascode pairs keep the copy at the diode's current although v(pb) sits above v(iref)
-xmin  iref iref inm vss sg13_lv_nmos w=8u l=2u   $ upper half of self-cascode, w/l 4x lower
-xminl inm  iref vss vss sg13_lv_nmos w=2u l=2u   $ unit current density at 10 uA
-xmcp  pb   iref cpm vss sg13_lv_nmos w=8u l=2u   $ copy of the input pair
-xmcpl cpm  iref vss vss sg13_lv_nmos w=2u l=2u   $ copy of the input pair
+* iref flows straight into 40k of units drawn like the 60k bandgap resistor, so the pin sits at vcal = 0.4 V with no copy in between
+xri1 iref vss  vss rppd w=1u l=233.2u b=0        $ one unit beside two in series, 40k
+xri2 iref ric  vss rppd w=1u l=233.2u b=0
+xri3 ric  vss  vss rppd w=1u l=233.2u b=0
+xrcal iref vcal vss rppd w=1u l=3.9u b=0         $ carries no current, joins the tap to its port
 
-* unit gates
-xmpb  pb pb vdd vdd sg13_lv_pmos w=6u l=2u       $ pmos unit diode, 10 uA
-xmpn  nb pb vdd vdd sg13_lv_pmos w=6u l=2u       $ unit copy into the nmos diode
-xmnb  nb nb vss vss sg13_lv_nmos w=2u l=2u       $ nmos unit diode, 10 uA
-cnb nb vss 100f                                  $ nb net runs to every block
+* pb regulator and mid tap
+* a loop sets the pb diode current so that its unit copy holds the replica network at the pin voltage, so vmid is 11/16 of vcal
+xr16 rep r15 vss rppd w=1u l=9.43u b=0          $ sixteen 2.5k units, 40k with vmid at 11 of them
+xr15 r15 r14 vss rppd w=1u l=9.43u b=0
+xr14 r14 r13 vss rppd w=1u l=9.43u b=0
+xr13 r13 r12 vss rppd w=1u l=9.43u b=0
+xr12 r12 vmid vss rppd w=1u l=9.43u b=0
+xr11 vmid r10 vss rppd w=1u l=9.43u b=0
+xr10 r10 r9 vss rppd w=1u l=9.43u b=0
+xr9  r9  r8 vss rppd w=1u l=9.43u b=0
+xr8  r8  r7 vss rppd w=1u l=9.43u b=0
+xr7  r7  r6 vss rppd w=1u l=9.43u b=0
+xr6  r6  r5 vss rppd w=1u l=9.43u b=0
+xr5  r5  r4 vss rppd w=1u l=9.43u b=0
+xr4  r4  r3 vss rppd w=1u l=9.43u b=0
+xr3  r3  r2 vss rppd w=1u l=9.43u b=0
+xr2  r2  r1 vss rppd w=1u l=9.43u b=0
+xr1  r1  vss vss rppd w=1u l=9.43u b=0
+xmp  rep  pb   vdd vdd sg13_lv_pmos w=6u l=2u
+xat  at   vdd  vss rppd w=1u l=389u b=0          $ 100k tail feed, needs no bias to start
+xa1  ad   iref at  vdd sg13_lv_pmos w=16u l=4u
+xa2  ao   rep  at  vdd sg13_lv_pmos w=16u l=4u
+xa3  ad   ad   a3   vss sg13_lv_nmos w=8u l=8u ng=4 $ self-cascode mirror
+xa5  a3   ad   vss  vss sg13_lv_nmos w=2u l=8u
+xa4  ao   ad   a4   vss sg13_lv_nmos w=8u l=8u ng=4
+xa6  a4   ad   vss  vss sg13_lv_nmos w=2u l=8u
+xcao ao   vss  cap_cmim w=36u l=36u              $ 2 pF, dominant pole of the regulator
+xmn  pb   ao   vss  vss sg13_lv_nmos w=2u l=2u
+xmpb pb   pb   vdd  vdd sg13_lv_pmos w=6u l=2u   $ pmos unit diode, 10 uA
 cpb pb vdd 100f                                  $ pb net runs to every block
 
-* vcm string
-* vcm has its own string so that a load on the output pin does not move the control taps
-xmpc  vcm pb vdd vdd sg13_lv_pmos w=6u l=2u      $ unit, 10 uA
-xrcm  vcm vss vss rppd w=1u l=241u               $ 62 kohm, 0.62 V at 10 uA
+* nb unit
+xmpn nb  pb   vdd vdd sg13_lv_pmos w=6u l=2u
+xmnb nb  nb   vss vss sg13_lv_nmos w=2u l=2u     $ nmos unit diode, 10 uA
+cnb nb vss 100f                                  $ nb net runs to every block
 
-* control and reset taps
-xmpt  vpr pb vdd vdd sg13_lv_pmos w=6u l=2u      $ unit, 10 uA
-xrt3  vpr  vcal vss rppd w=1u l=91.58u           $ 23.6 kohm
-xrt2  vcal vmid vss rppd w=1u l=31.82u           $ 8.3 kohm
-xrt1  vmid vss  vss rppd w=1u l=70.31u           $ 18.27 kohm, vc/3 at 0.55 V after the 10 kohm source
+* reset tap
+xpt  vpr  pb   vdd vdd sg13_lv_pmos w=6u l=2u
+xrp1 vpr  rp1  vss rppd w=1u l=97u b=0           $ two 25k units, 0.5 V
+xrp2 rp1  vss  vss rppd w=1u l=97u b=0
+
+* vcm replica, vgs at 1 uA per 4.5u finger plus 0.24 V
+xpv  vrep pb   vdd vdd sg13_lv_pmos w=6u l=2u
+xrv1 vrep rv1 vss rppd w=1u l=23u b=0            $ four 6k units, 0.24 V at 10 uA
+xrv2 rv1  rv2 vss rppd w=1u l=23u b=0
+xrv3 rv2  rv3 vss rppd w=1u l=23u b=0
+xrv4 rv3  vd  vss rppd w=1u l=23u b=0
+xdv  vd   vd  vss vss sg13_lv_nmos w=45u l=2u ng=10 $ ten 4.5u fingers at 10 uA
+
+* vcm buffer
+* the input pair runs at the replica's density, so the tail keeps about 0.24 V
+xot  tn   nb   vss vss sg13_lv_nmos w=4u l=2u ng=2  $ two units, 20 uA
+xo1  o1   vrep tn  vss sg13_lv_nmos w=45u l=2u ng=10
+xo2  vcm  vcm  tn  vss sg13_lv_nmos w=45u l=2u ng=10
+xol1 o1   o1   vdd vdd sg13_lv_pmos w=6u l=2u
+xol2 vcm  o1   vdd vdd sg13_lv_pmos w=6u l=2u
+xcv  vcm  vss  cap_cmim w=26u l=26u              $ 1 pF, holds the follower against the pin load
 
 .ends bias

@@ -12,6 +12,7 @@ xra am vss vss rppd w=1u l=231u                ; 60k, 0.5 V output common mode a
 xrb ap vss vss rppd w=1u l=231u                ; same
 cam am vss 10f                                 ; run to the latch
 cap ap vss 10f                                 ; same
+xcf am ap cap_cmim w=21u l=21u                 ; 0.66 pF across the 60k loads, 2 MHz pole against the chain's wideband noise
 
 * strongarm latch, resets while clk is low
 xlt tn clk vss vss sg13_lv_nmos w=4u l=0.13u   ; fast tail

@@ -18,8 +18,9 @@ xnb nb nb vss vss sg13_lv_nmos w=2u l=2u
 ipb pb vss 10u
 xpb pb pb vdd vdd sg13_lv_pmos w=6u l=2u
 
-* +0.5 mV to 2 us, -0.5 mV to 4 us, then -4 mV to +4 mV over 80 us
-vd d 0 pwl(0 0.5m 2u 0.5m 2.01u -0.5m 4u -0.5m 4.01u -4m 84u 4m 90u 4m)
+* +50 mV to 2.1 us, -0.5 mV to 4 us, then -4 mV to +4 mV over 80 us
+* the step lands 490 ns ahead of the next evaluating edge, as a new trial code does
+vd d 0 pwl(0 50m 2.1u 50m 2.11u -0.5m 4u -0.5m 4.01u -4m 84u 4m 90u 4m)
 esp sp 0 vol='vcm+v(d)/2'
 esn sn 0 vol='vcm-v(d)/2'
 
@@ -39,6 +40,7 @@ set num_threads=1
 save v(dec) v(d) v(inp) v(sp) v(clk) i(vdda)
 tran 0.5n 90u
 meas tran dec_plus find v(dec) at=1.85u
+meas tran dec_step find v(dec) at=2.85u
 meas tran dec_minus find v(dec) at=3.85u
 meas tran tsw when v(dec)=0.6 rise=1 from=4.1u
 meas tran offset find v(d) at=tsw
@@ -50,6 +52,6 @@ meas tran ioff avg i(vdda) from=88u to=89u
 let offset_mv = offset*1e3
 let ion_ua = -ion*1e6
 let ioff_ua = -ioff*1e6
-print dec_plus dec_minus offset_mv ion_ua ioff_ua kick_max kick_min
+print dec_plus dec_step dec_minus offset_mv ion_ua ioff_ua kick_max kick_min
 .endc
 .end
