@@ -76,11 +76,13 @@ let offset_before_mv = 1000 * abs(cross_mid) * gain_dc
 let span_up_mv = 1000 * (cross_mid - cross_top)
 let span_down_mv = 1000 * (cross_bottom - cross_mid)
 let dac_span_mv = (span_up_mv + span_down_mv) / 2 - abs(span_up_mv - span_down_mv) / 2
+let dac_span_max_mv = (span_up_mv + span_down_mv) / 2 + abs(span_up_mv - span_down_mv) / 2
 print gain_dc
 print input_offset_mv
 print offset_before_mv
 print span_up_mv
 print span_down_mv
 print dac_span_mv
+print dac_span_max_mv
 .endc
 .end

@@ -1,38 +1,73 @@
 .subckt offset_dac vdd vss outp outn b7 b6 b5 b4 b3 b2 b1 b0 rnd bgp vcm nb pb
 
-* replica gm quad, 1/36 of the vga1 quad
-* input common mode sits near 0.72 V rather than vcm so the nb tail keeps its headroom; the quad's differential gm does not depend on it
-xq1 ra ua qs vss sg13_lv_nmos w=1u l=2u    ; 36u/36 at the vga1 L and density
-xq2 ra la qs vss sg13_lv_nmos w=1u l=2u    ; 36u/36
-xq3 rb ub qs vss sg13_lv_nmos w=1u l=2u    ; 36u/36
-xq4 rb lb qs vss sg13_lv_nmos w=1u l=2u    ; 36u/36
-xqt qs nb vss vss sg13_lv_nmos w=2u l=2u   ; one unit, 360u/36 tail
+* replica gm quad, one vga1 finger per device
+* it runs at vga1's own gate level and density, since a tail at a fixed current tracked vga1's gm only to 20 % at cold
+xq1 ra ua qs vss sg13_lv_nmos w=4.5u l=2u
+xq2 ra la qs vss sg13_lv_nmos w=4.5u l=2u
+xq3 rb ub qs vss sg13_lv_nmos w=4.5u l=2u
+xq4 rb lb qs vss sg13_lv_nmos w=4.5u l=2u
+xqs1 qs q1 vss rppd w=4u l=5.2u b=0          $ eight of vga1's 350 ohm units
+xqs2 q1 q2 vss rppd w=4u l=5.2u b=0
+xqs3 q2 q3 vss rppd w=4u l=5.2u b=0
+xqs4 q3 q4 vss rppd w=4u l=5.2u b=0
+xqs5 q4 q5 vss rppd w=4u l=5.2u b=0
+xqs6 q5 q6 vss rppd w=4u l=5.2u b=0
+xqs7 q6 q7 vss rppd w=4u l=5.2u b=0
+xqs8 q7 vss vss rppd w=4u l=5.2u b=0
 
-* fixed reference, 5 uA from pb through rppd
-* the string feed mismatch flows through rref, so the reference current is kept well above the string current
-xpr ua pb vdd vdd sg13_lv_pmos w=3u l=2u   ; half unit, 5 uA
-xrref ua ub vss rppd w=0.5u l=36.9u        ; 96 mV at 5 uA
-xrbot ub vss vss rhigh w=0.5u l=51.5u      ; sets the replica common mode only
+* drive, 67 mV as a unit current through 6.7k
+* the feeds' mismatch flows through xrd, so the drive current is kept at a full unit
+xpr ua pb vdd vdd sg13_lv_pmos w=6u l=2u
+xrd ua ub vss rppd w=1u l=25.6u b=0
+xrbot ub vcm vss rppd w=1u l=3.9u b=0          $ ties the drive to vcm
+xnd ub nb vss vss sg13_lv_nmos w=2u l=2u       $ returns the drive current, so vcm carries only the mismatch
 
-* level-shift strings, same VBG as vga1
-xsna lb bgp vss vss sg13_lv_nmos w=0.5u l=2u ; quarter unit sink, Ib(1+x)/4
-xsnb la bgp vss vss sg13_lv_nmos w=0.5u l=2u ; quarter unit sink
-xrga ua lb vss rppd w=0.5u l=98.5u         ; 4 x 12.8k at a quarter of the current
-xrgb ub la vss rppd w=0.5u l=98.5u         ; 4 x 12.8k
-xsnr sp bgp vss vss sg13_lv_nmos w=0.5u l=2u ; feeds the pmos copy of the string current
-xspd sp sp vdd vdd sg13_lv_pmos w=2u l=2u  ; diode for the string feeds
-xspa ua sp vdd vdd sg13_lv_pmos w=2u l=2u  ; feeds string a so rref carries only the reference
-xspb ub sp vdd vdd sg13_lv_pmos w=2u l=2u  ; feeds string b
+* level-shift strings, vga1's VBG at a quarter of its current
+xsna1 lb bgp sa1 vss sg13_lv_nmos w=2u l=2u     $ quarter sink, four stacked units over four 5k units
+xsna2 sa1 bgp sa2 vss sg13_lv_nmos w=2u l=2u
+xsna3 sa2 bgp sa3 vss sg13_lv_nmos w=2u l=2u
+xsna4 sa3 bgp sna vss sg13_lv_nmos w=2u l=2u
+xdna1 sna dna1 vss rppd w=1u l=19.3u b=0
+xdna2 dna1 dna2 vss rppd w=1u l=19.3u b=0
+xdna3 dna2 dna3 vss rppd w=1u l=19.3u b=0
+xdna4 dna3 vss vss rppd w=1u l=19.3u b=0
+xsnb1 la bgp sb1 vss sg13_lv_nmos w=2u l=2u
+xsnb2 sb1 bgp sb2 vss sg13_lv_nmos w=2u l=2u
+xsnb3 sb2 bgp sb3 vss sg13_lv_nmos w=2u l=2u
+xsnb4 sb3 bgp snb vss sg13_lv_nmos w=2u l=2u
+xdnb1 snb dnb1 vss rppd w=1u l=19.3u b=0
+xdnb2 dnb1 dnb2 vss rppd w=1u l=19.3u b=0
+xdnb3 dnb2 dnb3 vss rppd w=1u l=19.3u b=0
+xdnb4 dnb3 vss vss rppd w=1u l=19.3u b=0
+xga1 ua ga1 vss rppd w=1u l=49.5u b=0          $ four of vga1's 12.8k units
+xga2 ga1 ga2 vss rppd w=1u l=49.5u b=0
+xga3 ga2 ga3 vss rppd w=1u l=49.5u b=0
+xga4 ga3 lb vss rppd w=1u l=49.5u b=0
+xgb1 ub gb1 vss rppd w=1u l=49.5u b=0
+xgb2 gb1 gb2 vss rppd w=1u l=49.5u b=0
+xgb3 gb2 gb3 vss rppd w=1u l=49.5u b=0
+xgb4 gb3 la vss rppd w=1u l=49.5u b=0
+xsnr1 sp bgp sr1 vss sg13_lv_nmos w=2u l=2u
+xsnr2 sr1 bgp sr2 vss sg13_lv_nmos w=2u l=2u
+xsnr3 sr2 bgp sr3 vss sg13_lv_nmos w=2u l=2u
+xsnr4 sr3 bgp snr vss sg13_lv_nmos w=2u l=2u
+xdnr1 snr dnr1 vss rppd w=1u l=19.3u b=0
+xdnr2 dnr1 dnr2 vss rppd w=1u l=19.3u b=0
+xdnr3 dnr2 dnr3 vss rppd w=1u l=19.3u b=0
+xdnr4 dnr3 vss vss rppd w=1u l=19.3u b=0
+xspd sp sp vdd vdd sg13_lv_pmos w=2u l=2u
+xspa ua sp vdd vdd sg13_lv_pmos w=2u l=2u      $ feeds string a so xrd carries only the drive
+xspb ub sp vdd vdd sg13_lv_pmos w=2u l=2u
 
 * difference current of the replica
-xlb rb rb vdd vdd sg13_lv_pmos w=8u l=2u   ; wide for headroom at 1.08 V
-xlm ra rb vdd vdd sg13_lv_pmos w=8u l=2u   ; copies the rb side current into ra
-xld ra ra vdd vdd sg13_lv_pmos w=6u l=2u   ; carries ra minus rb, about 2.8 uA
-xlo dref ra vdd vdd sg13_lv_pmos w=60u l=2u ng=10 ; 10:1 into the dac reference diode, so the gate line settles within the settle cycles
+xlb rb rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; wide for headroom at 1.08 V
+xlm ra rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; copies the rb side current into ra
+xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 11 uA
+xlo dref ra vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ; 2:1 into the dac reference diode, so the gate line settles within the settle cycles
 
-* dac reference, 200 unit fingers
+* dac reference, 196 unit fingers
 * the gate line carries about 160 pF of bit gates, so the diode runs at ten times the replica current
-xdr dref dref vss vss sg13_lv_nmos w=100u l=80u ng=200 ; 0.5u x 80u unit, 0.4% sigma at 0.14 uA; 200 sets the 30 mV span, which leaves 20 mV after a replica offset of several mV
+xdr dref dref vss vss sg13_lv_nmos w=98u l=80u ng=196 $ 0.5u x 80u unit, 0.4 % sigma at 0.14 uA
 cdref dref vss 20f                        ; gate line along the dac array
 
 * bit complements
