@@ -20,8 +20,14 @@ xci c2 okb vdd vss por_inv               ; okb low when the supply is above the 
 xid iok nb vss vss sg13_lv_nmos w=0.4u l=2u  ; 2 uA when iref is there
 xiu iok vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak pull-up, holds iok high without iref
 
+* reference check
+* vpr reads low while iref or the supply is still coming up, which the supply comparison alone takes for a good supply
+* the nmos on vpr must sink more than the pull-up, which needs vpr within about 60 mV of its final 0.5 V
+xru vdd rdy vss rhigh w=0.5u l=62u b=0         $ about 200k, works at any supply
+xvd rdy vpr vss vss sg13_lv_nmos w=2u l=2u     $ unit on vpr
+
 * release of the delay capacitor
-xen okb iok en vdd vss por_nor
+xen okb iok rdy en vdd vss por_nor3
 
 * 2 us delay, capacitor node held at vdd and then discharged by an nb copy
 xdn vc nb vss vss sg13_lv_nmos w=0.2u l=2u   ; tenth of a unit, 1 uA
@@ -44,6 +50,15 @@ xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=2u  ; long, limits the crowbar current on the slow ramp
 xn y a vss vss sg13_lv_nmos w=0.3u l=2u
 .ends por_inv_slow
+
+.subckt por_nor3 a b c y vdd vss
+xpa m1 a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; three in series
+xpb m2 b m1 vdd sg13_lv_pmos w=1u l=0.13u
+xpc y c m2 vdd sg13_lv_pmos w=1u l=0.13u
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnc y c vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends por_nor3
 
 .subckt por_nor a b y vdd vss
 xpa m a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two in series
