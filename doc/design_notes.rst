@@ -69,8 +69,55 @@ Ratios from single narrow devices
 
 Plain NMOS copies move 2.3 %/100 mV with drain voltage
    The same held at L = 2, 4 and 8 um. It compressed x and put pb 2 % high.
-   Self-cascode pairs (about 0.7 %/100 mV) now serve the IREF input and the
-   current conversions.
+   The current conversions now use cascoded diodes and copies on one cascode
+   line, and the IREF input has no copy at all (next entry).
+
+Calibration gain 1.3 dB away from the run at cold
+   The ac testbench showed calibrate high and low 1.3 dB apart at cold and
+   1.1 dB at fast (schematic). The tap was IREF copied twice, once through
+   NMOS and once through PMOS, into a ladder of unequal segments, and each
+   copy's drain sat a few hundred mV from its diode's, so vcal moved by 1 to
+   2 % between corners. IREF now flows straight from the pin into 40 kOhm
+   made of three units drawn exactly like the 60 kOhm bandgap resistor (one
+   beside two in series), so the pin itself is vcal = 0.4 V with no copy in
+   between. The pb diode current is set by a loop that holds an identical
+   network at the pin voltage through one unit PMOS, and vmid is 11 of the 16
+   equal units of that network. vc is halved by two 8 MOhm rhigh units, so a
+   10 kOhm source moves the control step by 0.06 %.
+
+Gate leakage into the divider tap
+   With the divider at 16 MOhm, the block testbench still showed 0.18 dB
+   between calibration and the run at fast with vc driven at 0 Ohm
+   (schematic). About 0.2 nA flows into the 4 MOhm tap at the amplifier's
+   input gate, which lifts vc/2 by 0.74 mV. The tap now reaches the mux
+   through two divider units in parallel, so the leakage drops the same in
+   both modes. The block testbench gives 0.001 dB or less at 0 Ohm and 0.04
+   to 0.07 dB at 10 kOhm at every corner, and the ac testbench gives
+   cal_gain_delta_db of 0.03 to 0.055 dB at every corner (schematic).
+
+Gain 67.5 dB at vc = 1.2 V
+   The two loops forced vc/3 and vmid onto separate resistors, so nothing
+   bounded x beyond the control range. The followers now feed a degenerated
+   pair (2 x 21.9 kOhm to a common tail of 6.25 uA), and x stops once one
+   follower carries no current. At 0.3 and 0.8 V x depends only on the step
+   across the pair, so the tail sets the clamp and nothing else.
+
+Low clamp at x = -0.57
+   The tail node falls to about 0.14 V at the low clamp, and a plain copy
+   there ran 10 % below its diode, which put the clamp onto the control
+   range (block testbench, typical, schematic). The tail diode's drain is
+   now held at the tail node through a level shift of matched NMOS devices,
+   so the copy and its diode see the same drain voltage. x clamps at -0.58 to
+   -0.61 and +0.61 to +0.65 over the corners, and x at 0.3 and 0.8 V stays
+   within 0.008 of typical (block testbench, schematic).
+
+Loop gain of 22 to 33 dB at the ends of the range
+   At vc = 0.3 and 0.8 V one follower carries only 5 to 8 % of the tail, its
+   transconductance into the 44 kOhm pair falls, and the loop testbench
+   gives 21.6 dB at slow and 29 to 33 dB elsewhere, against 40 dB planned
+   (schematic). The phase margin is 77 deg or more at every corner. A longer
+   input pair and load did not help. This stays open, and x still holds its
+   corner tolerance.
 
 Fixed-gain stage and buffer
 ---------------------------
@@ -140,9 +187,55 @@ Power-on reset released at 0.5 V in the whole circuit
    With a bandgap stand-in that rose in proportion to vdd, the ladder tap vpr
    stayed below vdd/2 from the start, so the reset released at about 0.5 V. A
    host bandgap settles well before the supply does, and the startup bench now
-   lets it settle at 55 % of the ramp. The comparison itself still has no
-   guard of its own against a reference that comes up slower than vdd/2, which
-   stays open.
+   lets it settle at 55 % of the ramp. The comparison itself had no guard
+   against a reference that comes up slower than vdd/2, which the reference
+   check described below now adds.
+
+DAC span 17.2 to 17.9 mV at cold with the larger replica
+   A replica of one vga1 finger per device, driven by 67 mV and held at a
+   fixed tail of 20 uA, gave 21.5 to 23.0 mV at typical but 17.2 to 17.9 mV
+   at cold (offset testbench, five samples, schematic). Its common-mode
+   resistor was rhigh, which rose at cold and pushed the replica drains to
+   0.15 V at 1.08 V, and a fixed tail does not follow vga1's current density.
+   The replica now sits at vcm, 33 mV either side, on eight of vga1's
+   350 Ohm source units, so it runs at vga1's own gate level and density.
+   The drive is a unit current through 6.7 kOhm, returned at vcm by a unit
+   NMOS, so the vcm pin carries only the mismatch. The level-shift strings
+   use four of vga1's 12.8 kOhm units, and their quarter sinks are four
+   stacked unit devices over four 5 kOhm units, since the 0.5 um sinks set a
+   VBG that drifted from vga1's. The replica draws about 45 uA, which is
+   above the 10 uA planned for it.
+
+The offset testbench gives the following spans on five samples (schematic,
+with vga1 and vga2 string sinks degenerated like the bgp diode, as the
+interface asks):
+
+================  ===================  =======================
+Corner            dac_span_mv          dac_span_max_mv
+================  ===================  =======================
+typ               22.56 to 24.32       22.71 to 24.52
+slow              22.73 to 24.59       22.90 to 24.80
+cold              21.18 to 22.69       21.34 to 22.90
+fast              22.66 to 24.36       22.81 to 24.56
+================  ===================  =======================
+
+Decision noise at the latch
+   The chain's wideband noise of about 6 mV rms reached the latch through a
+   preamplifier with no band limit. A 0.66 pF cap_cmim across the 60 kOhm
+   loads puts a 2 MHz pole at the preamplifier output (am, ap), which is the
+   latch input. The comparator testbench decides a -0.5 mV input correctly
+   490 ns after a 50 mV step, the same timing a new trial code sees
+   (typical, schematic).
+
+Power-on reset released at 0.6 V on a 100 us ramp
+   With the real bias block in the testbench, vpr was still at 0.28 V when
+   vdd reached 0.6 V, so vdd/2 already exceeded it and the reset released
+   (typical, schematic). The reset now also waits for a unit NMOS on vpr to
+   sink more than a 200 kOhm pull-up to vdd, which needs vpr within about
+   60 mV of its final value. The block testbench then releases at 1.00 to
+   1.03 V on the 10 us and 100 us ramps, 1.3 to 3.1 us after the supply
+   trip, and 1.4 to 3.0 us after vpr settles when IREF arrives 20 us after
+   the supply, at every corner (schematic). The check draws 6 to 13 uA.
 
 Offset search logic in ngspice
 ------------------------------

@@ -12,14 +12,15 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vdda vdda 0 {vdd}
 
-* bias stand-ins at x = 0.56
-ibgp vdd bgp 15.6u
-xbgp bgp bgp vss vss sg13_lv_nmos w=2u l=2u
+* bias stand-ins at x = 0.57
+ibgp vdd bgp 15.7u
+xbgp bgp bgp sbgp vss sg13_lv_nmos w=2u l=2u
+xrbgp sbgp vss vss rppd w=1u l=19.3u b=0
 inb vdd nb 10u
 xnb nb nb vss vss sg13_lv_nmos w=2u l=2u
 ipb pb vss 10u
 xpb pb pb vdd vdd sg13_lv_pmos w=6u l=2u
-vvcm vcm 0 0.62
+vvcm vcm 0 0.47
 
 * bits, codes 0 127 128 129 255 without and with rnd, 2 us each
 vb0 b0 0 pwl(0 0 2e-06 0 2.01e-06 1.2 4e-06 1.2 4.01e-06 0 6e-06 0 6.01e-06 1.2 8e-06 1.2 8.01e-06 1.2 1e-05 1.2 1.001e-05 0 1.2e-05 0 1.201e-05 1.2 1.4e-05 1.2 1.401e-05 0 1.6e-05 0 1.601e-05 1.2 1.8e-05 1.2 1.801e-05 1.2)
@@ -39,24 +40,26 @@ rln om outn 4k
 
 xdac vdda vss outp outn b7 b6 b5 b4 b3 b2 b1 b0 rnd bgp vcm nb pb offset_dac
 
-* vga1 gm quad copies at +1 mV and -1 mV, kept free of mismatch so gm_eff is the nominal one
+* vga1 gm quad copies at +1 mV and -1 mV on its 350 ohm common source, kept free of mismatch so gm_eff is the nominal one
 xqp vss vdd bgp gmquad vx=1m
 xqn vss vdd bgp gmquad vx=-1m
 
 .subckt gmquad vss vdd bgp vx=0
-eua ua 0 vol='0.62+vx/2'
-eub ub 0 vol='0.62-vx/2'
-xsa ua lb vss rppd w=0.5u l=24.6u mm_ok=0
-xsb ub la vss rppd w=0.5u l=24.6u mm_ok=0
-xka lb bgp vss vss sg13_lv_nmos w=2u l=2u mm_ok=0
-xkb la bgp vss vss sg13_lv_nmos w=2u l=2u mm_ok=0
+eua ua 0 vol='0.47+vx/2'
+eub ub 0 vol='0.47-vx/2'
+xsa ua lb vss rppd w=1u l=49.5u mm_ok=0
+xsb ub la vss rppd w=1u l=49.5u mm_ok=0
+xka lb bgp ka vss sg13_lv_nmos w=2u l=2u mm_ok=0
+xkb la bgp kb vss sg13_lv_nmos w=2u l=2u mm_ok=0
+xrka ka vss vss rppd w=1u l=19.3u mm_ok=0
+xrkb kb vss vss rppd w=1u l=19.3u mm_ok=0
 vqa qa 0 0.6
 vqb qb 0 0.6
-xm1 qa ua qs vss sg13_lv_nmos w=36u l=2u mm_ok=0
-xm2 qa la qs vss sg13_lv_nmos w=36u l=2u mm_ok=0
-xm3 qb ub qs vss sg13_lv_nmos w=36u l=2u mm_ok=0
-xm4 qb lb qs vss sg13_lv_nmos w=36u l=2u mm_ok=0
-iqt qs 0 360u
+xm1 qa ua qs vss sg13_lv_nmos w=36u l=2u ng=8 mm_ok=0
+xm2 qa la qs vss sg13_lv_nmos w=36u l=2u ng=8 mm_ok=0
+xm3 qb ub qs vss sg13_lv_nmos w=36u l=2u ng=8 mm_ok=0
+xm4 qb lb qs vss sg13_lv_nmos w=36u l=2u ng=8 mm_ok=0
+xrq qs vss vss rppd w=4u l=5.2u b=0 mm_ok=0
 .ends gmquad
 
 .control
