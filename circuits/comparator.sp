@@ -6,8 +6,8 @@ xsw ps enb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; series switch, a few mV drop at
 
 * pmos preamplifier, 20 uA
 xpt pt pb ps vdd sg13_lv_pmos w=12u l=2u       ; two units, 20 uA
-xpa am inp pt vdd sg13_lv_pmos w=32u l=1u      ; large area, 0.55 mV pair sigma
-xpb ap inn pt vdd sg13_lv_pmos w=32u l=1u      ; same
+xpa am inp pt vdd sg13_lv_pmos w=64u l=2u ng=4 ; large area against offset, the 2 MHz pole leaves room for its capacitance
+xpb ap inn pt vdd sg13_lv_pmos w=64u l=2u ng=4 ; same
 xra am vss vss rppd w=1u l=231u                ; 60k, 0.5 V output common mode and a gain near 8
 xrb ap vss vss rppd w=1u l=231u                ; same
 cam am vss 10f                                 ; run to the latch
