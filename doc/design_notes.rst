@@ -227,6 +227,12 @@ Decision noise at the latch
    490 ns after a 50 mV step, the same timing a new trial code sees
    (typical, schematic).
 
+Comparator offset near 0.6 mV rms
+   Two mismatch samples of the comparator testbench gave -0.59 and +0.96 mV
+   at typical (schematic). The preamplifier pair went from 32/1 um to
+   64/2 um, whose extra capacitance the 2 MHz pole hides, and four samples
+   then gave +0.31, +0.81, -0.49 and -0.04 mV, about 0.5 mV rms.
+
 Power-on reset released at 0.6 V on a 100 us ramp
    With the real bias block in the testbench, vpr was still at 0.28 V when
    vdd reached 0.6 V, so vdd/2 already exceeded it and the reset released
