@@ -25,31 +25,35 @@ xrt1 vcal vct vss rhigh w=0.5u l=250u b=9
 xrt2 vcal vct vss rhigh w=0.5u l=250u b=9
 
 * loop a, v(xa) = vsel
-xpa1 oa  fba  sa vdd sg13_lv_pmos w=16u l=4u     $ weak inversion for gain, body at vdd lifts sa
-xpa2 dia vsel sa vdd sg13_lv_pmos w=16u l=4u
+xpa1 oa  vsel sa vdd sg13_lv_pmos w=16u l=4u     $ weak inversion for gain, body at vdd lifts sa
+xpa2 dia fba  sa vdd sg13_lv_pmos w=16u l=4u
 xpat sa  pb vdd vdd sg13_lv_pmos w=1.2u l=2u     $ 2 uA tail, 0.2 unit
 xna1 dia dia na1 vss sg13_lv_nmos w=4u l=2u      $ self-cascode load for loop gain
 xna3 na1 dia vss vss sg13_lv_nmos w=0.5u l=2u
 xna2 oa dia na2 vss sg13_lv_nmos w=4u l=2u
 xna4 na2 dia vss vss sg13_lv_nmos w=0.5u l=2u
-xma  da  oa xa vss sg13_lv_nmos w=16u l=1u ng=2  $ follower
-cca  oa  vss 1p                                  $ dominant pole
+xga  ga  oa vss vss sg13_lv_nmos w=4u l=2u ng=2     $ second stage, the follower alone loses 16 dB at 5 % of the tail
+xla  ga  pb vdd vdd sg13_lv_pmos w=3u l=2u       $ half unit
+xma  da  ga xa vss sg13_lv_nmos w=16u l=1u ng=2  $ follower
+cca  ga  oa  1p                                   $ miller compensation
 
 * loop b, v(xb) = vmid
-xpb1 ob  fbb  sb vdd sg13_lv_pmos w=16u l=4u
-xpb2 dib vmid sb vdd sg13_lv_pmos w=16u l=4u
+xpb1 ob  vmid sb vdd sg13_lv_pmos w=16u l=4u
+xpb2 dib fbb sb vdd sg13_lv_pmos w=16u l=4u
 xpbt sb  pb vdd vdd sg13_lv_pmos w=1.2u l=2u
 xnb1 dib dib nb1 vss sg13_lv_nmos w=4u l=2u
 xnb3 nb1 dib vss vss sg13_lv_nmos w=0.5u l=2u
 xnb2 ob dib nb2 vss sg13_lv_nmos w=4u l=2u
 xnb4 nb2 dib vss vss sg13_lv_nmos w=0.5u l=2u
-xmb  db  ob xb vss sg13_lv_nmos w=16u l=1u ng=2
-ccb  ob  vss 1p
+xgb  gb  ob vss vss sg13_lv_nmos w=4u l=2u ng=2     $ second stage, the follower alone loses 16 dB at 5 % of the tail
+xlb  gb  pb vdd vdd sg13_lv_pmos w=3u l=2u
+xmb  db  gb xb vss sg13_lv_nmos w=16u l=1u ng=2
+ccb  gb  ob  1p
 
 * degenerated pair, the step vsel - vmid across 2 x 21.9k
 * the tail limits the split, so x stops at about 0.62 whatever vc does
-xrsa xa  ct vss rppd w=1u l=83.5u b=0              $ x = 0.57 at a 125 mV step
-xrsb ct  xb vss rppd w=1u l=83.5u b=0
+xrsa xa  ct vss rppd w=1u l=84.8u b=0              $ x = 0.57 at a 125 mV step
+xrsb ct  xb vss rppd w=1u l=84.8u b=0
 xtd  td  pb vdd vdd sg13_lv_pmos w=6u l=2u       $ unit into the tail diode
 xtq  td  gl tq  vss sg13_lv_nmos w=4u l=2u ng=4
 xtn  tq  td vss vss sg13_lv_nmos w=8u l=8u ng=8  $ long, so td stays above ct up to the clamp at vdd

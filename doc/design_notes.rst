@@ -107,17 +107,18 @@ Low clamp at x = -0.57
    there ran 10 % below its diode, which put the clamp onto the control
    range (block testbench, typical, schematic). The tail diode's drain is
    now held at the tail node through a level shift of matched NMOS devices,
-   so the copy and its diode see the same drain voltage. x clamps at -0.58 to
-   -0.61 and +0.61 to +0.65 over the corners, and x at 0.3 and 0.8 V stays
-   within 0.008 of typical (block testbench, schematic).
+   so the copy and its diode see the same drain voltage. x clamps at -0.61
+   and at +0.62 to +0.64 over the corners (block testbench, schematic).
 
 Loop gain of 22 to 33 dB at the ends of the range
    At vc = 0.3 and 0.8 V one follower carries only 5 to 8 % of the tail, its
-   transconductance into the 44 kOhm pair falls, and the loop testbench
-   gives 21.6 dB at slow and 29 to 33 dB elsewhere, against 40 dB planned
-   (schematic). The phase margin is 77 deg or more at every corner. A longer
-   input pair and load did not help. This stays open, and x still holds its
-   corner tolerance.
+   transconductance into the 44 kOhm pair falls, and the loop testbench gave
+   21.6 dB at slow and 29 to 33 dB elsewhere, against 40 dB planned
+   (schematic). A longer input pair and load did not help. Each loop now has
+   a second stage (an NMOS common source on a half-unit PMOS load) with 1 pF
+   of Miller compensation, and the loop testbench gives 55 to 62 dB with a
+   phase margin of 61 deg or more at every corner (schematic). x at 0.3 and
+   0.8 V stays within 0.008 of typical at every corner (block testbench).
 
 Fixed-gain stage and buffer
 ---------------------------
