@@ -93,7 +93,7 @@ Gate leakage into the divider tap
    through two divider units in parallel, so the leakage drops the same in
    both modes. The block testbench gives 0.001 dB or less at 0 Ohm and 0.04
    to 0.07 dB at 10 kOhm at every corner, and the ac testbench gives
-   cal_gain_delta_db of 0.03 to 0.055 dB at every corner (schematic).
+   cal_gain_delta_db of 0.030 to 0.056 dB at every corner (schematic).
 
 Gain 67.5 dB at vc = 1.2 V
    The two loops forced vc/3 and vmid onto separate resistors, so nothing
@@ -214,10 +214,10 @@ interface asks):
 ================  ===================  =======================
 Corner            dac_span_mv          dac_span_max_mv
 ================  ===================  =======================
-typ               22.56 to 24.32       22.71 to 24.52
-slow              22.73 to 24.59       22.90 to 24.80
-cold              21.18 to 22.69       21.34 to 22.90
-fast              22.66 to 24.36       22.81 to 24.56
+typ               21.83 to 24.21       22.03 to 24.41
+slow              21.91 to 24.33       22.11 to 24.54
+cold              20.63 to 22.75       20.84 to 22.96
+fast              22.02 to 24.35       22.22 to 24.55
 ================  ===================  =======================
 
 Decision noise at the latch
