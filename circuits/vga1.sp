@@ -1,57 +1,80 @@
 .subckt vga1 vdd vss inp inn outp outn bgp bgm bpm nb pb
 
 * gm strings, vbg = 10u(1+x) * 12.8k
-xrgp inp inps vss rppd w=1u l=49.5u b=0 ; 12.8k, vbg 0.2 V at x = +0.56
-xrgn inn inns vss rppd w=1u l=49.5u b=0
-xsgp inps bgp vss vss sg13_lv_nmos w=2u l=2u ; unit sink, 10u(1+x)
-xsgn inns bgp vss vss sg13_lv_nmos w=2u l=2u
-xcgp inp inps cap_cmim w=40u l=40u ; 2.4 pF across the string to cut its delay into the lower gate
-xcgn inn inns cap_cmim w=40u l=40u
+xrgp inp inps vss rppd w=1u l=49.55u b=0 ; vbg 0.2 V at x = +0.57
+xrgn inn inns vss rppd w=1u l=49.55u b=0
+xsgp inps bgp sgp vss sg13_lv_nmos w=2u l=2u ; degenerated unit sink, 10u(1+x)
+xsgn inns bgp sgn vss sg13_lv_nmos w=2u l=2u
+xrsgp sgp vss vss rppd w=1u l=19.19u b=0 ; 5k
+xrsgn sgn vss vss rppd w=1u l=19.19u b=0
+xcgp inp inps cap_cmim w=116u l=116u ; 20 pF, holds the lower gates to the input at 2 MHz
+xcgn inn inns cap_cmim w=116u l=116u
 
 * gm quad
-xg1 outn inp  sg vss sg13_lv_nmos w=36u l=2u ng=8 ; k = 3 mA/V2, 2k vbg = 1.2 mS, fingers as wide as the replica
-xg2 outp inn  sg vss sg13_lv_nmos w=36u l=2u ng=8
-xg3 outp inps sg vss sg13_lv_nmos w=36u l=2u ng=8
-xg4 outn inns sg vss sg13_lv_nmos w=36u l=2u ng=8
-xrg sg vss vss rppd w=4u l=5.2u b=0 ; 350 ohm, drops the quad to about 0.25 V overdrive
+xg1 dgn inp  sg vss sg13_lv_nmos w=54u l=2u ng=12 ; 4.5u fingers as in the dac replica
+xg2 dgp inn  sg vss sg13_lv_nmos w=54u l=2u ng=12
+xg3 dgp inps sg vss sg13_lv_nmos w=54u l=2u ng=12
+xg4 dgn inns sg vss sg13_lv_nmos w=54u l=2u ng=12
+xrg sg vss vss rppd w=12u l=1.6u b=0 ; 40 ohm, 1/12 of the replica's
+xcgp1 outp vgc dgp vss sg13_lv_nmos w=90u l=1u ng=20 ; cascode, 10 to 14 uA a finger like its bias diode
+xcgn1 outn vgc dgn vss sg13_lv_nmos w=90u l=1u ng=20
 
-* load strings, vbl = 10u(1-x) * 9k, tapped at the output
-xslp opt bpm vdd vdd sg13_lv_pmos w=6u l=2u ; unit source, 10u(1-x)
-xsln ont bpm vdd vdd sg13_lv_pmos w=6u l=2u
-xrlp1 opt outp vss rppd w=1u l=17.2u b=0 ; 4.5k half string
-xrlp2 outp opb vss rppd w=1u l=17.2u b=0
-xrln1 ont outn vss rppd w=1u l=17.2u b=0
-xrln2 outn onb vss rppd w=1u l=17.2u b=0
-xklp opb bgm vss vss sg13_lv_nmos w=2u l=2u ; unit sink, 10u(1-x)
-xkln onb bgm vss vss sg13_lv_nmos w=2u l=2u
+* load strings, vbl = 40u(1-x) * 2k less the top sink, tapped at the output
+xslp opt bpm vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ; four units, 40u(1-x)
+xsln ont bpm vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+xrlp1 opt outp vss rppd w=1u l=3.62u b=0 ; 1k half string
+xrlp2 outp opb vss rppd w=1u l=3.62u b=0
+xrln1 ont outn vss rppd w=1u l=3.62u b=0
+xrln2 outn onb vss rppd w=1u l=3.62u b=0
+xklp opb bgm klp vss sg13_lv_nmos w=8u l=2u ng=4 ; four degenerated units a side
+xkln onb bgm kln vss sg13_lv_nmos w=8u l=2u ng=4
+xrklp klp vss vss rppd w=4u l=19.19u b=0
+xrkln kln vss vss rppd w=4u l=19.19u b=0
+xctp1 opt nb ctp1 vss sg13_lv_nmos w=6u l=2u ng=3 ; stacked nb copy, 6.7 uA, widens the vbl ratio
+xctp2 ctp1 nb ctp2 vss sg13_lv_nmos w=6u l=2u ng=3
+xctp3 ctp2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
+xctn1 ont nb ctn1 vss sg13_lv_nmos w=6u l=2u ng=3
+xctn2 ctn1 nb ctn2 vss sg13_lv_nmos w=6u l=2u ng=3
+xctn3 ctn2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
 
 * load quad
-xl1 outp opt sl vss sg13_lv_nmos w=20u l=2u ng=4 ; kl = kg / 1.8, places the top near +15.5 dB with the chain loads
-xl2 outp onb sl vss sg13_lv_nmos w=20u l=2u ng=4
-xl3 outn ont sl vss sg13_lv_nmos w=20u l=2u ng=4
-xl4 outn opb sl vss sg13_lv_nmos w=20u l=2u ng=4
-xrl sl vss vss rppd w=2u l=9.05u b=0 ; 1.2k, sets the output common mode
+xl1 dlp opt sl vss sg13_lv_nmos w=27u l=0.5u ng=6 ; sets the stage gain with the string ratio
+xl2 dlp onb sl vss sg13_lv_nmos w=27u l=0.5u ng=6
+xl3 dln ont sl vss sg13_lv_nmos w=27u l=0.5u ng=6
+xl4 dln opb sl vss sg13_lv_nmos w=27u l=0.5u ng=6
+xrl sl vss vss rppd w=1u l=27.75u b=0 ; 7.2k, sets the output common mode
+xks sl bgm ks vss sg13_lv_nmos w=26u l=2u ng=13 ; 12 bgm units, takes the replica's 120u(1-x) off the rppd
+xrks ks vss vss rppd w=13u l=19.19u b=0
+xkt sl bgm kt vss sg13_lv_nmos w=1u l=2u ; 
+xrkt kt vss vss rppd w=0.5u l=19.19u b=0
+xclp outp vlc dlp vss sg13_lv_nmos w=45u l=1u ng=10 ; cascode
+xcln outn vlc dln vss sg13_lv_nmos w=45u l=1u ng=10
 
-* negative conductance
-xnp outp outn sn vss sg13_lv_nmos w=2u l=2u ; cancels about half of the drain conductance
-xnn outn outp sn vss sg13_lv_nmos w=2u l=2u
-xnt sn nb vss vss sg13_lv_nmos w=3u l=2u ; 15 uA tail
+* cascode gates, a pb unit through a cascode finger on an rppd
+xbgc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 43k
+xrgc sgc vss vss rppd w=1u l=167.11u b=0
+xblc vlc pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 50k
+xrlc slc vss vss rppd w=1u l=194.36u b=0
 
-* gm replica, 1/8, on the live inputs
+* gm replica, 1/12, on the live inputs, with the load current
 xr1 pr inp  sr vss sg13_lv_nmos w=4.5u l=2u
 xr2 pr inn  sr vss sg13_lv_nmos w=4.5u l=2u
 xr3 pr inps sr vss sg13_lv_nmos w=4.5u l=2u
 xr4 pr inns sr vss sg13_lv_nmos w=4.5u l=2u
-xrr sr vss vss rppd w=1u l=10.6u b=0 ; 8 x quad source resistor
-xrf pr nb vss vss sg13_lv_nmos w=6.2u l=2u ; (100u load + 10u dac + 2.5u next strings + 7.5u pair) / 4
+xrr sr vss vss rppd w=1u l=1.6u b=0 ; 12 x the quad's
+xrf pr nb vss vss sg13_lv_nmos w=2u l=2u ; nb unit, 120 uA of load
+xrv pr bgm rv vss sg13_lv_nmos w=2u l=2u ; bgm unit, 120u(1-x) more load at low gain
+xrrv rv vss vss rppd w=1u l=19.19u b=0
 
-* pmos sources, 4 x the diode per side
-xpd pr pr pd vdd sg13_lv_pmos w=30u l=1u ng=4
-xrpd vdd pd vss rppd w=1u l=5.94u b=0 ; 1.6k
-xpp outp pr pp vdd sg13_lv_pmos w=120u l=1u ng=16 ; about 400 uA
-xrpp vdd pp vss rppd w=4u l=5.94u b=0 ; 400 ohm degeneration for noise
-xpn outn pr pn vdd sg13_lv_pmos w=120u l=1u ng=16
-xrpn vdd pn vss rppd w=4u l=5.94u b=0
+* pmos sources, 6 x the diode a side
+xpd pr pr pd pd sg13_lv_pmos w=48u l=2u ng=4
+xrpd pd vdd vss rppd w=1u l=10u b=0 ; 2.6k
+xpp outp pr pp pp sg13_lv_pmos w=288u l=2u ng=24
+xrpp pp vdd vss rppd w=6u l=10u b=0
+xpn outn pr pn pn sg13_lv_pmos w=288u l=2u ng=24
+xrpn pn vdd vss rppd w=6u l=10u b=0
 
 * wiring
 cwp outp vss 20f ; output route to the next stage

@@ -1,57 +1,84 @@
 .subckt vga2 vdd vss inp inn outp outn bgp bgm bpm nb pb
 
 * gm strings, vbg = 2.5u(1+x) * 51.2k
-xrgp inp inps vss rppd w=1u l=198.6u b=0 ; 51.2k, vbg 0.2 V at x = +0.56
-xrgn inn inns vss rppd w=1u l=198.6u b=0
-xsgp inps bgp vss vss sg13_lv_nmos w=0.5u l=2u ; quarter unit
-xsgn inns bgp vss vss sg13_lv_nmos w=0.5u l=2u
-xcgp inp inps cap_cmim w=20u l=20u ; 0.6 pF, quarter of vga1
-xcgn inn inns cap_cmim w=20u l=20u
+xrgp1 inp gp1 vss rppd w=1u l=49.55u b=0 ; four 12.8k units, vbg 0.2 V at x = +0.57
+xrgp2 gp1 gp2 vss rppd w=1u l=49.55u b=0
+xrgp3 gp2 gp3 vss rppd w=1u l=49.55u b=0
+xrgp4 gp3 inps vss rppd w=1u l=49.55u b=0
+xrgn1 inn gn1 vss rppd w=1u l=49.55u b=0
+xrgn2 gn1 gn2 vss rppd w=1u l=49.55u b=0
+xrgn3 gn2 gn3 vss rppd w=1u l=49.55u b=0
+xrgn4 gn3 inns vss rppd w=1u l=49.55u b=0
+xsgp inps bgp sgp vss sg13_lv_nmos w=0.5u l=2u ; quarter sink, on four 5k units
+xsgn inns bgp sgn vss sg13_lv_nmos w=0.5u l=2u
+xrsgp sgp vss vss rppd w=1u l=77.58u b=0
+xrsgn sgn vss vss rppd w=1u l=77.58u b=0
+xcgp inp inps cap_cmim w=58u l=58u ; 5 pF
+xcgn inn inns cap_cmim w=58u l=58u
 
 * gm quad
-xg1 outn inp  sg vss sg13_lv_nmos w=9u l=2u ng=8 ; quarter of vga1, fingers as wide as the replica
-xg2 outp inn  sg vss sg13_lv_nmos w=9u l=2u ng=8
-xg3 outp inps sg vss sg13_lv_nmos w=9u l=2u ng=8
-xg4 outn inns sg vss sg13_lv_nmos w=9u l=2u ng=8
-xrg sg vss vss rppd w=1u l=5.17u b=0 ; 1.4k
+xg1 dgn inp  sg vss sg13_lv_nmos w=9u l=1u ng=4 ; quarter of vga1
+xg2 dgp inn  sg vss sg13_lv_nmos w=9u l=1u ng=4
+xg3 dgp inps sg vss sg13_lv_nmos w=9u l=1u ng=4
+xg4 dgn inns sg vss sg13_lv_nmos w=9u l=1u ng=4
+xrg sg vss vss rppd w=4u l=25u b=0 ; sets the quad current at the higher input level
+xcgp1 outp vgc dgp vss sg13_lv_nmos w=22.5u l=1u ng=5 ; cascode, quarter of vga1
+xcgn1 outn vgc dgn vss sg13_lv_nmos w=22.5u l=1u ng=5
 
-* load strings, vbl = 2.5u(1-x) * 36k
-xslp opt bpm vdd vdd sg13_lv_pmos w=1.5u l=2u ; quarter unit
-xsln ont bpm vdd vdd sg13_lv_pmos w=1.5u l=2u
-xrlp1 opt outp vss rppd w=1u l=69.6u b=0 ; 18k half string
-xrlp2 outp opb vss rppd w=1u l=69.6u b=0
-xrln1 ont outn vss rppd w=1u l=69.6u b=0
-xrln2 outn onb vss rppd w=1u l=69.6u b=0
-xklp opb bgm vss vss sg13_lv_nmos w=0.5u l=2u
-xkln onb bgm vss vss sg13_lv_nmos w=0.5u l=2u
+* load strings, vbl = 10u(1-x) * 6.96k less the top sink, tapped at the output
+xslp opt bpm vdd vdd sg13_lv_pmos w=6u l=2u ; unit, 10u(1-x)
+xsln ont bpm vdd vdd sg13_lv_pmos w=6u l=2u
+xrlp1 opt outp vss rppd w=1u l=13.27u b=0 ; 3.48k half string
+xrlp2 outp opb vss rppd w=1u l=13.27u b=0
+xrln1 ont outn vss rppd w=1u l=13.27u b=0
+xrln2 outn onb vss rppd w=1u l=13.27u b=0
+xklp opb bgm klp vss sg13_lv_nmos w=2u l=2u ; degenerated unit
+xkln onb bgm kln vss sg13_lv_nmos w=2u l=2u
+xrklp klp vss vss rppd w=1u l=19.19u b=0
+xrkln kln vss vss rppd w=1u l=19.19u b=0
+xctp1 opt nb ctp1 vss sg13_lv_nmos w=1.5u l=2u ; stacked nb copy, 1.7 uA
+xctp2 ctp1 nb ctp2 vss sg13_lv_nmos w=1.5u l=2u
+xctp3 ctp2 nb vss vss sg13_lv_nmos w=1.5u l=2u
+xctn1 ont nb ctn1 vss sg13_lv_nmos w=1.5u l=2u
+xctn2 ctn1 nb ctn2 vss sg13_lv_nmos w=1.5u l=2u
+xctn3 ctn2 nb vss vss sg13_lv_nmos w=1.5u l=2u
 
 * load quad
-xl1 outp opt sl vss sg13_lv_nmos w=5u l=2u ; quarter of vga1
-xl2 outp onb sl vss sg13_lv_nmos w=5u l=2u
-xl3 outn ont sl vss sg13_lv_nmos w=5u l=2u
-xl4 outn opb sl vss sg13_lv_nmos w=5u l=2u
-xrl sl vss vss rppd w=1u l=18.4u b=0 ; 4.8k
+xl1 dlp opt sl vss sg13_lv_nmos w=9u l=0.5u ng=2 ; quarter of vga1
+xl2 dlp onb sl vss sg13_lv_nmos w=9u l=0.5u ng=2
+xl3 dln ont sl vss sg13_lv_nmos w=9u l=0.5u ng=2
+xl4 dln opb sl vss sg13_lv_nmos w=9u l=0.5u ng=2
+xrl sl vss vss rppd w=1u l=32.81u b=0 ; 8.5k, sets the output common mode
+xks sl bgm ks vss sg13_lv_nmos w=8u l=2u ng=4 ; takes the replica's 30u(1-x) off the rppd
+xrks ks vss vss rppd w=4u l=19.19u b=0
+xclp outp vlc dlp vss sg13_lv_nmos w=13.5u l=1u ng=3 ; cascode
+xcln outn vlc dln vss sg13_lv_nmos w=13.5u l=1u ng=3
 
-* negative conductance
-xnp outp outn sn vss sg13_lv_nmos w=0.5u l=2u ; quarter of vga1
-xnn outn outp sn vss sg13_lv_nmos w=0.5u l=2u
-xnt sn nb vss vss sg13_lv_nmos w=0.75u l=2u
+* cascode gates, a pb unit through a cascode finger on an rppd
+xbgc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 50k
+xrgc sgc vss vss rppd w=1u l=194.36u b=0
+xblc vlc pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 50k
+xrlc slc vss vss rppd w=1u l=194.36u b=0
 
-* gm replica, 1/8, on the live inputs
-xr1 pr inp  sr vss sg13_lv_nmos w=1.125u l=2u
-xr2 pr inn  sr vss sg13_lv_nmos w=1.125u l=2u
-xr3 pr inps sr vss sg13_lv_nmos w=1.125u l=2u
-xr4 pr inns sr vss sg13_lv_nmos w=1.125u l=2u
-xrr sr vss vss rppd w=1u l=43.2u b=0 ; 8 x quad source resistor
-xrf pr nb vss vss sg13_lv_nmos w=1.55u l=2u ; (25u load + 3.75u pair) / 4
+* gm replica, 1/4, on the live inputs, with the load current
+xr1 pr inp  sr vss sg13_lv_nmos w=2.25u l=1u
+xr2 pr inn  sr vss sg13_lv_nmos w=2.25u l=1u
+xr3 pr inps sr vss sg13_lv_nmos w=2.25u l=1u
+xr4 pr inns sr vss sg13_lv_nmos w=2.25u l=1u
+xrr sr vss vss rppd w=1u l=25u b=0 ; 4 x the quad's
+xrf pr nb vss vss sg13_lv_nmos w=2u l=2u ; nb unit
+xrv pr bgm rv vss sg13_lv_nmos w=2u l=2u ; bgm unit
+xrrv rv vss vss rppd w=1u l=19.19u b=0
 
-* pmos sources, 4 x the diode per side
-xpd pr pr pd vdd sg13_lv_pmos w=7.5u l=1u
-xrpd vdd pd vss rppd w=1u l=24.6u b=0 ; 6.4k
-xpp outp pr pp vdd sg13_lv_pmos w=30u l=1u ng=4
-xrpp vdd pp vss rppd w=1u l=5.94u b=0 ; 1.6k
-xpn outn pr pn vdd sg13_lv_pmos w=30u l=1u ng=4
-xrpn vdd pn vss rppd w=1u l=5.94u b=0
+* pmos sources, 2 x the diode a side
+xpd pr pr pd pd sg13_lv_pmos w=48u l=2u ng=4
+xrpd pd vdd vss rppd w=1u l=10u b=0 ; 2.6k
+xpp outp pr pp pp sg13_lv_pmos w=96u l=2u ng=8
+xrpp pp vdd vss rppd w=2u l=10u b=0
+xpn outn pr pn pn sg13_lv_pmos w=96u l=2u ng=8
+xrpn pn vdd vss rppd w=2u l=10u b=0
 
 * wiring
 cwp outp vss 20f ; output route to the next stage
