@@ -15,9 +15,9 @@ xg1 dgn inp  sg vss sg13_lv_nmos w=54u l=2u ng=12 ; 4.5u fingers as in the dac r
 xg2 dgp inn  sg vss sg13_lv_nmos w=54u l=2u ng=12
 xg3 dgp inps sg vss sg13_lv_nmos w=54u l=2u ng=12
 xg4 dgn inns sg vss sg13_lv_nmos w=54u l=2u ng=12
-xrg sg vss vss rppd w=12u l=1.6u b=0 ; 40 ohm, 1/12 of the replica's
-xcgp1 outp vgc dgp vss sg13_lv_nmos w=90u l=1u ng=20 ; cascode, 10 to 14 uA a finger like its bias diode
-xcgn1 outn vgc dgn vss sg13_lv_nmos w=90u l=1u ng=20
+xrg sg vss vss rppd w=6u l=0.66u b=0 ; 40 ohm, 1/12 of the replica's
+xcgp1 outp vgc dgp vss sg13_lv_nmos w=180u l=1u ng=40 ; cascode, 10 to 14 uA a finger like its bias diode
+xcgn1 outn vgc dgn vss sg13_lv_nmos w=180u l=1u ng=40
 
 * load strings, vbl = 40u(1-x) * 2k less the top sink, tapped at the output
 xslp opt bpm vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ; four units, 40u(1-x)
@@ -38,43 +38,44 @@ xctn2 ctn1 nb ctn2 vss sg13_lv_nmos w=6u l=2u ng=3
 xctn3 ctn2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
 
 * load quad
-xl1 dlp opt sl vss sg13_lv_nmos w=27u l=0.5u ng=6 ; sets the stage gain with the string ratio
-xl2 dlp onb sl vss sg13_lv_nmos w=27u l=0.5u ng=6
-xl3 dln ont sl vss sg13_lv_nmos w=27u l=0.5u ng=6
-xl4 dln opb sl vss sg13_lv_nmos w=27u l=0.5u ng=6
-xrl sl vss vss rppd w=1u l=27.75u b=0 ; 7.2k, sets the output common mode
-xks sl bgm ks vss sg13_lv_nmos w=26u l=2u ng=13 ; 12 bgm units, takes the replica's 120u(1-x) off the rppd
-xrks ks vss vss rppd w=13u l=19.19u b=0
+xl1 dlp opt sl vss sg13_lv_nmos w=18u l=0.3u ng=4 ; sets the stage gain with the string ratio
+xl2 dlp onb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
+xl3 dln ont sl vss sg13_lv_nmos w=18u l=0.3u ng=4
+xl4 dln opb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
+xrl sl vss vss rppd w=1u l=50.15u b=0 ; 12.953k, sets the output common mode
+xks sl bgm ks vss sg13_lv_nmos w=58u l=2u ng=29 ; 12 bgm units, takes the replica's 120u(1-x) off the rppd
+xrks ks vss vss rppd w=29u l=19.19u b=0
 xkt sl bgm kt vss sg13_lv_nmos w=1u l=2u ; 
 xrkt kt vss vss rppd w=0.5u l=19.19u b=0
-xclp outp vlc dlp vss sg13_lv_nmos w=45u l=1u ng=10 ; cascode
-xcln outn vlc dln vss sg13_lv_nmos w=45u l=1u ng=10
+xclp outp vlc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; cascode
+xcln outn vlc dln vss sg13_lv_nmos w=180u l=1u ng=40
 
 * cascode gates, a pb unit through a cascode finger on an rppd
 xbgc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
 xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 43k
 xrgc sgc vss vss rppd w=1u l=167.11u b=0
 xblc vlc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 50k
-xrlc slc vss vss rppd w=1u l=194.36u b=0
+xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 44.5k
+xrlc slc vss vss rppd w=1u l=172.95u b=0
 
-* gm replica, 1/12, on the live inputs, with the load current
-xr1 pr inp  sr vss sg13_lv_nmos w=4.5u l=2u
-xr2 pr inn  sr vss sg13_lv_nmos w=4.5u l=2u
-xr3 pr inps sr vss sg13_lv_nmos w=4.5u l=2u
-xr4 pr inns sr vss sg13_lv_nmos w=4.5u l=2u
-xrr sr vss vss rppd w=1u l=1.6u b=0 ; 12 x the quad's
-xrf pr nb vss vss sg13_lv_nmos w=2u l=2u ; nb unit, 120 uA of load
-xrv pr bgm rv vss sg13_lv_nmos w=2u l=2u ; bgm unit, 120u(1-x) more load at low gain
-xrrv rv vss vss rppd w=1u l=19.19u b=0
+* gm replica, 1/6, on the live inputs, with the load current
+xr1 dr inp  sr vss sg13_lv_nmos w=9u l=2u ng=2
+xr2 dr inn  sr vss sg13_lv_nmos w=9u l=2u ng=2
+xr3 dr inps sr vss sg13_lv_nmos w=9u l=2u ng=2
+xr4 dr inns sr vss sg13_lv_nmos w=9u l=2u ng=2
+xrr sr vss vss rppd w=1u l=0.66u b=0 ; 6 x the quad's
+xrf dr nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; nb unit, 120 uA of load
+xrv dr bgm rv vss sg13_lv_nmos w=8u l=2u ng=4 ; bgm unit, 120u(1-x) more load at low gain
+xrrv rv vss vss rppd w=4u l=19.19u b=0
+xcr pr vgc dr vss sg13_lv_nmos w=72u l=1u ng=16 ; holds the replica drains at the quad's
 
-* pmos sources, 6 x the diode a side
-xpd pr pr pd pd sg13_lv_pmos w=48u l=2u ng=4
-xrpd pd vdd vss rppd w=1u l=10u b=0 ; 2.6k
-xpp outp pr pp pp sg13_lv_pmos w=288u l=2u ng=24
-xrpp pp vdd vss rppd w=6u l=10u b=0
-xpn outn pr pn pn sg13_lv_pmos w=288u l=2u ng=24
-xrpn pn vdd vss rppd w=6u l=10u b=0
+* pmos sources, 3 x the diode a side
+xpd pr pr pd pd sg13_lv_pmos w=144u l=2u ng=12
+xrpd pd vdd vss rppd w=1u l=3.37u b=0 ; 2.6k
+xpp outp pr pp pp sg13_lv_pmos w=432u l=2u ng=36
+xrpp pp vdd vss rppd w=3u l=3.37u b=0
+xpn outn pr pn pn sg13_lv_pmos w=432u l=2u ng=36
+xrpn pn vdd vss rppd w=3u l=3.37u b=0
 
 * wiring
 cwp outp vss 20f ; output route to the next stage

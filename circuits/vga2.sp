@@ -21,17 +21,17 @@ xg1 dgn inp  sg vss sg13_lv_nmos w=9u l=1u ng=4 ; quarter of vga1
 xg2 dgp inn  sg vss sg13_lv_nmos w=9u l=1u ng=4
 xg3 dgp inps sg vss sg13_lv_nmos w=9u l=1u ng=4
 xg4 dgn inns sg vss sg13_lv_nmos w=9u l=1u ng=4
-xrg sg vss vss rppd w=4u l=25u b=0 ; sets the quad current at the higher input level
-xcgp1 outp vgc dgp vss sg13_lv_nmos w=22.5u l=1u ng=5 ; cascode, quarter of vga1
-xcgn1 outn vgc dgn vss sg13_lv_nmos w=22.5u l=1u ng=5
+xtg sg nb vss vss sg13_lv_nmos w=20u l=2u ng=10 ; tail, 10 nb units
+xcgp1 outp vgc dgp vss sg13_lv_nmos w=45u l=1u ng=10 ; cascode, quarter of vga1
+xcgn1 outn vgc dgn vss sg13_lv_nmos w=45u l=1u ng=10
 
-* load strings, vbl = 10u(1-x) * 6.96k less the top sink, tapped at the output
+* load strings, vbl = 10u(1-x) * 7.06k less the top sink, tapped at the output
 xslp opt bpm vdd vdd sg13_lv_pmos w=6u l=2u ; unit, 10u(1-x)
 xsln ont bpm vdd vdd sg13_lv_pmos w=6u l=2u
-xrlp1 opt outp vss rppd w=1u l=13.27u b=0 ; 3.48k half string
-xrlp2 outp opb vss rppd w=1u l=13.27u b=0
-xrln1 ont outn vss rppd w=1u l=13.27u b=0
-xrln2 outn onb vss rppd w=1u l=13.27u b=0
+xrlp1 opt outp vss rppd w=1u l=13.47u b=0 ; 3.53k half string
+xrlp2 outp opb vss rppd w=1u l=13.47u b=0
+xrln1 ont outn vss rppd w=1u l=13.47u b=0
+xrln2 outn onb vss rppd w=1u l=13.47u b=0
 xklp opb bgm klp vss sg13_lv_nmos w=2u l=2u ; degenerated unit
 xkln onb bgm kln vss sg13_lv_nmos w=2u l=2u
 xrklp klp vss vss rppd w=1u l=19.19u b=0
@@ -44,41 +44,27 @@ xctn2 ctn1 nb ctn2 vss sg13_lv_nmos w=1.5u l=2u
 xctn3 ctn2 nb vss vss sg13_lv_nmos w=1.5u l=2u
 
 * load quad
-xl1 dlp opt sl vss sg13_lv_nmos w=9u l=0.5u ng=2 ; quarter of vga1
-xl2 dlp onb sl vss sg13_lv_nmos w=9u l=0.5u ng=2
-xl3 dln ont sl vss sg13_lv_nmos w=9u l=0.5u ng=2
-xl4 dln opb sl vss sg13_lv_nmos w=9u l=0.5u ng=2
-xrl sl vss vss rppd w=1u l=32.81u b=0 ; 8.5k, sets the output common mode
-xks sl bgm ks vss sg13_lv_nmos w=8u l=2u ng=4 ; takes the replica's 30u(1-x) off the rppd
-xrks ks vss vss rppd w=4u l=19.19u b=0
-xclp outp vlc dlp vss sg13_lv_nmos w=13.5u l=1u ng=3 ; cascode
-xcln outn vlc dln vss sg13_lv_nmos w=13.5u l=1u ng=3
+xl1 dlp opt sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1 ; quarter of vga1
+xl2 dlp onb sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
+xl3 dln ont sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
+xl4 dln opb sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
+xrl sl vss vss rppd w=1u l=17.36u b=0 ; 4.529k, sets the output common mode
+xkp sl bgp kp vss sg13_lv_nmos w=0.9u l=2u ; bgp copy, holds the common mode as vbl widens
+xrkp kp vss vss rppd w=0.45u l=19.19u b=0
+xclp outp vlc dlp vss sg13_lv_nmos w=27u l=1u ng=6 ; cascode
+xcln outn vlc dln vss sg13_lv_nmos w=27u l=1u ng=6
 
 * cascode gates, a pb unit through a cascode finger on an rppd
 xbgc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 50k
-xrgc sgc vss vss rppd w=1u l=194.36u b=0
+xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 47k
+xrgc sgc vss vss rppd w=1u l=182.68u b=0
 xblc vlc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 50k
-xrlc slc vss vss rppd w=1u l=194.36u b=0
+xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 47k
+xrlc slc vss vss rppd w=1u l=182.68u b=0
 
-* gm replica, 1/4, on the live inputs, with the load current
-xr1 pr inp  sr vss sg13_lv_nmos w=2.25u l=1u
-xr2 pr inn  sr vss sg13_lv_nmos w=2.25u l=1u
-xr3 pr inps sr vss sg13_lv_nmos w=2.25u l=1u
-xr4 pr inns sr vss sg13_lv_nmos w=2.25u l=1u
-xrr sr vss vss rppd w=1u l=25u b=0 ; 4 x the quad's
-xrf pr nb vss vss sg13_lv_nmos w=2u l=2u ; nb unit
-xrv pr bgm rv vss sg13_lv_nmos w=2u l=2u ; bgm unit
-xrrv rv vss vss rppd w=1u l=19.19u b=0
-
-* pmos sources, 2 x the diode a side
-xpd pr pr pd pd sg13_lv_pmos w=48u l=2u ng=4
-xrpd pd vdd vss rppd w=1u l=10u b=0 ; 2.6k
-xpp outp pr pp pp sg13_lv_pmos w=96u l=2u ng=8
-xrpp pp vdd vss rppd w=2u l=10u b=0
-xpn outn pr pn pn sg13_lv_pmos w=96u l=2u ng=8
-xrpn pn vdd vss rppd w=2u l=10u b=0
+* pmos sources, pb units
+xpp outp pb vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ; 8 units, tail and load current
+xpn outn pb vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 
 * wiring
 cwp outp vss 20f ; output route to the next stage
