@@ -42,21 +42,21 @@ xl1 dlp opt sl vss sg13_lv_nmos w=18u l=0.3u ng=4 ; sets the stage gain with the
 xl2 dlp onb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
 xl3 dln ont sl vss sg13_lv_nmos w=18u l=0.3u ng=4
 xl4 dln opb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
-xrl sl vss vss rppd w=1u l=50.15u b=0 ; 12.953k, sets the output common mode
-xks sl bgm ks vss sg13_lv_nmos w=58u l=2u ng=29 ; 12 bgm units, takes the replica's 120u(1-x) off the rppd
-xrks ks vss vss rppd w=29u l=19.19u b=0
-xkt sl bgm kt vss sg13_lv_nmos w=1u l=2u ; 
-xrkt kt vss vss rppd w=0.5u l=19.19u b=0
-xclp outp vlc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; cascode
-xcln outn vlc dln vss sg13_lv_nmos w=180u l=1u ng=40
+xfl vdd vcr sl vss sg13_lv_nmos w=9u l=0.3u ng=2 ; follower at the load quad's density, holds sl at vcr less the load's vgs
+xsk sl nb vss vss sg13_lv_nmos w=8u l=2u ng=4 ; nb units, load and follower current
+xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
+xrr2 vcr vss vss rppd w=1u l=250.47u b=0 ; 64.416k, output common mode
+xks sl bgm ks vss sg13_lv_nmos w=62u l=2u ng=31 ; 12 bgm units, takes the replica's 120u(1-x) off the rppd
+xrks ks vss vss rppd w=31u l=19.19u b=0
+xkt sl bgm kt vss sg13_lv_nmos w=1.3u l=2u ; 
+xrkt kt vss vss rppd w=0.65u l=19.19u b=0
+xclp outp vgc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; cascode
+xcln outn vgc dln vss sg13_lv_nmos w=180u l=1u ng=40
 
 * cascode gates, a pb unit through a cascode finger on an rppd
-xbgc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 43k
-xrgc sgc vss vss rppd w=1u l=167.11u b=0
-xblc vlc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 44.5k
-xrlc slc vss vss rppd w=1u l=172.95u b=0
+xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 46k
+xrgc sc vss vss rppd w=1u l=178.79u b=0
 
 * gm replica, 1/6, on the live inputs, with the load current
 xr1 dr inp  sr vss sg13_lv_nmos w=9u l=2u ng=2

@@ -21,7 +21,7 @@ xg1 dgn inp  sg vss sg13_lv_nmos w=9u l=1u ng=4 ; quarter of vga1
 xg2 dgp inn  sg vss sg13_lv_nmos w=9u l=1u ng=4
 xg3 dgp inps sg vss sg13_lv_nmos w=9u l=1u ng=4
 xg4 dgn inns sg vss sg13_lv_nmos w=9u l=1u ng=4
-xtg sg nb vss vss sg13_lv_nmos w=20u l=2u ng=10 ; tail, 10 nb units
+xtg sg nb vss vss sg13_lv_nmos w=16u l=2u ng=8 ; tail, 8 nb units
 xcgp1 outp vgc dgp vss sg13_lv_nmos w=45u l=1u ng=10 ; cascode, quarter of vga1
 xcgn1 outn vgc dgn vss sg13_lv_nmos w=45u l=1u ng=10
 
@@ -48,23 +48,23 @@ xl1 dlp opt sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1 ; quarter of vga1
 xl2 dlp onb sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
 xl3 dln ont sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
 xl4 dln opb sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
-xrl sl vss vss rppd w=1u l=17.36u b=0 ; 4.529k, sets the output common mode
-xkp sl bgp kp vss sg13_lv_nmos w=0.9u l=2u ; bgp copy, holds the common mode as vbl widens
-xrkp kp vss vss rppd w=0.45u l=19.19u b=0
-xclp outp vlc dlp vss sg13_lv_nmos w=27u l=1u ng=6 ; cascode
-xcln outn vlc dln vss sg13_lv_nmos w=27u l=1u ng=6
+xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1 ; follower at the load quad's density, holds sl at vcr less the load's vgs
+xsk sl nb vss vss sg13_lv_nmos w=14u l=2u ng=7 ; nb units, load and follower current
+xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
+xrr2 vcr vss vss rppd w=1u l=237.8u b=0 ; 61.16k, output common mode
+xkp sl bgp kp vss sg13_lv_nmos w=0.8u l=2u ; bgp copy, holds the common mode as vbl widens
+xrkp kp vss vss rppd w=0.4u l=19.19u b=0
+xclp outp vgc dlp vss sg13_lv_nmos w=27u l=1u ng=6 ; cascode
+xcln outn vgc dln vss sg13_lv_nmos w=27u l=1u ng=6
 
 * cascode gates, a pb unit through a cascode finger on an rppd
-xbgc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdgc vgc vgc sgc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 47k
-xrgc sgc vss vss rppd w=1u l=182.68u b=0
-xblc vlc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdlc vlc vlc slc vss sg13_lv_nmos w=4.5u l=1u ; load drains near 10u * 47k
-xrlc slc vss vss rppd w=1u l=182.68u b=0
+xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 47k
+xrgc sc vss vss rppd w=1u l=182.68u b=0
 
 * pmos sources, pb units
-xpp outp pb vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ; 8 units, tail and load current
-xpn outn pb vdd vdd sg13_lv_pmos w=48u l=2u ng=8
+xpp outp pb vdd vdd sg13_lv_pmos w=42u l=2u ng=7 ; 7 units, tail and load current
+xpn outn pb vdd vdd sg13_lv_pmos w=42u l=2u ng=7
 
 * wiring
 cwp outp vss 20f ; output route to the next stage
