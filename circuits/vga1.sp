@@ -15,8 +15,8 @@ xg1 dgn inp  sg vss sg13_lv_nmos w=54u l=2u ng=12 ; 4.5u fingers as in the dac r
 xg2 dgp inn  sg vss sg13_lv_nmos w=54u l=2u ng=12
 xg3 dgp inps sg vss sg13_lv_nmos w=54u l=2u ng=12
 xg4 dgn inns sg vss sg13_lv_nmos w=54u l=2u ng=12
-xrg sg vss vss rppd w=6u l=0.66u b=0 ; 40 ohm, 1/12 of the replica's
-xcgp1 outp vgc dgp vss sg13_lv_nmos w=180u l=1u ng=40 ; cascode, 10 to 14 uA a finger like its bias diode
+xrg sg vss vss rppd w=12u l=1.6u b=0 ; 40 ohm, the replica's over 6
+xcgp1 outp vgc dgp vss sg13_lv_nmos w=180u l=1u ng=40 ; wide, for a small vdsat
 xcgn1 outn vgc dgn vss sg13_lv_nmos w=180u l=1u ng=40
 
 * load strings, vbl = 40u(1-x) * 2k less the top sink, tapped at the output
@@ -30,7 +30,7 @@ xklp opb bgm klp vss sg13_lv_nmos w=8u l=2u ng=4 ; four degenerated units a side
 xkln onb bgm kln vss sg13_lv_nmos w=8u l=2u ng=4
 xrklp klp vss vss rppd w=4u l=19.19u b=0
 xrkln kln vss vss rppd w=4u l=19.19u b=0
-xctp1 opt nb ctp1 vss sg13_lv_nmos w=6u l=2u ng=3 ; stacked nb copy, 6.7 uA, widens the vbl ratio
+xctp1 opt nb ctp1 vss sg13_lv_nmos w=6u l=2u ng=3 ; stacked nb copy, 6.7 uA off the top half widens the vbl ratio
 xctp2 ctp1 nb ctp2 vss sg13_lv_nmos w=6u l=2u ng=3
 xctp3 ctp2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
 xctn1 ont nb ctn1 vss sg13_lv_nmos w=6u l=2u ng=3
@@ -38,24 +38,22 @@ xctn2 ctn1 nb ctn2 vss sg13_lv_nmos w=6u l=2u ng=3
 xctn3 ctn2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
 
 * load quad
-xl1 dlp opt sl vss sg13_lv_nmos w=18u l=0.3u ng=4 ; sets the stage gain with the string ratio
+xl1 dlp opt sl vss sg13_lv_nmos w=18u l=0.3u ng=4 ; short, for a small gate load on the output
 xl2 dlp onb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
 xl3 dln ont sl vss sg13_lv_nmos w=18u l=0.3u ng=4
 xl4 dln opb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
-xfl vdd vcr sl vss sg13_lv_nmos w=9u l=0.3u ng=2 ; follower at the load quad's density, holds sl at vcr less the load's vgs
+xfl vdd vcr sl vss sg13_lv_nmos w=9u l=0.3u ng=2 ; load fingers near the load density, so the output sits near vcr
 xsk sl nb vss vss sg13_lv_nmos w=8u l=2u ng=4 ; nb units, load and follower current
 xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrr2 vcr vss vss rppd w=1u l=250.47u b=0 ; 64.416k, output common mode
-xks sl bgm ks vss sg13_lv_nmos w=62u l=2u ng=31 ; 12 bgm units, takes the replica's 120u(1-x) off the rppd
-xrks ks vss vss rppd w=31u l=19.19u b=0
-xkt sl bgm kt vss sg13_lv_nmos w=1.3u l=2u ; 
-xrkt kt vss vss rppd w=0.65u l=19.19u b=0
-xclp outp vgc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; cascode
+xrr2 vcr vss vss rppd w=1u l=253.41u b=0 ; 65.2k, sets the output common mode
+xks sl bgm ks vss sg13_lv_nmos w=64u l=2u ng=32 ; bgm units, so the follower current follows the load current over vc
+xrks ks vss vss rppd w=32u l=19.19u b=0
+xclp outp vgc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; wide, for a small vdsat
 xcln outn vgc dln vss sg13_lv_nmos w=180u l=1u ng=40
 
 * cascode gates, a pb unit through a cascode finger on an rppd
 xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; gm drains near 10u * 46k
+xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; cascode finger, quad drains near 10u * 46k
 xrgc sc vss vss rppd w=1u l=178.79u b=0
 
 * gm replica, 1/6, on the live inputs, with the load current
@@ -63,15 +61,15 @@ xr1 dr inp  sr vss sg13_lv_nmos w=9u l=2u ng=2
 xr2 dr inn  sr vss sg13_lv_nmos w=9u l=2u ng=2
 xr3 dr inps sr vss sg13_lv_nmos w=9u l=2u ng=2
 xr4 dr inns sr vss sg13_lv_nmos w=9u l=2u ng=2
-xrr sr vss vss rppd w=1u l=0.66u b=0 ; 6 x the quad's
-xrf dr nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; nb unit, 120 uA of load
-xrv dr bgm rv vss sg13_lv_nmos w=8u l=2u ng=4 ; bgm unit, 120u(1-x) more load at low gain
+xrr sr vss vss rppd w=2u l=1.6u b=0
+xrf dr nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two nb units, fixed load current
+xrv dr bgm rv vss sg13_lv_nmos w=8u l=2u ng=4 ; four bgm units, more load current at low gain
 xrrv rv vss vss rppd w=4u l=19.19u b=0
 xcr pr vgc dr vss sg13_lv_nmos w=72u l=1u ng=16 ; holds the replica drains at the quad's
 
 * pmos sources, 3 x the diode a side
 xpd pr pr pd pd sg13_lv_pmos w=144u l=2u ng=12
-xrpd pd vdd vss rppd w=1u l=3.37u b=0 ; 2.6k
+xrpd pd vdd vss rppd w=1u l=3.37u b=0 ; 0.94k, degeneration for noise and output resistance
 xpp outp pr pp pp sg13_lv_pmos w=432u l=2u ng=36
 xrpp pp vdd vss rppd w=3u l=3.37u b=0
 xpn outn pr pn pn sg13_lv_pmos w=432u l=2u ng=36
