@@ -25,13 +25,13 @@ xtg sg nb vss vss sg13_lv_nmos w=16u l=2u ng=8 ; tail, 8 nb units
 xcgp1 outp vgc dgp vss sg13_lv_nmos w=45u l=1u ng=10 ; wide, for a small vdsat
 xcgn1 outn vgc dgn vss sg13_lv_nmos w=45u l=1u ng=10
 
-* load strings, vbl = 10u(1-x) * 6.5k less the top sink, tapped at the output
+* load strings, vbl = 10u(1-x) * 7k less the top sink, tapped at the output
 xslp opt bpm vdd vdd sg13_lv_pmos w=6u l=2u ; unit, 10u(1-x)
 xsln ont bpm vdd vdd sg13_lv_pmos w=6u l=2u
-xrlp1 opt outp vss rppd w=1u l=12.38u b=0 ; 3.25k half string
-xrlp2 outp opb vss rppd w=1u l=12.38u b=0
-xrln1 ont outn vss rppd w=1u l=12.38u b=0
-xrln2 outn onb vss rppd w=1u l=12.38u b=0
+xrlp1 opt outp vss rppd w=1u l=13.35u b=0 ; 3.5k half string
+xrlp2 outp opb vss rppd w=1u l=13.35u b=0
+xrln1 ont outn vss rppd w=1u l=13.35u b=0
+xrln2 outn onb vss rppd w=1u l=13.35u b=0
 xklp opb bgm klp vss sg13_lv_nmos w=2u l=2u ; degenerated unit
 xkln onb bgm kln vss sg13_lv_nmos w=2u l=2u
 xrklp klp vss vss rppd w=1u l=19.19u b=0
@@ -51,9 +51,9 @@ xl4 dln opb sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1
 xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=0.3u ng=1 ; load fingers near the load density, so the output sits near vcr
 xsk sl nb vss vss sg13_lv_nmos w=14u l=2u ng=7 ; nb units, load and follower current
 xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrr2 vcr vss vss rppd w=1u l=237.8u b=0 ; 61.2k, sets the output common mode
-xkp sl bgp kp vss sg13_lv_nmos w=0.8u l=2u ; bgp copy, holds the common mode as vbl widens
-xrkp kp vss vss rppd w=0.4u l=19.19u b=0
+xrr2 vcr vss vss rppd w=1u l=261.82u b=0 ; 67.3k, sets the output common mode
+xkp sl bgp kp vss sg13_lv_nmos w=1.1u l=2u ; bgp copy, holds the common mode as vbl widens
+xrkp kp vss vss rppd w=0.55u l=19.19u b=0
 xclp outp vgc dlp vss sg13_lv_nmos w=27u l=1u ng=6 ; wide, for a small vdsat
 xcln outn vgc dln vss sg13_lv_nmos w=27u l=1u ng=6
 
@@ -63,8 +63,10 @@ xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; cascode finger, quad drains near 1
 xrgc sc vss vss rppd w=1u l=182.68u b=0
 
 * pmos sources, pb units
-xpp outp pb vdd vdd sg13_lv_pmos w=42u l=2u ng=7 ; 7 units, tail and load current
-xpn outn pb vdd vdd sg13_lv_pmos w=42u l=2u ng=7
+xpp outp pb pp pp sg13_lv_pmos w=84u l=2u ng=14 ; pb fingers, tail and load current
+xrpp pp vdd vss rppd w=1u l=5.57u b=0 ; 1.5k, degeneration for noise
+xpn outn pb pn pn sg13_lv_pmos w=84u l=2u ng=14
+xrpn pn vdd vss rppd w=1u l=5.57u b=0
 
 * wiring
 cwp outp vss 20f ; output route to the next stage
