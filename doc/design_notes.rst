@@ -9,49 +9,113 @@ entry says otherwise.
 Gain stages
 -----------
 
-Grounded Gm quad drew about 1.3 mA
-   With the input at 0.62 V and a threshold near 0.19 V at L = 2 um, a quad of
-   K = 3 mA/V2 per device takes about 1.3 mA from grounded sources. An rppd of
-   350 Ohm now sits under the quad's common source (about 0.15 V), and the
-   PMOS-source replica carries eight times that resistor. The differential
-   square-law cancellation is unchanged.
+Each stage reaches its outputs through NMOS cascodes, one per side for the Gm
+quad and one for the load quad, and the cross-coupled pairs are gone. The
+figures below are from the schematic. Block figures come from
+``benches/blocks/vga.sp`` (ideal x = +-0.57, the real FGA and buffer as loads)
+and ``benches/blocks/vga_headroom.sp``. Chain figures come from the ac, noise
+and im3 benches with temporary stand-ins for bias (vcm as a 4.5u/2u diode at
+1 uA plus 24 kOhm times 10 uA) and gain_control (degenerated bgp and bgm
+diodes, converter resistor retrimmed).
 
-vga2 output common mode at 0.49 V and 25 mV of drift
-   The 1.125 um replica devices did not match the 9 um Gm devices (narrow-width
-   effect). The Gm devices now use fingers as wide as the replica's devices.
+Stage range 18 dB instead of 22.5 dB
+   With vcm at Vt + 0.24 V the lower Gm devices sit about 40 mV above the
+   1 uA point at maximum gain, in weak inversion, so the quad's effective Gm
+   moved by 3.0 to 3.2 over x instead of 3.65. At minimum gain the low load
+   devices approach cut-off, so the load compressed as well. Each top half
+   string now carries a stacked nb copy to vss (6.7 uA in vga1, 1.7 uA in
+   vga2), which lowers VBL by a fixed IR drop and widens its ratio over x.
+   vga1's load also gets a replica-fed current that grows with 1 - x. At
+   typical the block bench gives vga1 +15.3 / -8.1 dB and vga2 +15.1 /
+   -5.1 dB.
 
-Load quad starved at minimum gain with large inputs
-   A replica that sees only the common mode does not supply the K v^2 rise of a
-   grounded-source quad, so with 270 mV peak at vc = 0.3 V both outputs
-   collapsed. The replica gates now sit on the live inputs and their shifted
-   copies, and vga1's load current was raised to about 200 uA. The block
-   bench shows no collapse at 270 mV peak.
+Lower gates lag the input at 2 MHz
+   The 12.8 kOhm string and the lower gate capacitance form a pole-zero pair
+   near 1 MHz. At minimum gain, where the lower devices carry most of the
+   upper devices' gm, the 2 MHz gain came out 1.1 dB above the DC gain with
+   10 pF across each string. A 20 pF cap_cmim cuts this to about 0.5 dB.
 
-Gain range 16.8 dB per stage instead of 22.25 dB
-   The drain conductance at each output (Gm quad about 28 to 52 uS per side at
-   L = 2 um, PMOS sources about 15 uS) is comparable to the load quad's 2K VBL
-   at maximum gain, so eps is about 0.7, not 0.1. A longer L on the load quad
-   and the PMOS sources moved the top gain by 0.1 dB only. A cross-coupled
-   NMOS pair on each output now cancels about half of the drain conductance,
-   which raised the range to 18.3 dB per stage. The full range needs cascoded
-   Gm drains with the output common mode near 0.70 V, which is not built yet,
-   so the chain spans about 35 dB and the minimum-gain row stays open.
+Stage pole at 14 MHz
+   The load quad's gate capacitance reaches the output through the half
+   string, and vga2's input adds to it. With the load quad at L = 2 um vga1's
+   pole sat near 14 MHz. The load quads are now 0.3 um long (short channels
+   also hold a higher Vt, which helps the load drains' headroom), and vga2's
+   Gm quad uses 2.25u/1u fingers. vga1's pole is 56 MHz at typical and
+   33 MHz at slow. The chain bandwidth is 26 MHz at typical and 18 MHz at
+   slow (ac bench).
 
-Gain peaking at minimum gain
-   The 12.8 kOhm Gm string and the lower Gm gate (about 1 pF) delay the shifted
-   input, and at x = -0.56 the lower devices amplify the error, giving up to
-   11.7 dB of peaking near 95 MHz. A 2.4 pF cap_cmim across each string cut it
-   to 3.5 dB. Caps across the load strings added output capacitance and were
-   removed.
+Output common mode moved with vc and with the signal
+   Through an rppd at the load quad's common source the output common mode
+   followed every current error in the replica-fed PMOS sources. The offset
+   DAC's current falls from 20.9 to 8.1 uA per side between vc = 0.8 V and
+   0.3 V (its full scale follows its replica's gm), which moved vga1's output
+   by up to 60 mV, and the two-tone signal modulated it by 27 mV at 100 kHz
+   and 31 mV at 4.1 MHz. That ripple drove vga2's IM3 to -30 dBc. The load
+   quad's common source is now held by an NMOS follower of the load's own
+   fingers, whose gate sits at a pb unit times an rppd, so the output sits
+   near that voltage. bgm-unit sinks take the replica-fed load current from
+   that node, so the follower's density follows the load's over vc. The ac
+   bench gives shifts of 5.7 mV (vga1) and 4.3 mV (vga2) at typical and
+   15.7 mV at most (vga2, cold).
 
-Top gain 1.4 dB low in the chain
-   With the block testbench's ideal bias the stages reached their plan, but in
-   the chain x was 0.542 at vc = 0.8 V because the ladder taps came out 0.7 %
-   high (contact resistance of the rppd segments) and the 10 kOhm control
-   source takes 0.3 % of vc. The taps were recentred on vc/3 after the source
-   resistance, the converter resistor was trimmed for x = 0.56, and the load
-   quads were narrowed by 9 %. Calibrate high and low now agree within
-   0.02 dB.
+vga2 followed the ripple on its input
+   A replica on vga2's inputs passed vga1's common-mode ripple into vga2's
+   load current. vga2's Gm quad now has a tail of eight nb units and its
+   PMOS sources are degenerated pb fingers, so its current does not depend
+   on vc or on its input common mode. In the block bench the IM3 at vga2's
+   output is -50.5 dBc at typical (minimum gain, 132 mV a tone at the
+   input).
+
+PMOS mirror too slow for the K v^2 current
+   The replica mirror at 1/12 had a pole near 8 MHz, so the quad's common
+   current at twice the tone frequency reached the load. The replica is now
+   1/6 of the quad, which doubles the diode current at the same gate
+   capacitance.
+
+Headroom at minimum gain with the tones
+   The PSP model keeps Vdsat near 0.12 V even at low overdrive, so every
+   cascode needs about 0.15 V. The table gives Vds - Vdsat in volts at the
+   worst instant of the two-tone run (135 mV a tone at x = -0.57, 0.8 mV a
+   tone at x = +0.57) at the slow models and 1.08 V. Negative entries are
+   devices that leave saturation at the signal peak. vga1's cascodes are
+   short of headroom at minimum gain, which sets the IM3 of the cold corner.
+
+   ============  ==========  ==========  ===========  ===========
+   Device        85 C, low   85 C, high  -20 C, low   -20 C, high
+   ============  ==========  ==========  ===========  ===========
+   vga1 xg1/xg2  0.045       0.204       -0.058       0.196
+   vga1 xg3/xg4  0.108       0.291       0.037        0.296
+   vga1 xcgp1    -0.037      0.006       -0.118       0.050
+   vga1 xl1/xl3  0.065       0.128       0.118        0.212
+   vga1 xl2/xl4  0.115       0.134       0.113        0.219
+   vga1 xclp     -0.080      -0.035      -0.138       0.007
+   vga1 xpp      -0.001      0.135       0.036        0.148
+   vga2 xg1/xg2  0.063       0.105       0.161        0.179
+   vga2 xg3/xg4  0.092       0.171       0.188        0.236
+   vga2 xcgp1    0.037       0.041       0.053        0.045
+   vga2 xl1/xl3  0.002       0.035       0.079        0.143
+   vga2 xl2/xl4  0.044       0.046       0.126        0.157
+   vga2 xclp     0.039       0.050       0.047        0.045
+   vga2 xpp      0.037       0.045       0.107        0.140
+   ============  ==========  ==========  ===========  ===========
+
+Input noise 16.6 nV/rtHz at slow
+   The noise bench gives 11.2 nV/rtHz at typical and 16.6 nV/rtHz at slow,
+   of which vga1 takes 15.2 and vga2 6.3 at slow. vga1's largest shares at
+   slow, referred to the input, are the load quad 7.3, the upper Gm pair
+   7.0, the PMOS sources 6.7 and their degeneration 5.2, the load strings
+   5.1 and the lower Gm pair 3.4 nV/rtHz. vga1's effective Gm (the gm of an
+   upper device less that of a lower one) is 1.53 mS at typical and 0.98 mS
+   at slow, since the lower devices' weak inversion takes part of the upper
+   devices' gm.
+
+Top gain moves with temperature
+   The weak-inversion share of the lower Gm devices and of the short load
+   quad changes with n Vt, so the stage gains do not track between the
+   corners. With ideal x the block bench gives a chain gain at vc = 0.8 V of
+   42.1 dB at typical, 38.2 dB at slow, 42.2 dB at cold and 44.3 dB at fast,
+   and at vc = 0.3 V -1.5, -5.3, -1.0 and +2.0 dB. Part of the spread is the
+   FGA (below).
 
 Gain control
 ------------
@@ -81,6 +145,13 @@ Plain pair in the FGA at -49 dBc
    sources made the output common mode the difference of two large currents
    (1.09 V) and were removed. The stage stays a plain resistor-loaded pair at
    -50.3 dBc together with the buffer.
+
+FGA gain moves by 2 dB between the corners
+   With vga2's output at 0.66 V the FGA gives 13.0 dB at typical, 12.0 dB at
+   slow, 12.4 dB at cold and 13.9 dB at fast (block bench with ideal x). The
+   gm of the constant-gm reference equals 1/rb only in strong inversion, and
+   the pair runs near moderate inversion, so the gain follows n Vt. This is
+   open.
 
 Offset DAC, comparator and power-on reset
 -----------------------------------------

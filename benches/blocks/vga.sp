@@ -4,7 +4,10 @@ vga1 and vga2 block bench
 .lib cornerCAP.lib cap_typ
 .include ../../circuits/vga1.sp
 .include ../../circuits/vga2.sp
-.param vdd=1.2 x=0 amp=0 amp2=0
+.include ../../circuits/gm_bias.sp
+.include ../../circuits/fga.sp
+.include ../../circuits/buffer.sp
+.param vdd=1.2 x=0.57 tone=0
 .option method=gear reltol=1e-4
 
 * supplies, one per stage
@@ -12,50 +15,61 @@ vsup vdd 0 {vdd}
 vdd1 vdd vd1 0
 vdd2 vdd vd2 0
 
-* stand-ins for bias and gain_control
-ibgp vdd bgp {10u*(1+x)}
-xbgp bgp bgp 0 0 sg13_lv_nmos w=2u l=2u
-ibgm vdd bgm {10u*(1-x)}
-xbgm bgm bgm 0 0 sg13_lv_nmos w=2u l=2u
-ibpm bpm 0 {10u*(1-x)}
-xbpm bpm bpm vdd vdd sg13_lv_pmos w=6u l=2u
-inb vdd nb 10u
+* bias and gain control stand-ins, iref as 0.6 V over a kit rppd
+vbgr bgr 0 0.6
+vsense bgr bgs 0
+xrref bgs 0 0 rppd w=1u l=233.2u b=0
+fnb vdd nb vsense 1
+fpb pb 0 vsense 1
+fbgp vdd bgp vsense {1+x}
+fbgm vdd bgm vsense {1-x}
+fbpm bpm 0 vsense {1-x}
+fvr vdd vr vsense 0.1
 xnb nb nb 0 0 sg13_lv_nmos w=2u l=2u
-ipb pb 0 10u
 xpb pb pb vdd vdd sg13_lv_pmos w=6u l=2u
+xdbgp bgp bgp sbgp 0 sg13_lv_nmos w=2u l=2u
+xrbgp sbgp 0 0 rppd w=1u l=19.19u b=0
+xdbgm bgm bgm sbgm 0 sg13_lv_nmos w=2u l=2u
+xrbgm sbgm 0 0 rppd w=1u l=19.19u b=0
+xdbpm bpm bpm vdd vdd sg13_lv_pmos w=6u l=2u
 
-* differential source, 2 x 100 ohm, common mode 0.62 V
-vcm cm 0 0.62
-vip sp1 cm dc 0 ac 1 sin(0 {amp/2} 2e6)
-vip2 sp sp1 dc 0 sin(0 {amp2/2} 2.1e6)
-vin sn1 cm dc 0 sin(0 {-amp/2} 2e6)
-vin2 sn sn1 dc 0 sin(0 {-amp2/2} 2.1e6)
-rsp sp inp 100 noisy=0
-rsn sn inn 100 noisy=0
+* vcm as the vgs of a 4.5u/2u diode at 1 uA plus 0.24 V
+xdvr vr vr 0 0 sg13_lv_nmos w=4.5u l=2u
+evcm vcm 0 vol='v(vr)+0.24'
 
-* stages
+* differential source, two tones of tone peak differential each
+vt1p sp1 vcm dc 0 ac 0.5 sin(0 {tone/2} 2.0e6)
+vt2p inp sp1 dc 0 sin(0 {tone/2} 2.1e6)
+vt1n sn1 vcm dc 0 ac -0.5 sin(0 {-tone/2} 2.0e6)
+vt2n inn sn1 dc 0 sin(0 {-tone/2} 2.1e6)
+
+* stages with their real loads
 x1 vd1 0 inp inn o1p o1n bgp bgm bpm nb pb vga1
 x2 vd2 0 o1p o1n o2p o2n bgp bgm bpm nb pb vga2
+xg vdd 0 ntail gm_bias
+xf vdd 0 o2p o2n o3p o3n ntail fga
+xb vdd 0 o3p o3n outp outn nb buffer
 
-* offset dac stand-in, 10 uA per side
-idp o1p 0 10u
-idn o1n 0 10u
+* offset dac stand-in at mid code
+* the dac full scale follows its replica's gm, so its current falls with x
+idp o1p 0 {3.3u+11.2u*(1+x)}
+idn o1n 0 {3.3u+11.2u*(1+x)}
 
-* fga input stand-in and wiring
-xfp vdd o2p fsp 0 sg13_lv_nmos w=20u l=0.5u
-xfn vdd o2n fsn 0 sg13_lv_nmos w=20u l=0.5u
-ifp fsp 0 25u
-ifn fsn 0 25u
-cw2p o2p 0 50f
-cw2n o2n 0 50f
+* routes and output loads
+cw1p o1p 0 30f
+cw1n o1n 0 30f
+cw2p o2p 0 30f
+cw2n o2n 0 30f
+cw3p o3p 0 20f
+cw3n o3n 0 20f
+clp outp 0 2p
+cln outn 0 2p
 
 .control
 set num_threads=1
-set noaskquit
-foreach xv -0.56 0 0.56
+foreach xv 0.57 -0.57
   alterparam x=$xv
-  alterparam amp=0
-  alterparam amp2=0
+  alterparam tone=0
   reset
   echo
   echo x = $xv
@@ -64,62 +78,54 @@ foreach xv -0.56 0 0.56
   op
   let cm1 = (v(o1p)+v(o1n))/2
   let cm2 = (v(o2p)+v(o2n))/2
-  let idd1 = -i(vdd1)
-  let idd2 = -i(vdd2)
-  print cm1 cm2 idd1 idd2
+  let idd1_ua = -i(vdd1)*1e6
+  let idd2_ua = -i(vdd2)*1e6
+  print cm1 cm2 idd1_ua idd2_ua
 
   * gain and bandwidth
-  ac dec 50 1e4 1e9
-  let g1 = vm(o1p,o1n)/vm(inp,inn)
-  let g2 = vm(o2p,o2n)/vm(o1p,o1n)
-  let g1db = db(g1)
-  let g2db = db(g2)
-  meas ac gain1_db find g1db at=2e6
-  meas ac gain2_db find g2db at=2e6
-  meas ac gain1_lf find g1db at=1e4
-  meas ac gain2_lf find g2db at=1e4
-  meas ac peak1_db max g1db
-  meas ac peak2_db max g2db
-  let lim1 = gain1_lf - 3
-  let lim2 = gain2_lf - 3
-  meas ac bw1 when g1db=lim1 fall=last
-  meas ac bw2 when g2db=lim2 fall=last
-  let peaking1_db = peak1_db - gain1_lf
-  let peaking2_db = peak2_db - gain2_lf
-  print peaking1_db peaking2_db
+  ac dec 20 1e4 1e9
+  let g1 = vdb(o1p,o1n)
+  let g2 = vdb(o2p,o2n) - vdb(o1p,o1n)
+  let gc = vdb(outp,outn)
+  meas ac gain1_db find g1 at=2e6
+  meas ac gain2_db find g2 at=2e6
+  meas ac chain_db find gc at=2e6
+  meas ac g1lf find g1 at=1e4
+  meas ac gclf find gc at=2e5
+  let c1 = g1lf - 3
+  let cc = gclf - 3
+  meas ac bw1 when g1=c1 fall=1
+  meas ac bw_chain when gc=cc fall=1
 end
 
-* input noise of vga1 at maximum gain
-alterparam x=0.56
+* input noise at maximum gain, devices sorted by share
+alterparam x=0.57
+alterparam tone=0
 reset
-noise v(o1p,o1n) vip lin 1 2e6 2e6
+noise v(o1p,o1n) vt1p lin 1 2e6 2e6 1
+setplot noise1
 let en1_nv = inoise_spectrum*1e9
 print en1_nv
+setplot noise2
+print onoise_n.x1.xg1.nsg13_lv_nmos onoise_n.x1.xpp.nsg13_lv_pmos onoise_n.x1.xl1.nsg13_lv_nmos onoise_n.x1.xrpp.nr1 onoise_n.x1.xrlp1.nr1 onoise_n.x1.xl2.nsg13_lv_nmos onoise_n.x1.xg3.nsg13_lv_nmos onoise_n.x1.xrgp.nr1
 
-* single tone, 270 mV peak differential, minimum gain
-alterparam x=-0.56
-alterparam amp=0.27
-alterparam amp2=0
+* two tones of 132 mV each at minimum gain, im3 at each stage output
+alterparam x=-0.57
+alterparam tone=0.132
 reset
-tran 2n 4u 2u
-let vo1 = v(o1p)-v(o1n)
-let vo2 = v(o2p)-v(o2n)
-let vi1 = v(inp)-v(inn)
-let cmo1 = (v(o1p)+v(o1n))/2
-meas tran vo1_pk max vo1
-meas tran vo1_min min vo1
-meas tran cm1_min min cmo1
-meas tran cm1_max max cmo1
-fourier 2e6 vo1 vo2
-
-* two tones, 135 mV peak each, minimum gain
-alterparam amp=0.135
-alterparam amp2=0.135
-reset
-tran 2n 22.5u 12u
-let vo1 = v(o1p)-v(o1n)
-let vo2 = v(o2p)-v(o2n)
-set nfreqs=24
-fourier 1e5 vo1 vo2
+tran 5n 12.5u 2.5u 5n
+linearize v(o1p) v(o1n) v(o2p) v(o2n) v(outp) v(outn)
+let v1 = v(o1p)-v(o1n)
+let v2 = v(o2p)-v(o2n)
+let v3 = v(outp)-v(outn)
+set specwindow=rectangular
+spec 1.9meg 2.2meg 100k v1 v2 v3
+let m1 = mag(v1)
+let m2 = mag(v2)
+let m3 = mag(v3)
+let im3_vga1_dbc = db(max(m1[0],m1[3])/min(m1[1],m1[2]))
+let im3_vga2_dbc = db(max(m2[0],m2[3])/min(m2[1],m2[2]))
+let im3_chain_dbc = db(max(m3[0],m3[3])/min(m3[1],m3[2]))
+print im3_vga1_dbc im3_vga2_dbc im3_chain_dbc
 .endc
 .end
