@@ -9,7 +9,7 @@ xrgn1 inn gn1 vss rppd w=1u l=49.55u b=0
 xrgn2 gn1 gn2 vss rppd w=1u l=49.55u b=0
 xrgn3 gn2 gn3 vss rppd w=1u l=49.55u b=0
 xrgn4 gn3 inns vss rppd w=1u l=49.55u b=0
-xsgp inps bgp sgp vss sg13_lv_nmos w=0.5u l=2u ; quarter sink, on four 5k units
+xsgp inps bgp sgp vss sg13_lv_nmos w=0.5u l=2u ; quarter sink, 0.5u on 20k keeps the unit's density and drop
 xsgn inns bgp sgn vss sg13_lv_nmos w=0.5u l=2u
 xrsgp sgp vss vss rppd w=1u l=77.58u b=0
 xrsgn sgn vss vss rppd w=1u l=77.58u b=0
@@ -17,7 +17,7 @@ xcgp inp inps cap_cmim w=58u l=58u ; 5 pF
 xcgn inn inns cap_cmim w=58u l=58u
 
 * gm quad
-xg1 dgn inp  sg vss sg13_lv_nmos w=9u l=1u ng=4 ; quarter of vga1
+xg1 dgn inp  sg vss sg13_lv_nmos w=9u l=1u ng=4 ; 2.25u/1u fingers keep the load on vga1's output small
 xg2 dgp inn  sg vss sg13_lv_nmos w=9u l=1u ng=4
 xg3 dgp inps sg vss sg13_lv_nmos w=9u l=1u ng=4
 xg4 dgn inns sg vss sg13_lv_nmos w=9u l=1u ng=4
@@ -62,8 +62,8 @@ xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
 xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; cascode finger, quad drains near 10u * 47k
 xrgc sc vss vss rppd w=1u l=182.68u b=0
 
-* pmos sources, pb units
-xpp outp pb pp pp sg13_lv_pmos w=84u l=2u ng=14 ; pb fingers, tail and load current
+* pmos sources, degenerated pb fingers
+xpp outp pb pp pp sg13_lv_pmos w=84u l=2u ng=14 ; tail and load current
 xrpp pp vdd vss rppd w=1u l=5.57u b=0 ; 1.5k, degeneration for noise
 xpn outn pb pn pn sg13_lv_pmos w=84u l=2u ng=14
 xrpn pn vdd vss rppd w=1u l=5.57u b=0
