@@ -41,8 +41,8 @@ Stage pole at 14 MHz
    pole sat near 14 MHz. The load quads are now 0.3 um long (short channels
    also hold a higher Vt, which helps the load drains' headroom), and vga2's
    Gm quad uses 2.25u/1u fingers. vga1's pole is 56 MHz at typical and
-   33 MHz at slow. The chain bandwidth is 26 MHz at typical and 18 MHz at
-   slow (ac bench).
+   33 MHz at slow. The chain bandwidth is 25 MHz at typical (ac bench) and
+   17.5 MHz at slow (block bench).
 
 Output common mode moved with vc and with the signal
    Through an rppd at the load quad's common source the output common mode
@@ -113,9 +113,9 @@ Top gain moves with temperature
    The weak-inversion share of the lower Gm devices and of the short load
    quad changes with n Vt, so the stage gains do not track between the
    corners. With ideal x the block bench gives a chain gain at vc = 0.8 V of
-   42.1 dB at typical, 38.2 dB at slow, 42.2 dB at cold and 44.3 dB at fast,
-   and at vc = 0.3 V -1.5, -5.3, -1.0 and +2.0 dB. Part of the spread is the
-   FGA (below).
+   42.1 dB at typical, 38.3 dB at slow, 42.3 dB at cold and 44.4 dB at fast,
+   and at vc = 0.3 V -1.5, -5.2, -1.0 and +2.1 dB. Part of the spread is the
+   FGA (below). This is open.
 
 Gain control
 ------------
@@ -152,6 +152,13 @@ FGA gain moves by 2 dB between the corners
    gm of the constant-gm reference equals 1/rb only in strong inversion, and
    the pair runs near moderate inversion, so the gain follows n Vt. This is
    open.
+
+Supply current above the plan
+   The whole circuit drew 1.62 mA at typical with vc = 0.8 V (operating
+   point of bomgain_core with the stand-ins). The buffer's sinks went from
+   seven to five nb units each (100 uA in all), which gave 1.58 mA. The im3
+   bench still gives -46.9 dBc at minimum gain and -53.6 dBc at maximum gain
+   at typical, and -50.2 and -64.1 dBc at slow.
 
 Offset DAC, comparator and power-on reset
 -----------------------------------------
