@@ -9,7 +9,7 @@ fga and buffer testbench
 .include ../../circuits/buffer.sp
 
 .param vdd=1.2
-.param vin=0.6
+.param vin=0.665
 .param atone=0.0265
 .option method=gear reltol=1e-4
 
