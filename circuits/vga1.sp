@@ -1,12 +1,32 @@
 .subckt vga1 vdd vss inp inn outp outn bgp bgm bpm nb pb
 
-* gm strings, vbg = 10u(1+x) * 12.8k
-xrgp inp inps vss rppd w=1u l=49.55u b=0 ; vbg 0.2 V at x = +0.57
-xrgn inn inns vss rppd w=1u l=49.55u b=0
+* gm strings, vbg = (10u(1+x) - ib) * 12.8k
+xrgp1 inp gp1 vss rppd w=1u l=9.69u b=0 ; five 2.56k units, shared with the load strings
+xrgp2 gp1 gp2 vss rppd w=1u l=9.69u b=0
+xrgp3 gp2 gp3 vss rppd w=1u l=9.69u b=0
+xrgp4 gp3 gp4 vss rppd w=1u l=9.69u b=0
+xrgp5 gp4 inps vss rppd w=1u l=9.69u b=0
+xrgn1 inn gn1 vss rppd w=1u l=9.69u b=0
+xrgn2 gn1 gn2 vss rppd w=1u l=9.69u b=0
+xrgn3 gn2 gn3 vss rppd w=1u l=9.69u b=0
+xrgn4 gn3 gn4 vss rppd w=1u l=9.69u b=0
+xrgn5 gn4 inns vss rppd w=1u l=9.69u b=0
 xsgp inps bgp sgp vss sg13_lv_nmos w=2u l=2u ; degenerated unit sink, 10u(1+x)
 xsgn inns bgp sgn vss sg13_lv_nmos w=2u l=2u
 xrsgp sgp vss vss rppd w=1u l=19.19u b=0 ; 5k
 xrsgn sgn vss vss rppd w=1u l=19.19u b=0
+xbgp1 vdd pb bgp1 vdd sg13_lv_pmos w=6u l=2u ; six stacked pb units, ib near 1.7 uA widens the range
+xbgp2 bgp1 pb bgp2 vdd sg13_lv_pmos w=6u l=2u
+xbgp3 bgp2 pb bgp3 vdd sg13_lv_pmos w=6u l=2u
+xbgp4 bgp3 pb bgp4 vdd sg13_lv_pmos w=6u l=2u
+xbgp5 bgp4 pb bgp5 vdd sg13_lv_pmos w=6u l=2u
+xbgp6 bgp5 pb inps vdd sg13_lv_pmos w=6u l=2u
+xbgn1 vdd pb bgn1 vdd sg13_lv_pmos w=6u l=2u
+xbgn2 bgn1 pb bgn2 vdd sg13_lv_pmos w=6u l=2u
+xbgn3 bgn2 pb bgn3 vdd sg13_lv_pmos w=6u l=2u
+xbgn4 bgn3 pb bgn4 vdd sg13_lv_pmos w=6u l=2u
+xbgn5 bgn4 pb bgn5 vdd sg13_lv_pmos w=6u l=2u
+xbgn6 bgn5 pb inns vdd sg13_lv_pmos w=6u l=2u
 xcgp inp inps cap_cmim w=116u l=116u ; 20 pF, holds the lower gates to the input at 2 MHz
 xcgn inn inns cap_cmim w=116u l=116u
 
@@ -19,52 +39,84 @@ xrg sg vss vss rppd w=12u l=1.6u b=0 ; 40 ohm, the replica's over 6
 xcgp1 outp vgc dgp vss sg13_lv_nmos w=180u l=1u ng=40 ; wide, for a small vdsat
 xcgn1 outn vgc dgn vss sg13_lv_nmos w=180u l=1u ng=40
 
-* load strings, vbl = 40u(1-x) * 2k less the top sink, tapped at the output
-xslp opt bpm vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ; four units, 40u(1-x)
-xsln ont bpm vdd vdd sg13_lv_pmos w=24u l=2u ng=4
-xrlp1 opt outp vss rppd w=1u l=3.62u b=0 ; 1k half string
-xrlp2 outp opb vss rppd w=1u l=3.62u b=0
-xrln1 ont outn vss rppd w=1u l=3.62u b=0
-xrln2 outn onb vss rppd w=1u l=3.62u b=0
-xklp opb bgm klp vss sg13_lv_nmos w=8u l=2u ng=4 ; four degenerated units a side
-xkln onb bgm kln vss sg13_lv_nmos w=8u l=2u ng=4
-xrklp klp vss vss rppd w=4u l=19.19u b=0
-xrkln kln vss vss rppd w=4u l=19.19u b=0
-xctp1 opt nb ctp1 vss sg13_lv_nmos w=6u l=2u ng=3 ; stacked nb copy, 6.7 uA off the top half widens the vbl ratio
-xctp2 ctp1 nb ctp2 vss sg13_lv_nmos w=6u l=2u ng=3
-xctp3 ctp2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
-xctn1 ont nb ctn1 vss sg13_lv_nmos w=6u l=2u ng=3
-xctn2 ctn1 nb ctn2 vss sg13_lv_nmos w=6u l=2u ng=3
-xctn3 ctn2 nb vss vss sg13_lv_nmos w=6u l=2u ng=3
+* load strings, 2 vbl = (10u(1-x) - 0.8 ib) * 12.8k, tapped one unit below the top
+xslp opt bpm vdd vdd sg13_lv_pmos w=6u l=2u ; bpm unit feeds the string
+xsln ont bpm vdd vdd sg13_lv_pmos w=6u l=2u
+xrlp1 opt outp vss rppd w=1u l=9.69u b=0 ; the tap holds the output common mode over vc
+xrlp2 outp lp2 vss rppd w=1u l=9.69u b=0
+xrlp3 lp2 lp3 vss rppd w=1u l=9.69u b=0
+xrlp4 lp3 lp4 vss rppd w=1u l=9.69u b=0
+xrlp5 lp4 opb vss rppd w=1u l=9.69u b=0
+xrln1 ont outn vss rppd w=1u l=9.69u b=0
+xrln2 outn ln2 vss rppd w=1u l=9.69u b=0
+xrln3 ln2 ln3 vss rppd w=1u l=9.69u b=0
+xrln4 ln3 ln4 vss rppd w=1u l=9.69u b=0
+xrln5 ln4 onb vss rppd w=1u l=9.69u b=0
+xklp opb bgm klp vss sg13_lv_nmos w=2u l=2u ; degenerated bgm unit
+xkln onb bgm kln vss sg13_lv_nmos w=2u l=2u
+xrklp klp vss vss rppd w=1u l=19.19u b=0
+xrkln kln vss vss rppd w=1u l=19.19u b=0
+xblp1 vdd pb blp1 vdd sg13_lv_pmos w=6u l=2u ; five stacked pb units, the load side of ib
+xblp2 blp1 pb blp2 vdd sg13_lv_pmos w=6u l=2u
+xblp3 blp2 pb blp3 vdd sg13_lv_pmos w=6u l=2u
+xblp4 blp3 pb blp4 vdd sg13_lv_pmos w=6u l=2u
+xblp5 blp4 pb opb vdd sg13_lv_pmos w=6u l=2u
+xbln1 vdd pb bln1 vdd sg13_lv_pmos w=6u l=2u
+xbln2 bln1 pb bln2 vdd sg13_lv_pmos w=6u l=2u
+xbln3 bln2 pb bln3 vdd sg13_lv_pmos w=6u l=2u
+xbln4 bln3 pb bln4 vdd sg13_lv_pmos w=6u l=2u
+xbln5 bln4 pb onb vdd sg13_lv_pmos w=6u l=2u
+xclbp opt opb cap_cmim w=116u l=116u ; 20 pF, holds the load gates together at 2 MHz
+xclbn ont onb cap_cmim w=116u l=116u
 
-* load quad
-xl1 dlp opt sl vss sg13_lv_nmos w=18u l=0.3u ng=4 ; short, for a small gate load on the output
-xl2 dlp onb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
-xl3 dln ont sl vss sg13_lv_nmos w=18u l=0.3u ng=4
-xl4 dln opb sl vss sg13_lv_nmos w=18u l=0.3u ng=4
-xfl vdd vcr sl vss sg13_lv_nmos w=9u l=0.3u ng=2 ; load fingers near the load density, so the output sits near vcr
-xsk sl nb vss vss sg13_lv_nmos w=8u l=2u ng=4 ; nb units, load and follower current
-xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrr2 vcr vss vss rppd w=1u l=253.41u b=0 ; 65.2k, sets the output common mode
-xks sl bgm ks vss sg13_lv_nmos w=64u l=2u ng=32 ; bgm units, so the follower current follows the load current over vc
-xrks ks vss vss rppd w=32u l=19.19u b=0
+* load quad, the gm quad's fingers at half the count
+xl1 dlp opt  sl vss sg13_lv_nmos w=27u l=2u ng=6
+xl2 dlp onb  sl vss sg13_lv_nmos w=27u l=2u ng=6
+xl3 dln ont  sl vss sg13_lv_nmos w=27u l=2u ng=6
+xl4 dln opb  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xclp outp vgc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; wide, for a small vdsat
 xcln outn vgc dln vss sg13_lv_nmos w=180u l=1u ng=40
+
+* load common source, follower on a sink at the load current
+xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=2u ; one load finger at the upper devices' density
+xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
+xrr2 vcr vss vss rppd w=1u l=253.41u b=0 ; 65.2k, sets the output common mode
+xsu sl vb ss vss sg13_lv_nmos w=54u l=2u ng=12 ; half the gm quad at x = 0
+xsl sl va ss vss sg13_lv_nmos w=54u l=2u ng=12
+xrs ss vss vss rppd w=6u l=1.6u b=0 ; 80 ohm
+xsf sl nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two nb units, the follower current
+
+* x = 0 levels, the input centre and the centre less 10u * 12.8k
+xrbp inp vb vss rppd w=1u l=49.55u b=0
+xrbn inn vb vss rppd w=1u l=49.55u b=0
+xrap1 inp ap1 vss rppd w=1u l=9.69u b=0
+xrap2 ap1 ap2 vss rppd w=1u l=9.69u b=0
+xrap3 ap2 ap3 vss rppd w=1u l=9.69u b=0
+xrap4 ap3 ap4 vss rppd w=1u l=9.69u b=0
+xrap5 ap4 va vss rppd w=1u l=9.69u b=0
+xran1 inn an1 vss rppd w=1u l=9.69u b=0
+xran2 an1 an2 vss rppd w=1u l=9.69u b=0
+xran3 an2 an3 vss rppd w=1u l=9.69u b=0
+xran4 an3 an4 vss rppd w=1u l=9.69u b=0
+xran5 an4 va vss rppd w=1u l=9.69u b=0
+xsa va nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two nb units, 10 uA in each 12.8k
 
 * cascode gates, a pb unit through a cascode finger on an rppd
 xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
 xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; cascode finger, quad drains near 10u * 46k
 xrgc sc vss vss rppd w=1u l=178.79u b=0
 
-* gm replica, 1/6, on the live inputs, with the load current
+* gm replica, 1/6, on the live inputs, and a 1/12 replica at x = 0 for the load
 xr1 dr inp  sr vss sg13_lv_nmos w=9u l=2u ng=2
 xr2 dr inn  sr vss sg13_lv_nmos w=9u l=2u ng=2
 xr3 dr inps sr vss sg13_lv_nmos w=9u l=2u ng=2
 xr4 dr inns sr vss sg13_lv_nmos w=9u l=2u ng=2
 xrr sr vss vss rppd w=2u l=1.6u b=0
-xrf dr nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two nb units, fixed load current
-xrv dr bgm rv vss sg13_lv_nmos w=8u l=2u ng=4 ; four bgm units, more load current at low gain
-xrrv rv vss vss rppd w=4u l=19.19u b=0
+xq1 dr vb sq vss sg13_lv_nmos w=4.5u l=2u
+xq2 dr vb sq vss sg13_lv_nmos w=4.5u l=2u
+xq3 dr va sq vss sg13_lv_nmos w=4.5u l=2u
+xq4 dr va sq vss sg13_lv_nmos w=4.5u l=2u
+xrq sq vss vss rppd w=1u l=1.6u b=0
 xcr pr vgc dr vss sg13_lv_nmos w=72u l=1u ng=16 ; holds the replica drains at the quad's
 
 * pmos sources, 3 x the diode a side
@@ -74,6 +126,10 @@ xpp outp pr pp pp sg13_lv_pmos w=432u l=2u ng=36
 xrpp pp vdd vss rppd w=3u l=3.37u b=0
 xpn outn pr pn pn sg13_lv_pmos w=432u l=2u ng=36
 xrpn pn vdd vss rppd w=3u l=3.37u b=0
+
+* dac current, two pb units a side
+xdp outp pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
+xdn outn pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 
 * wiring
 cwp outp vss 20f ; output route to the next stage

@@ -51,9 +51,9 @@ xf vdd 0 o2p o2n o3p o3n ntail fga
 xb vdd 0 o3p o3n outp outn nb buffer
 
 * offset dac stand-in at mid code
-* the dac full scale follows its replica's gm, so its current falls with x
-idp o1p 0 {3.3u+11.2u*(1+x)}
-idn o1n 0 {3.3u+11.2u*(1+x)}
+* constant dac common-mode current
+idp o1p 0 20u
+idn o1n 0 20u
 
 * routes and output loads
 cw1p o1p 0 30f
