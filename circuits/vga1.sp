@@ -15,18 +15,20 @@ xsgp inps bgp sgp vss sg13_lv_nmos w=2u l=2u ; degenerated unit sink, 10u(1+x)
 xsgn inns bgp sgn vss sg13_lv_nmos w=2u l=2u
 xrsgp sgp vss vss rppd w=1u l=19.19u b=0 ; 5k
 xrsgn sgn vss vss rppd w=1u l=19.19u b=0
-xbgp1 vdd pb bgp1 vdd sg13_lv_pmos w=6u l=2u ; six stacked pb units, ib near 1.7 uA widens the range
+xbgp1 vdd pb bgp1 vdd sg13_lv_pmos w=6u l=2u ; seven stacked pb units, ib near 1.4 uA widens the range
 xbgp2 bgp1 pb bgp2 vdd sg13_lv_pmos w=6u l=2u
 xbgp3 bgp2 pb bgp3 vdd sg13_lv_pmos w=6u l=2u
 xbgp4 bgp3 pb bgp4 vdd sg13_lv_pmos w=6u l=2u
 xbgp5 bgp4 pb bgp5 vdd sg13_lv_pmos w=6u l=2u
-xbgp6 bgp5 pb inps vdd sg13_lv_pmos w=6u l=2u
+xbgp6 bgp5 pb bgp6 vdd sg13_lv_pmos w=6u l=2u
+xbgp7 bgp6 pb inps vdd sg13_lv_pmos w=6u l=2u
 xbgn1 vdd pb bgn1 vdd sg13_lv_pmos w=6u l=2u
 xbgn2 bgn1 pb bgn2 vdd sg13_lv_pmos w=6u l=2u
 xbgn3 bgn2 pb bgn3 vdd sg13_lv_pmos w=6u l=2u
 xbgn4 bgn3 pb bgn4 vdd sg13_lv_pmos w=6u l=2u
 xbgn5 bgn4 pb bgn5 vdd sg13_lv_pmos w=6u l=2u
-xbgn6 bgn5 pb inns vdd sg13_lv_pmos w=6u l=2u
+xbgn6 bgn5 pb bgn6 vdd sg13_lv_pmos w=6u l=2u
+xbgn7 bgn6 pb inns vdd sg13_lv_pmos w=6u l=2u
 xcgp inp inps cap_cmim w=116u l=116u ; 20 pF, holds the lower gates to the input at 2 MHz
 xcgn inn inns cap_cmim w=116u l=116u
 
@@ -56,16 +58,18 @@ xklp opb bgm klp vss sg13_lv_nmos w=2u l=2u ; degenerated bgm unit
 xkln onb bgm kln vss sg13_lv_nmos w=2u l=2u
 xrklp klp vss vss rppd w=1u l=19.19u b=0
 xrkln kln vss vss rppd w=1u l=19.19u b=0
-xblp1 vdd pb blp1 vdd sg13_lv_pmos w=6u l=2u ; five stacked pb units, the load side of ib
+xblp1 vdd pb blp1 vdd sg13_lv_pmos w=6u l=2u ; six stacked pb units, the load side of ib
 xblp2 blp1 pb blp2 vdd sg13_lv_pmos w=6u l=2u
 xblp3 blp2 pb blp3 vdd sg13_lv_pmos w=6u l=2u
 xblp4 blp3 pb blp4 vdd sg13_lv_pmos w=6u l=2u
-xblp5 blp4 pb opb vdd sg13_lv_pmos w=6u l=2u
+xblp5 blp4 pb blp5 vdd sg13_lv_pmos w=6u l=2u
+xblp6 blp5 pb opb vdd sg13_lv_pmos w=6u l=2u
 xbln1 vdd pb bln1 vdd sg13_lv_pmos w=6u l=2u
 xbln2 bln1 pb bln2 vdd sg13_lv_pmos w=6u l=2u
 xbln3 bln2 pb bln3 vdd sg13_lv_pmos w=6u l=2u
 xbln4 bln3 pb bln4 vdd sg13_lv_pmos w=6u l=2u
-xbln5 bln4 pb onb vdd sg13_lv_pmos w=6u l=2u
+xbln5 bln4 pb bln5 vdd sg13_lv_pmos w=6u l=2u
+xbln6 bln5 pb onb vdd sg13_lv_pmos w=6u l=2u
 xclbp opt opb cap_cmim w=116u l=116u ; 20 pF, holds the load gates together at 2 MHz
 xclbn ont onb cap_cmim w=116u l=116u
 

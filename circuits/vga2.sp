@@ -1,6 +1,6 @@
 .subckt vga2 vdd vss inp inn outp outn bgp bgm bpm nb pb
 
-* gm strings, vbg = 2.5u(1+x) * 51.2k
+* gm strings, vbg = (2.5u(1+x) - ib) * 51.2k
 xrgp1 inp gp1 vss rppd w=1u l=39.58u b=0 ; five 10.24k units, shared with the load strings
 xrgp2 gp1 gp2 vss rppd w=1u l=39.58u b=0
 xrgp3 gp2 gp3 vss rppd w=1u l=39.58u b=0
@@ -15,6 +15,8 @@ xsgp inps bgp sgp vss sg13_lv_nmos w=0.5u l=2u ; quarter sink, 0.5u on 20k keeps
 xsgn inns bgp sgn vss sg13_lv_nmos w=0.5u l=2u
 xrsgp sgp vss vss rppd w=1u l=77.58u b=0
 xrsgn sgn vss vss rppd w=1u l=77.58u b=0
+xbgp vdd pb inps vdd sg13_lv_pmos w=0.5u l=6.5u ; a small pb fraction, ib near 0.4 uA widens the range
+xbgn vdd pb inns vdd sg13_lv_pmos w=0.5u l=6.5u
 xcgp inp inps cap_cmim w=58u l=58u ; 5 pF
 xcgn inn inns cap_cmim w=58u l=58u
 
@@ -27,7 +29,7 @@ xtg sg nb vss vss sg13_lv_nmos w=16u l=2u ng=8 ; tail, 8 nb units
 xcgp1 outp vgc dgp vss sg13_lv_nmos w=45u l=1u ng=10 ; wide, for a small vdsat
 xcgn1 outn vgc dgn vss sg13_lv_nmos w=45u l=1u ng=10
 
-* load strings, 2 vbl = 2.5u(1-x) * 51.2k, tapped one unit below the top
+* load strings, 2 vbl = (2.5u(1-x) - 0.8 ib) * 51.2k, tapped one unit below the top
 xslp opt bpm vdd vdd sg13_lv_pmos w=1.5u l=2u ; quarter bpm unit feeds the string
 xsln ont bpm vdd vdd sg13_lv_pmos w=1.5u l=2u
 xrlp1 opt outp vss rppd w=1u l=39.58u b=0 ; the tap holds the output common mode over vc
@@ -40,6 +42,8 @@ xrln2 outn ln2 vss rppd w=1u l=39.58u b=0
 xrln3 ln2 ln3 vss rppd w=1u l=39.58u b=0
 xrln4 ln3 ln4 vss rppd w=1u l=39.58u b=0
 xrln5 ln4 onb vss rppd w=1u l=39.58u b=0
+xblp vdd pb opb vdd sg13_lv_pmos w=0.5u l=6.5u ; the load side of ib
+xbln vdd pb onb vdd sg13_lv_pmos w=0.5u l=6.5u
 xklp opb bgm klp vss sg13_lv_nmos w=0.5u l=2u ; quarter bgm sink
 xkln onb bgm kln vss sg13_lv_nmos w=0.5u l=2u
 xrklp klp vss vss rppd w=1u l=77.58u b=0
