@@ -78,8 +78,8 @@ xl1 dlp opt  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xl2 dlp onb  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xl3 dln ont  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xl4 dln opb  sl vss sg13_lv_nmos w=27u l=2u ng=6
-xclp outp vgc dlp vss sg13_lv_nmos w=180u l=1u ng=40 ; wide, for a small vdsat
-xcln outn vgc dln vss sg13_lv_nmos w=180u l=1u ng=40
+xclp outp vgc dlp vss sg13_lv_nmos w=90u l=1u ng=20 ; the gm cascodes' density at the load current
+xcln outn vgc dln vss sg13_lv_nmos w=90u l=1u ng=20
 
 * load common source, follower on a sink at the load current
 xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=2u ; one load finger at the upper devices' density
@@ -88,7 +88,7 @@ xrr2 vcr vss vss rppd w=1u l=253.41u b=0 ; 65.2k, sets the output common mode
 xsu sl vb ss vss sg13_lv_nmos w=54u l=2u ng=12 ; half the gm quad at x = 0
 xsl sl va ss vss sg13_lv_nmos w=54u l=2u ng=12
 xrs ss vss vss rppd w=6u l=1.6u b=0 ; 80 ohm
-xsf sl nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two nb units, the follower current
+xsf sl nb vss vss sg13_lv_nmos w=6u l=2u ng=3 ; three nb units, the follower current with margin for copy errors
 
 * x = 0 levels, the input centre and the centre less 10u * 12.8k
 xrbp inp vb vss rppd w=1u l=49.55u b=0
