@@ -45,9 +45,9 @@ xg vdd 0 ntail gm_bias
 xf vdd 0 o2p o2n o3p o3n ntail fga
 xb vdd 0 o3p o3n outp outn nb buffer
 
-* offset dac at mid code, its current follows bgp
-idp o1p 0 {3.3u+11.2u*(1+x)}
-idn o1n 0 {3.3u+11.2u*(1+x)}
+* offset dac at mid code, constant common-mode current
+idp o1p 0 20u
+idn o1n 0 20u
 
 * routes and output loads
 cwo1p o1p 0 30f
