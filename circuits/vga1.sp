@@ -84,7 +84,7 @@ xcln outn vgc dln vss sg13_lv_nmos w=90u l=1u ng=20
 * load common source, follower on a sink at the load current
 xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=2u ; one load finger at the upper devices' density
 xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrr2 vcr vss vss rppd w=1u l=269.5u b=0 ; 69.3k, sets the output common mode
+xrr2 vcr vss vss rppd w=1u l=253.41u b=0 ; 65.2k, sets the output common mode
 xsu sl vb ss vss sg13_lv_nmos w=54u l=2u ng=12 ; half the gm quad at x = 0
 xsl sl va ss vss sg13_lv_nmos w=54u l=2u ng=12
 xrs ss vss vss rppd w=6u l=1.6u b=0 ; 80 ohm

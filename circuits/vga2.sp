@@ -62,7 +62,7 @@ xcln outn vgc dln vss sg13_lv_nmos w=27u l=1u ng=6
 * load common source, follower on a sink at the load current
 xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=1u ng=2 ; load fingers near the upper devices' density
 xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrr2 vcr vss vss rppd w=1u l=273.4u b=0 ; 70.3k, sets the output common mode
+xrr2 vcr vss vss rppd w=1u l=261.82u b=0 ; 67.3k, sets the output common mode
 xsk sl nb vss vss sg13_lv_nmos w=12u l=2u ng=6 ; nb units, half the tail for the load and two for the follower
 
 * cascode gates, a pb unit through a cascode finger on an rppd
