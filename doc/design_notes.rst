@@ -9,67 +9,131 @@ entry says otherwise.
 Gain stages
 -----------
 
-Each stage reaches its outputs through NMOS cascodes, one per side for the Gm
-quad and one for the load quad, and the cross-coupled pairs are gone. The
-figures below are from the schematic. Block figures come from
-``benches/blocks/vga.sp`` (ideal x = +-0.57, the real FGA and buffer as loads)
-and ``benches/blocks/vga_headroom.sp``. Chain figures come from the ac, noise
-and im3 benches with temporary stand-ins for bias (vcm as a 4.5u/2u diode at
-1 uA plus 24 kOhm times 10 uA) and gain_control (degenerated bgp and bgm
-diodes, converter resistor retrimmed).
+Each stage's load quad is made of the Gm quad's own finger (4.5u/2u in vga1,
+2.25u/1u in vga2) at half the count, so that the stage gain at x = 0 is the
+finger ratio of 2. Both quads reach the outputs through NMOS cascodes. The
+Gm strings and the load strings use one rppd unit (2.56k in vga1, 10.24k in
+vga2), five units a string, so that 2 VBL at x = 0 equals VBG at x = 0. The
+load string runs from the upper load gate to the lower one and the output
+taps it one unit below the top. vga1's load current comes from a replica of
+the Gm quad at x = 0 (the input centre and the centre less 10 uA times
+12.8k), added to the live 1/6 replica in the PMOS diode, so the load quad
+runs at the Gm quad's density at x = 0 whatever the corner. vga2's Gm quad
+has a tail of eight nb units and its load quad carries four nb units' worth.
+The load quad's common source is held by a follower of the load finger on a
+sink of the load current plus a margin.
 
-Stage range 18 dB instead of 22.5 dB
-   With vcm at Vt + 0.24 V the lower Gm devices sit about 40 mV above the
-   1 uA point at maximum gain, in weak inversion, so the quad's effective Gm
-   moved by 3.0 to 3.2 over x instead of 3.65. At minimum gain the low load
-   devices approach cut-off, so the load compressed as well. Each top half
-   string now carries a stacked nb copy to vss (6.7 uA in vga1, 1.7 uA in
-   vga2), which lowers VBL by a fixed IR drop and widens its ratio over x.
-   vga1's load also gets a replica-fed current that grows with 1 - x. At
-   typical the block bench gives vga1 +15.3 / -8.1 dB and vga2 +15.1 /
-   -5.1 dB.
+The figures below are from the schematic. Block figures come from
+``benches/blocks/vga.sp`` (stand-in bias and ideal x = +-0.57, the real FGA
+and buffer as loads, the DAC as a constant 20 uA a side) and
+``benches/blocks/vga_headroom.sp``. Chain figures come from the ac, noise and
+im3 benches with the real bias, gain control and offset DAC.
+
+Stage gains in dB at x = 0, block testbench:
+
+=======  =====  =====  =====  =====
+Stage    typ    slow   cold   fast
+=======  =====  =====  =====  =====
+vga1     5.83   5.57   5.85   6.37
+vga2     5.05   4.44   4.81   5.25
+fga      10.07  9.69   10.02  10.32
+=======  =====  =====  =====  =====
+
+Gain curve moved by -3.4 and +3.0 dB between the corners
+   The Gm quad (L = 2 um, lower devices in weak inversion at maximum gain)
+   and the load quad (L = 0.3 um, moderate inversion) sat in different
+   regimes, so their gm ratio followed n Vt and process. With the matched
+   quads above the ac bench gives a gain at vc = 0.8 V of 41.87 dB at
+   typical, 39.56 dB at slow, 41.42 dB at cold and 42.94 dB at fast, against
+   41.73, 37.63, 42.05 and 44.57 dB before, and at vc = 0.3 V -1.33, -3.80,
+   -3.28 and +2.19 dB. The rest of the spread comes from the load density
+   (next entry) and the FGA, and the fast bottom from the DAC (below). This
+   is still open. Raising both output common modes by 40 mV for cascode
+   headroom moved the fast corner's top to 43.99 dB, so it was undone.
+
+Load density set by a difference of currents
+   The load quad gets the PMOS current less the Gm quad's and the DAC's, so
+   a copy error of a few percent in the PMOS sources becomes three times
+   that in the load. The replica drains sit below the quad drains (0.26 V
+   against 0.42 V at cold), because the degenerated PMOS diode leaves little
+   room for the replica cascode, and the string and DAC units copy at other
+   drain voltages. In the block testbench vga1's load runs 7 % (fast) to
+   23 % (cold) below the Gm density at x = 0 and vga2's 4 to 13 % above it.
+   Feeding the follower's current back into the PMOS sources (eight copies a
+   side) let the operating point latch with the load quad in triode and the
+   outputs at 0.83 V (vga1) and 1.07 V (vga2), so that was removed. A common
+   mode loop that sets the PMOS sources from the follower's current, with a
+   gain small enough to have no second operating point, is the remaining
+   fix.
+
+Range 18 dB a stage with matched quads
+   With the quads matched the law is antisymmetric about x = 0, and each end
+   compresses where the quad with the large shift has its lower device in
+   weak inversion (the Gm quad at the top, the load quad at the bottom).
+   vga1 spanned -3.5 to +14.7 dB. A small current ib is now taken out of
+   each string (stacked pb units in vga1, a 0.5u/6.5u pb fraction in vga2),
+   so VBG = (i(1+x) - ib) R and 2 VBL = (i(1-x) - 0.8 ib) R. The range and
+   the law error trade against each other. With ib at 1.7 uA in vga1 the ac
+   bench gave 46.4 dB and a law error of 1.70 dB at typical, with 1.25 uA
+   42.5 dB and 1.29 dB, and with the 1.4 uA now used 43.2 dB and 1.46 dB
+   (1.48 at slow, 1.39 at cold and 1.92 at fast, where the DAC entry below
+   applies).
+
+Output common mode followed the load's upper device
+   With the output on the upper load gate, the output common mode followed
+   that device's Vgs as its share of the load current moved with x (27 mV in
+   the block testbench at typical). Tapping the string one unit below the
+   top cancels most of it, and the block testbench gives 10 mV (vga1) and
+   7 mV (vga2) at typical and 21 mV at most (vga1, cold). With the present
+   DAC, whose common-mode current falls from 20.9 to 8.1 uA a side towards
+   vc = 0.3 V, the ac bench gives 37 mV at typical and 85 mV at fast for vga1,
+   because the follower's margin (30 uA) is used up at fast, and the fast
+   gain at vc = 0.3 V rises to +2.19 dB with it. A DAC current that holds
+   20 uA a side over vc removes both.
+
+vga2's load collapsed on degenerated pb fingers
+   The pb diode is not degenerated, so degenerated pb fingers at the outputs
+   gave about 6 uA each, less than the tail, and vga2's outputs fell to
+   0.2 V. vga2 now has its own degenerated PMOS diode on one nb unit, whose
+   drain is held near the tail's by a pair of Gm fingers on the inputs, and
+   copies it six times a side.
+
+Minimum-gain IM3 at -28 dBc
+   The im3 bench gives -28.4 dBc at typical, -29.5 dBc at slow and
+   -26.5 dBc at cold at vc = 0.3 V. In the block testbench (125 mV a tone) vga1 gives -59 dBc and
+   vga2 -35 dBc. vga2's upper Gm devices run at 0.12 V overdrive, so at
+   minimum gain the lower load device, 0.2 V below, is off (-24 mV), and the
+   load stops being a linear quad. Half the fingers on a 12-unit tail lifted
+   the overdrive to 0.20 V and gave -52.5 dBc at vga2 (typical), but vga2's
+   gain fell to 25.9 dB for the chain at slow, so that was reverted. This is
+   open.
+
+Stage pole
+   vga1's output carries 1.45 pF a side at slow, of which the load quad's
+   gates are 0.69 pF, and its load conductance at maximum gain is 140 uS,
+   so its pole sits at 24 MHz at typical and 13 MHz at slow. The load
+   cascodes were halved to the Gm cascodes' density. The ac bench gives a
+   chain bandwidth of 14.2 MHz at typical and 9.75 MHz at slow. A common
+   L of 1 um for vga1's quads would cut the gate load to a quarter, but
+   moves the vcm replica in bias and the DAC replica with it.
 
 Lower gates lag the input at 2 MHz
    The 12.8 kOhm string and the lower gate capacitance form a pole-zero pair
    near 1 MHz. At minimum gain, where the lower devices carry most of the
    upper devices' gm, the 2 MHz gain came out 1.1 dB above the DC gain with
-   10 pF across each string. A 20 pF cap_cmim cuts this to about 0.5 dB.
-
-Stage pole at 14 MHz
-   The load quad's gate capacitance reaches the output through the half
-   string, and vga2's input adds to it. With the load quad at L = 2 um vga1's
-   pole sat near 14 MHz. The load quads are now 0.3 um long (short channels
-   also hold a higher Vt, which helps the load drains' headroom), and vga2's
-   Gm quad uses 2.25u/1u fingers. vga1's pole is 56 MHz at typical and
-   33 MHz at slow. The chain bandwidth is 25 MHz at typical (ac bench) and
-   17.5 MHz at slow (block bench).
-
-Output common mode moved with vc and with the signal
-   Through an rppd at the load quad's common source the output common mode
-   followed every current error in the replica-fed PMOS sources. The offset
-   DAC's current falls from 20.9 to 8.1 uA per side between vc = 0.8 V and
-   0.3 V (its full scale follows its replica's gm), which moved vga1's output
-   by up to 60 mV, and the two-tone signal modulated it by 27 mV at 100 kHz
-   and 31 mV at 4.1 MHz. That ripple drove vga2's IM3 to -30 dBc. The load
-   quad's common source is now held by an NMOS follower of the load's own
-   fingers, whose gate sits at a pb unit times an rppd, so the output sits
-   near that voltage. bgm-unit sinks take the replica-fed load current from
-   that node, so the follower's density follows the load's over vc. The ac
-   bench gives shifts of 5.7 mV (vga1) and 4.3 mV (vga2) at typical and
-   15.7 mV at most (vga2, cold).
+   10 pF across each string. A 20 pF cap_cmim cuts this to about 0.5 dB. The
+   load strings carry the same 20 pF between their ends.
 
 vga2 followed the ripple on its input
    A replica on vga2's inputs passed vga1's common-mode ripple into vga2's
-   load current. vga2's Gm quad now has a tail of eight nb units and its
-   PMOS sources are degenerated pb fingers, so its current does not depend
-   on vc or on its input common mode. In the block bench the IM3 at vga2's
-   output is -50.5 dBc at typical (minimum gain, 132 mV a tone at the
-   input).
+   load current. vga2's Gm quad has a tail of nb units and its PMOS sources
+   copy a diode on an nb unit, so its current does not depend on vc or on
+   its input common mode.
 
 PMOS mirror too slow for the K v^2 current
    The replica mirror at 1/12 had a pole near 8 MHz, so the quad's common
-   current at twice the tone frequency reached the load. The replica is now
-   1/6 of the quad, which doubles the diode current at the same gate
+   current at twice the tone frequency reached the load. The replica is 1/6
+   of the quad, which doubles the diode current at the same gate
    capacitance.
 
 Headroom at minimum gain with the tones
@@ -77,45 +141,36 @@ Headroom at minimum gain with the tones
    cascode needs about 0.15 V. The table gives Vds - Vdsat in volts at the
    worst instant of the two-tone run (135 mV a tone at x = -0.57, 0.8 mV a
    tone at x = +0.57) at the slow models and 1.08 V. Negative entries are
-   devices that leave saturation at the signal peak. vga1's cascodes are
-   short of headroom at minimum gain, which sets the IM3 of the cold corner.
+   devices that leave
+   saturation at the signal peak. Every cascode is short at 85 C and at
+   minimum gain at -20 C, and vga1's upper Gm devices at -20 C. The stack of
+   PMOS source, cascode and Gm drain does not fit 1.08 V with these margins.
 
    ============  ==========  ==========  ===========  ===========
    Device        85 C, low   85 C, high  -20 C, low   -20 C, high
    ============  ==========  ==========  ===========  ===========
-   vga1 xg1/xg2  0.045       0.204       -0.058       0.196
-   vga1 xg3/xg4  0.108       0.291       0.037        0.296
-   vga1 xcgp1    -0.037      0.006       -0.118       0.050
-   vga1 xl1/xl3  0.065       0.128       0.118        0.212
-   vga1 xl2/xl4  0.115       0.134       0.113        0.219
-   vga1 xclp     -0.080      -0.035      -0.138       0.007
-   vga1 xpp      -0.001      0.135       0.036        0.148
-   vga2 xg1/xg2  0.063       0.105       0.161        0.179
-   vga2 xg3/xg4  0.092       0.171       0.188        0.236
-   vga2 xcgp1    0.037       0.041       0.053        0.045
-   vga2 xl1/xl3  0.002       0.035       0.079        0.143
-   vga2 xl2/xl4  0.044       0.046       0.126        0.157
-   vga2 xclp     0.039       0.050       0.047        0.045
-   vga2 xpp      0.037       0.045       0.107        0.140
+   vga1 xg1/xg2  0.012       0.199       -0.044       0.195
+   vga1 xg3/xg4  0.072       0.281       0.033        0.289
+   vga1 xcgp1    -0.104      -0.032      -0.122       0.051
+   vga1 xl1/xl3  0.032       0.069       0.108        0.110
+   vga1 xl2/xl4  0.125       0.090       0.174        0.134
+   vga1 xclp     -0.130      -0.033      -0.141       0.049
+   vga1 xpp      0.056       0.163       0.069        0.112
+   vga2 xg1/xg2  0.080       0.135       0.182        0.177
+   vga2 xg3/xg4  0.104       0.196       0.201        0.233
+   vga2 xcgp1    -0.046      -0.014      -0.023       0.036
+   vga2 xl1/xl3  0.037       0.048       0.090        0.110
+   vga2 xl2/xl4  0.117       0.070       0.164        0.135
+   vga2 xclp     -0.062      -0.015      -0.042       0.031
+   vga2 xpp      0.070       0.057       0.124        0.103
    ============  ==========  ==========  ===========  ===========
 
-Input noise 16.6 nV/rtHz at slow
-   The noise bench gives 11.2 nV/rtHz at typical and 16.6 nV/rtHz at slow,
-   of which vga1 takes 15.2 and vga2 6.3 at slow. vga1's largest shares at
-   slow, referred to the input, are the load quad 7.3, the upper Gm pair
-   7.0, the PMOS sources 6.7 and their degeneration 5.2, the load strings
-   5.1 and the lower Gm pair 3.4 nV/rtHz. vga1's effective Gm (the gm of an
-   upper device less that of a lower one) is 1.53 mS at typical and 0.98 mS
-   at slow, since the lower devices' weak inversion takes part of the upper
-   devices' gm.
-
-Top gain moves with temperature
-   The weak-inversion share of the lower Gm devices and of the short load
-   quad changes with n Vt, so the stage gains do not track between the
-   corners. With ideal x the block bench gives a chain gain at vc = 0.8 V of
-   42.1 dB at typical, 38.3 dB at slow, 42.3 dB at cold and 44.4 dB at fast,
-   and at vc = 0.3 V -1.5, -5.2, -1.0 and +2.1 dB. Part of the spread is the
-   FGA (below). This is open.
+Input noise 16.3 nV/rtHz at slow
+   The noise bench gives 11.5 nV/rtHz at typical and 16.3 nV/rtHz at slow,
+   of which vga1 takes 15.7 and vga2 4.0 at slow. vga1's largest shares at
+   slow in the block testbench, referred to the input, are the Gm quad 9.0,
+   the PMOS sources 7.6 and their degeneration 4.3, the load quad 6.4 and
+   the DAC's pb units 3.1 nV/rtHz.
 
 Gain control
 ------------
@@ -186,26 +241,54 @@ Loop gain of 22 to 33 dB at the ends of the range
 Fixed-gain stage and buffer
 ---------------------------
 
-Plain pair in the FGA at -49 dBc
-   A gain of 4.47 with a 0.3 V load drop forces gm/Id of about 15, and the
-   0.6 V input common mode leaves no tail headroom for more overdrive. PMOS bleed
-   sources made the output common mode the difference of two large currents
-   (1.09 V) and were removed. The stage stays a plain resistor-loaded pair at
-   -50.3 dBc together with the buffer.
+The FGA is a pair degenerated by 2 rs between its sources, each source on
+its own tail of four reference fingers, with NMOS cascodes and rl loads.
+Its gm reference is a beta multiplier in weak inversion, where gm of xm1 is
+ln 4 / rb, and each pair device is four times xm1 at xm1's current density,
+so the gain rl gm / (1 + gm rs) is a ratio of the rppd units that make rl,
+rs and rb. The cascode gate is the input centre plus a fifth of its distance
+to vdd, taken from rhigh units.
 
-FGA gain moves by 2 dB between the corners
-   With vga2's output at 0.66 V the FGA gives 13.0 dB at typical, 12.0 dB at
-   slow, 12.4 dB at cold and 13.9 dB at fast (block bench with ideal x). The
-   gm of the constant-gm reference equals 1/rb only in strong inversion, and
-   the pair runs near moderate inversion, so the gain follows n Vt. This is
-   open.
+FGA gain moved by 2 dB between the corners
+   The constant-gm reference held gm = 1/rb only in strong inversion, and the
+   pair ran near moderate inversion, so the gain followed n Vt (12.0 dB at
+   slow to 13.9 dB at fast, block testbench). In weak inversion with
+   gm rs near 1.5 the block testbench gives 10.07 dB at typical, 9.69 dB at
+   slow, 10.02 dB at cold and 10.32 dB at fast. The fixes that brought it
+   there are the next three entries.
+
+Beta multiplier stuck on its start-up path
+   At weak inversion n1 sits near 0.21 V, where the 2u/1u device that turns
+   the kick off could not pull its node low, so the start-up device kept
+   16.6 uA flowing into the multiplier. That device is now 20u/1u.
+
+gm rb moved with the supply
+   xm2's drain sat at vdd less a PMOS Vsg while xm1's sat at 0.21 V, and in
+   weak inversion the drain-induced shift changes the current ratio, so
+   gm rb ran from 1.36 (slow) to 1.59 (fast). A cascode on xm2, with its gate
+   from a stacked copy of xm1 and the cascode, holds xm2's drain at xm1's,
+   and the PMOS copies are 4 um long. gm rb now stays within 1.08 to 1.14.
+
+Pair drain conductance at low supply
+   Without cascodes the pair's drain conductance was 0.15 to 0.28 of 1/rb,
+   which cost the gain 0.43 dB at slow against typical. The cascodes bring
+   the spread to the figures above. The tail copy (3.82 at cold to 4.04 at
+   fast, against 4) is the largest remaining term.
+
+FGA linearity
+   The im3 bench gives -59.9 dBc at typical, -56.7 dBc at slow and -56.6 dBc
+   at cold at vc = 0.8 V, where the FGA and buffer carry the full output. At
+   fast it gives -3.7 dBc because the output envelope is still moving during
+   the run (0.20 V peak in the first 2 us, 0.08 to 0.15 V later), which the
+   block testbench does not show at fast. This is open.
 
 Supply current above the plan
    The whole circuit drew 1.62 mA at typical with vc = 0.8 V (operating
-   point of bomgain_core with the stand-ins). The buffer's sinks went from
-   seven to five nb units each (100 uA in all), which gave 1.58 mA. The im3
-   bench still gives -46.9 dBc at minimum gain and -53.6 dBc at maximum gain
-   at typical, and -50.2 and -64.1 dBc at slow.
+   point of bomgain_core with the stand-ins), and the buffer's sinks went
+   from seven to five nb units each (100 uA in all). With the matched load
+   quads, whose load carries half the Gm quad's current, the startup bench
+   gave 1.67 mA on one typical sample. The matched load costs about 80 uA at
+   maximum gain against the first build, so the 1.6 mA limit is missed.
 
 Offset DAC, comparator and power-on reset
 -----------------------------------------
