@@ -111,10 +111,9 @@ Minimum-gain IM3 at -28 dBc
 DAC span at 13.6 to 14.3 mV
    With the matched load quads the offset bench gives dac_span_mv of 13.6 to
    14.3 mV at typical on five samples (first build 22.6 to 24.3 mV), while
-   offset_before_mv stays within 48 to 393 mV. The DAC's own currents are
-   unchanged, so the span referred to the input has fallen with vga1's
-   response to a common current step at its outputs, which now lands in the
-   load quad. This is open.
+   offset_before_mv stays within 48 to 393 mV. The DAC netlist is
+   unchanged, so the change lies in how vga1 refers the DAC's output
+   current to its input. The cause has not been traced and this is open.
 
 Stage pole
    vga1's output carries 1.45 pF a side at slow, of which the load quad's
