@@ -107,7 +107,7 @@ setplot noise1
 let en1_nv = inoise_spectrum*1e9
 print en1_nv
 setplot noise2
-print onoise_n.x1.xg1.nsg13_lv_nmos onoise_n.x1.xpp.nsg13_lv_pmos onoise_n.x1.xl1.nsg13_lv_nmos onoise_n.x1.xrpp.nr1 onoise_n.x1.xrlp1.nr1 onoise_n.x1.xl2.nsg13_lv_nmos onoise_n.x1.xg3.nsg13_lv_nmos onoise_n.x1.xrgp.nr1
+print onoise_n.x1.xg1.nsg13_lv_nmos onoise_n.x1.xpp.nsg13_lv_pmos onoise_n.x1.xl1.nsg13_lv_nmos onoise_n.x1.xrpp.nr1 onoise_n.x1.xrlp1.nr1 onoise_n.x1.xl2.nsg13_lv_nmos onoise_n.x1.xg3.nsg13_lv_nmos onoise_n.x1.xrgp1.nr1
 
 * two tones of 132 mV each at minimum gain, im3 at each stage output
 alterparam x=-0.57
