@@ -157,7 +157,7 @@ Gate leakage into the divider tap
    through two divider units in parallel, so the leakage drops the same in
    both modes. The block testbench gives 0.001 dB or less at 0 Ohm and 0.04
    to 0.07 dB at 10 kOhm at every corner, and the ac testbench gives
-   cal_gain_delta_db of 0.03 to 0.055 dB at every corner (schematic).
+   cal_gain_delta_db of 0.030 to 0.056 dB at every corner (schematic).
 
 Gain 67.5 dB at vc = 1.2 V
    The two loops forced vc/3 and vmid onto separate resistors, so nothing
@@ -171,17 +171,18 @@ Low clamp at x = -0.57
    there ran 10 % below its diode, which put the clamp onto the control
    range (block testbench, typical, schematic). The tail diode's drain is
    now held at the tail node through a level shift of matched NMOS devices,
-   so the copy and its diode see the same drain voltage. x clamps at -0.58 to
-   -0.61 and +0.61 to +0.65 over the corners, and x at 0.3 and 0.8 V stays
-   within 0.008 of typical (block testbench, schematic).
+   so the copy and its diode see the same drain voltage. x clamps at -0.61
+   and at +0.62 to +0.64 over the corners (block testbench, schematic).
 
 Loop gain of 22 to 33 dB at the ends of the range
    At vc = 0.3 and 0.8 V one follower carries only 5 to 8 % of the tail, its
-   transconductance into the 44 kOhm pair falls, and the loop testbench
-   gives 21.6 dB at slow and 29 to 33 dB elsewhere, against 40 dB planned
-   (schematic). The phase margin is 77 deg or more at every corner. A longer
-   input pair and load did not help. This stays open, and x still holds its
-   corner tolerance.
+   transconductance into the 44 kOhm pair falls, and the loop testbench gave
+   21.6 dB at slow and 29 to 33 dB elsewhere, against 40 dB planned
+   (schematic). A longer input pair and load did not help. Each loop now has
+   a second stage (an NMOS common source on a half-unit PMOS load) with 1 pF
+   of Miller compensation, and the loop testbench gives 55 to 62 dB with a
+   phase margin of 61 deg or more at every corner (schematic). x at 0.3 and
+   0.8 V stays within 0.008 of typical at every corner (block testbench).
 
 Fixed-gain stage and buffer
 ---------------------------
@@ -291,10 +292,10 @@ interface asks):
 ================  ===================  =======================
 Corner            dac_span_mv          dac_span_max_mv
 ================  ===================  =======================
-typ               22.56 to 24.32       22.71 to 24.52
-slow              22.73 to 24.59       22.90 to 24.80
-cold              21.18 to 22.69       21.34 to 22.90
-fast              22.66 to 24.36       22.81 to 24.56
+typ               21.83 to 24.21       22.03 to 24.41
+slow              21.91 to 24.33       22.11 to 24.54
+cold              20.63 to 22.75       20.84 to 22.96
+fast              22.02 to 24.35       22.22 to 24.55
 ================  ===================  =======================
 
 Decision noise at the latch
