@@ -6,19 +6,13 @@ xq1 ra ua qs vss sg13_lv_nmos w=4.5u l=2u
 xq2 ra la qs vss sg13_lv_nmos w=4.5u l=2u
 xq3 rb ub qs vss sg13_lv_nmos w=4.5u l=2u
 xq4 rb lb qs vss sg13_lv_nmos w=4.5u l=2u
-xqs1 qs q1 vss rppd w=4u l=5.2u b=0          $ eight of vga1's 350 ohm units
-xqs2 q1 q2 vss rppd w=4u l=5.2u b=0
-xqs3 q2 q3 vss rppd w=4u l=5.2u b=0
-xqs4 q3 q4 vss rppd w=4u l=5.2u b=0
-xqs5 q4 q5 vss rppd w=4u l=5.2u b=0
-xqs6 q5 q6 vss rppd w=4u l=5.2u b=0
-xqs7 q6 q7 vss rppd w=4u l=5.2u b=0
-xqs8 q7 vss vss rppd w=4u l=5.2u b=0
+xqs1 qs q1 vss rppd w=4u l=5.2u b=0          $ 700 ohm, vga1's density per finger
+xqs2 q1 vss vss rppd w=4u l=5.2u b=0
 
 * drive, 67 mV as a unit current through 6.7k
 * the feeds' mismatch flows through xrd, so the drive current is kept at a full unit
 xpr ua pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrd ua ub vss rppd w=1u l=25.6u b=0
+xrd ua ub vss rppd w=1u l=25.8u b=0
 xrbot ub vcm vss rppd w=1u l=3.9u b=0          $ ties the drive to vcm
 xnd ub nb vss vss sg13_lv_nmos w=2u l=2u       $ returns the drive current, so vcm carries only the mismatch
 
@@ -62,13 +56,24 @@ xspb ub sp vdd vdd sg13_lv_pmos w=2u l=2u
 * difference current of the replica
 xlb rb rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; wide for headroom at 1.08 V
 xlm ra rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; copies the rb side current into ra
-xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 11 uA
-xlo dref ra vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ; 2:1 into the dac reference diode, so the gate line settles within the settle cycles
+xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 8 uA
+xlo dref ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; 1:1 into the dac reference diode
 
-* dac reference, 196 unit fingers
-* the gate line carries about 160 pF of bit gates, so the diode runs at ten times the replica current
-xdr dref dref vss vss sg13_lv_nmos w=98u l=80u ng=196 $ 0.5u x 80u unit, 0.4 % sigma at 0.14 uA
+* dac reference, 67 unit fingers
+xdr dref dref vss vss sg13_lv_nmos w=33.5u l=80u ng=67 $ 0.5u x 80u unit, sets the span for vga1's 12 fingers
 cdref dref vss 20f                        ; gate line along the dac array
+
+* common-mode complement
+* sinks 45.7 uA less the full scale, half from each output, so vga1 sees the same load at every vc
+* cascoded, since the outputs sit a few hundred mV above the diode and the error moved between corners
+xkp kc pb vdd vdd sg13_lv_pmos w=3u l=2u        $ half unit, 5 uA
+xks kc dref vss vss sg13_lv_nmos w=14.5u l=80u ng=29 $ 28 units for 7/64 of the full scale, 1 more for its drain above dref
+xkc kc kc kf vss sg13_lv_nmos w=7u l=2u ng=7
+xkd kf kf vss vss sg13_lv_nmos w=7u l=8u ng=7    $ long, so the output copies add little noise
+xkcp outp kc kop vss sg13_lv_nmos w=32u l=2u ng=32
+xkop kop kf vss vss sg13_lv_nmos w=32u l=8u ng=32 ; 32:7 of the diode
+xkcn outn kc kon vss sg13_lv_nmos w=32u l=2u ng=32
+xkon kon kf vss vss sg13_lv_nmos w=32u l=8u ng=32 ; same
 
 * bit complements
 xi7 b7 b7n vdd vss dac_inv
