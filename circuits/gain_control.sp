@@ -33,7 +33,7 @@ xna3 na1 dia vss vss sg13_lv_nmos w=0.5u l=2u
 xna2 oa dia na2 vss sg13_lv_nmos w=4u l=2u
 xna4 na2 dia vss vss sg13_lv_nmos w=0.5u l=2u
 xga  ga  oa vss vss sg13_lv_nmos w=4u l=2u ng=2     $ second stage, the follower alone loses 16 dB at 5 % of the tail
-xla  ga  pb vdd vdd sg13_lv_pmos w=3u l=2u       $ half unit
+xla  ga  pb vdd vdd sg13_lv_pmos w=1.5u l=2u     $ quarter unit
 xma  da  ga xa vss sg13_lv_nmos w=16u l=1u ng=2  $ follower
 cca  ga  oa  1p                                   $ miller compensation
 
@@ -46,7 +46,7 @@ xnb3 nb1 dib vss vss sg13_lv_nmos w=0.5u l=2u
 xnb2 ob dib nb2 vss sg13_lv_nmos w=4u l=2u
 xnb4 nb2 dib vss vss sg13_lv_nmos w=0.5u l=2u
 xgb  gb  ob vss vss sg13_lv_nmos w=4u l=2u ng=2     $ second stage, the follower alone loses 16 dB at 5 % of the tail
-xlb  gb  pb vdd vdd sg13_lv_pmos w=3u l=2u
+xlb  gb  pb vdd vdd sg13_lv_pmos w=1.5u l=2u
 xmb  db  gb xb vss sg13_lv_nmos w=16u l=1u ng=2
 ccb  gb  ob  1p
 
@@ -69,9 +69,9 @@ xda  da  da vdd vdd sg13_lv_pmos w=6u l=2u
 xdb  db  db vdd vdd sg13_lv_pmos w=6u l=2u
 
 * nmos cascode line
-xnd  nc  pb vdd vdd sg13_lv_pmos w=6u l=2u
-xnc  nc  nc ncs vss sg13_lv_nmos w=2u l=2u
-xrnc ncs vss vss rppd w=1u l=97u b=0             $ 25k, bottom drains at about 0.25 V
+xnd  nc  pb vdd vdd sg13_lv_pmos w=1.5u l=2u     $ quarter unit, the line only biases gates
+xnc  nc  nc ncs vss sg13_lv_nmos w=0.5u l=2u     $ quarter width, so its vgs is the cascodes' own
+xrnc ncs vss vss rppd w=1u l=389u b=0            $ 100k, bottom drains at about 0.25 V
 
 * nmos forms of ia and ib, cascoded diodes
 xca  ka  da vdd vdd sg13_lv_pmos w=6u l=2u
