@@ -6,8 +6,8 @@ xsw ps enb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; series switch, a few mV drop at
 
 * pmos preamplifier, 20 uA
 xpt pt pb ps vdd sg13_lv_pmos w=12u l=2u       ; two units, 20 uA
-xpa am inp pt vdd sg13_lv_pmos w=64u l=2u ng=4 ; large area against offset, the 2 MHz pole leaves room for its capacitance
-xpb ap inn pt vdd sg13_lv_pmos w=64u l=2u ng=4 ; same
+xpa am inp pt vdd sg13_lv_pmos w=128u l=2u ng=8 ; large area against offset, the 2 MHz pole leaves room for its capacitance
+xpb ap inn pt vdd sg13_lv_pmos w=128u l=2u ng=8 ; same
 xra am vss vss rppd w=1u l=231u                ; 60k, 0.5 V output common mode and a gain near 8
 xrb ap vss vss rppd w=1u l=231u                ; same
 cam am vss 10f                                 ; run to the latch
@@ -16,8 +16,8 @@ xcf am ap cap_cmim w=21u l=21u                 ; 0.66 pF across the 60k loads, 2
 
 * strongarm latch, resets while clk is low
 xlt tn clk vss vss sg13_lv_nmos w=4u l=0.13u   ; fast tail
-xl1 x1 ap tn vss sg13_lv_nmos w=16u l=0.5u     ; wide and long against latch offset
-xl2 x2 am tn vss sg13_lv_nmos w=16u l=0.5u     ; same
+xl1 x1 ap tn vss sg13_lv_nmos w=32u l=0.5u ng=2 ; wide and long against latch offset
+xl2 x2 am tn vss sg13_lv_nmos w=32u l=0.5u ng=2 ; same
 xl3 lm lp x1 vss sg13_lv_nmos w=2u l=0.3u   ; longer, its offset is only partly divided by the preamplifier
 xl4 lp lm x2 vss sg13_lv_nmos w=2u l=0.3u   ; same
 xl5 lm lp vdd vdd sg13_lv_pmos w=1u l=0.13u
