@@ -184,6 +184,30 @@ Loop gain of 22 to 33 dB at the ends of the range
    phase margin of 61 deg or more at every corner (schematic). x at 0.3 and
    0.8 V stays within 0.008 of typical at every corner (block testbench).
 
+Gain controller at 99 uA
+   The block drew 99 uA at typical against 80 uA planned (block testbench,
+   schematic). The cascode bias line ran at a full unit and the two second
+   stages at half a unit. The line now runs at a quarter unit through a
+   quarter-width diode on 100 kOhm, so the cascode gates keep their level,
+   and each second stage runs on a quarter-unit load. The block draws 87 uA
+   at typical. The loop testbench gives 54.7 to 63.1 dB of loop gain and
+   51 to 54 deg of phase margin at every corner, x at 0.3 and 0.8 V stays
+   within 0.0075 of typical, and calibration and the run agree within
+   0.072 dB through 10 kOhm (block testbench, schematic).
+
+Clamp at 0.65 with a half-unit tail feed
+   Feeding the tail diode from a half-unit PMOS with half its fingers saved
+   3.6 uA more, but the 3 um PMOS finger carries more than half of the 6 um
+   unit, so the tail grew and x clamped at -0.65 and +0.66 at typical. The
+   tail feed stays a full unit, since the clamp was trimmed on it.
+
+vcm shift of 12 mV with a 10 uA buffer
+   Halving the vcm buffer's tail and input pair kept the pair's density but
+   halved its transconductance, which alone sets the follower's output
+   resistance. The vcm testbench gave 12.0 mV under 1 uA at slow against
+   10 mV. The buffer keeps its 20 uA tail (6.2 mV at slow), and the bias
+   block draws 72 uA at typical, plus 9.5 uA in the power-on reset.
+
 Fixed-gain stage and buffer
 ---------------------------
 
@@ -285,17 +309,62 @@ DAC span 17.2 to 17.9 mV at cold with the larger replica
    VBG that drifted from vga1's. The replica draws about 45 uA, which is
    above the 10 uA planned for it.
 
+DAC common-mode draw followed vc
+   The DAC's full scale follows its replica's transconductance, so the current
+   it drew from vga1's two outputs together fell from 20.9 to 8.1 uA between
+   vc = 0.8 and 0.3 V, and vga1's output common mode moved by 50 mV at
+   typical and 47 mV at fast (ac testbench, schematic). A complement cell now
+   sinks a fixed current less the full scale, half from each output. A
+   half-unit PMOS feeds 28 reference units (7/64 of the full scale), and the
+   remainder runs through a cascoded diode copied 32:7 into each output
+   through cascodes. One more reference unit is added to the 28, since the
+   copy's drain sits above the reference diode's. The two outputs together
+   carry 46 uA at typical (45 to 47 uA over the corners), and the sum moves by
+   0.4 uA or less from vc = 0.3 to 0.8 V at every corner (block testbench
+   and its corner copies, schematic). The ac testbench gives cm_shift_vga1_mv of 15.1 at typical,
+   2.2 at slow and cold and 25.7 at fast. With an ideal 23 uA sink on each
+   output in place of the DAC, fast gives 35 mV, so the rest of the shift
+   belongs to vga1.
+
+DAC span 12.0 to 13.7 mV with the 12-finger vga1
+   The reference was sized for a vga1 quad of 8 fingers a device. With 12
+   fingers (1.6 mS at maximum gain) the nominal span fell to 12.0 mV at cold
+   and 13.0 to 13.7 mV elsewhere, cold sitting 12 % below slow. The replica
+   ran at 8 uA a finger with its common source at 93 mV on 2.8 kOhm, against
+   11.7 uA a finger at 22 mV on 40 Ohm in vga1. Its common source now sits on
+   700 Ohm (two of the 350 Ohm units), which brings cold to 9 % below slow,
+   and 480 Ohm gave no further gain. The ratio mirror went from 2:1 to 1:1
+   and the reference diode to 67 unit fingers, and the drive resistor to
+   6.75 kOhm to centre the window. The remaining corner spread comes mostly
+   from the replica's level-shift strings, whose quarter sinks give a VBG
+   3.8 % above vga1's at typical and 1.0 % above at cold. The span scales as
+   the inverse of the reference finger count, which must follow any change
+   in the number of vga1's Gm fingers.
+
+DAC supply above its share
+   The replica at vga1's density draws about 55 uA, and the DAC with its
+   replica, strings, drive and complement draws 93 uA at typical with vc at
+   0.8 V (96 uA at 0.3 V) against 50 uA planned (block testbench). A
+   replica at 2.8 kOhm draws 33 uA, but its corner spread and the mismatch
+   spread together exceed the 20.5 to 25 mV window. This is open.
+
+DAC noise share 1.65 nV/rtHz
+   At the required span the full scale rose from 21 to 36 uA with vga1's Gm,
+   and the DAC's share of the input noise at typical rose from 1.30 to
+   1.65 nV/rtHz, against 1.5 planned (noise testbench, schematic). Longer
+   complement devices gave only 1.61 nV/rtHz and a larger common-mode error
+   at cold, so they stay at 8 um.
+
 The offset testbench gives the following spans on five samples (schematic,
-with vga1 and vga2 string sinks degenerated like the bgp diode, as the
-interface asks):
+vga1 with 12 Gm fingers a device and degenerated string sinks):
 
 ================  ===================  =======================
 Corner            dac_span_mv          dac_span_max_mv
 ================  ===================  =======================
-typ               21.83 to 24.21       22.03 to 24.41
-slow              21.91 to 24.33       22.11 to 24.54
-cold              20.63 to 22.75       20.84 to 22.96
-fast              22.02 to 24.35       22.22 to 24.55
+typ               22.40 to 23.94       22.60 to 24.13
+slow              22.77 to 24.27       22.97 to 24.46
+cold              20.96 to 22.46       21.15 to 22.64
+fast              22.27 to 23.83       22.47 to 24.01
 ================  ===================  =======================
 
 Decision noise at the latch
@@ -311,6 +380,15 @@ Comparator offset near 0.6 mV rms
    at typical (schematic). The preamplifier pair went from 32/1 um to
    64/2 um, whose extra capacitance the 2 MHz pole hides, and four samples
    then gave +0.31, +0.81, -0.49 and -0.04 mV, about 0.5 mV rms.
+
+Comparator offset 0.5 mV rms with the 64/2 um pair
+   Four samples left the offset at the 0.5 mV limit. The preamplifier pair
+   went to 128/2 um (eight fingers) and the latch input pair to 32/0.5 um
+   (two fingers). Ten seeded samples of the comparator testbench then give
+   0.34 mV sigma at typical and 0.32 mV at cold, the largest being -0.59 and
+   -0.54 mV. The nominal comparator decides -0.5 mV correctly 490 ns after
+   the 50 mV step at typical and at cold, and the preamplifier gain at the
+   latch is 11.0 (noise testbench).
 
 Power-on reset released at 0.6 V on a 100 us ramp
    With the real bias block in the testbench, vpr was still at 0.28 V when
