@@ -33,7 +33,7 @@ xa3  ad   ad   a3   vss sg13_lv_nmos w=8u l=8u ng=4 $ self-cascode mirror
 xa5  a3   ad   vss  vss sg13_lv_nmos w=2u l=8u
 xa4  ao   ad   a4   vss sg13_lv_nmos w=8u l=8u ng=4
 xa6  a4   ad   vss  vss sg13_lv_nmos w=2u l=8u
-xcao ao   vss  cap_cmim w=36u l=36u              $ 2 pF, dominant pole of the regulator
+xcao ao   vss  cap_cmim w=72u l=72u              $ 8 pF, dominant pole of the regulator against the pb line of the whole circuit
 xmn  pb   ao   vss  vss sg13_lv_nmos w=2u l=2u
 xmpb pb   pb   vdd  vdd sg13_lv_pmos w=6u l=2u   $ pmos unit diode, 10 uA
 cpb pb vdd 100f                                  $ pb net runs to every block
