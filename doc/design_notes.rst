@@ -9,49 +9,175 @@ entry says otherwise.
 Gain stages
 -----------
 
-Grounded Gm quad drew about 1.3 mA
-   With the input at 0.62 V and a threshold near 0.19 V at L = 2 um, a quad of
-   K = 3 mA/V2 per device takes about 1.3 mA from grounded sources. An rppd of
-   350 Ohm now sits under the quad's common source (about 0.15 V), and the
-   PMOS-source replica carries eight times that resistor. The differential
-   square-law cancellation is unchanged.
+Each stage's load quad is made of the Gm quad's own finger (4.5u/2u in vga1,
+2.25u/1u in vga2) at half the count, so that the stage gain at x = 0 is the
+finger ratio of 2. Both quads reach the outputs through NMOS cascodes. The
+Gm strings and the load strings use one rppd unit (2.56k in vga1, 10.24k in
+vga2), five units a string, so that 2 VBL at x = 0 equals VBG at x = 0. The
+load string runs from the upper load gate to the lower one and the output
+taps it one unit below the top. vga1's load current comes from a replica of
+the Gm quad at x = 0 (the input centre and the centre less 10 uA times
+12.8k), added to the live 1/6 replica in the PMOS diode, so the load quad
+runs at the Gm quad's density at x = 0 whatever the corner. vga2's Gm quad
+has a tail of eight nb units and its load quad carries four nb units' worth.
+The load quad's common source is held by a follower of the load finger on a
+sink of the load current plus a margin.
 
-vga2 output common mode at 0.49 V and 25 mV of drift
-   The 1.125 um replica devices did not match the 9 um Gm devices (narrow-width
-   effect). The Gm devices now use fingers as wide as the replica's devices.
+The figures below are from the schematic. Block figures come from
+``benches/blocks/vga.sp`` (stand-in bias and ideal x = +-0.57, the real FGA
+and buffer as loads, the DAC as a constant 20 uA a side) and
+``benches/blocks/vga_headroom.sp``. Chain figures come from the ac, noise and
+im3 benches with the real bias, gain control and offset DAC.
 
-Load quad starved at minimum gain with large inputs
-   A replica that sees only the common mode does not supply the K v^2 rise of a
-   grounded-source quad, so with 270 mV peak at vc = 0.3 V both outputs
-   collapsed. The replica gates now sit on the live inputs and their shifted
-   copies, and vga1's load current was raised to about 200 uA. The block
-   bench shows no collapse at 270 mV peak.
+Stage gains in dB at x = 0, block testbench:
 
-Gain range 16.8 dB per stage instead of 22.25 dB
-   The drain conductance at each output (Gm quad about 28 to 52 uS per side at
-   L = 2 um, PMOS sources about 15 uS) is comparable to the load quad's 2K VBL
-   at maximum gain, so eps is about 0.7, not 0.1. A longer L on the load quad
-   and the PMOS sources moved the top gain by 0.1 dB only. A cross-coupled
-   NMOS pair on each output now cancels about half of the drain conductance,
-   which raised the range to 18.3 dB per stage. The full range needs cascoded
-   Gm drains with the output common mode near 0.70 V, which is not built yet,
-   so the chain spans about 35 dB and the minimum-gain row stays open.
+=======  =====  =====  =====  =====
+Stage    typ    slow   cold   fast
+=======  =====  =====  =====  =====
+vga1     5.83   5.57   5.85   6.37
+vga2     5.05   4.44   4.81   5.25
+fga      10.07  9.69   10.02  10.32
+=======  =====  =====  =====  =====
 
-Gain peaking at minimum gain
-   The 12.8 kOhm Gm string and the lower Gm gate (about 1 pF) delay the shifted
-   input, and at x = -0.56 the lower devices amplify the error, giving up to
-   11.7 dB of peaking near 95 MHz. A 2.4 pF cap_cmim across each string cut it
-   to 3.5 dB. Caps across the load strings added output capacitance and were
-   removed.
+Gain curve moved by -3.4 and +3.0 dB between the corners
+   The Gm quad (L = 2 um, lower devices in weak inversion at maximum gain)
+   and the load quad (L = 0.3 um, moderate inversion) sat in different
+   regimes, so their gm ratio followed n Vt and process. With the matched
+   quads above the ac bench gives a gain at vc = 0.8 V of 41.87 dB at
+   typical, 39.56 dB at slow, 41.42 dB at cold and 42.94 dB at fast, against
+   41.73, 37.63, 42.05 and 44.57 dB before, and at vc = 0.3 V -1.33, -3.80,
+   -3.28 and +2.19 dB. The rest of the spread comes from the load density
+   (next entry) and the FGA, and the fast bottom from the DAC (below). This
+   is still open. Raising both output common modes by 40 mV for cascode
+   headroom moved the fast corner's top to 43.99 dB, so it was undone.
 
-Top gain 1.4 dB low in the chain
-   With the block testbench's ideal bias the stages reached their plan, but in
-   the chain x was 0.542 at vc = 0.8 V because the ladder taps came out 0.7 %
-   high (contact resistance of the rppd segments) and the 10 kOhm control
-   source takes 0.3 % of vc. The taps were recentred on vc/3 after the source
-   resistance, the converter resistor was trimmed for x = 0.56, and the load
-   quads were narrowed by 9 %. Calibrate high and low now agree within
-   0.02 dB.
+Load density set by a difference of currents
+   The load quad gets the PMOS current less the Gm quad's and the DAC's, so
+   a copy error of a few percent in the PMOS sources becomes three times
+   that in the load. The replica drains sit below the quad drains (0.26 V
+   against 0.42 V at cold), because the degenerated PMOS diode leaves little
+   room for the replica cascode, and the string and DAC units copy at other
+   drain voltages. In the block testbench vga1's load runs 7 % (fast) to
+   23 % (cold) below the Gm density at x = 0 and vga2's 4 to 13 % above it.
+   Feeding the follower's current back into the PMOS sources (eight copies a
+   side) let the operating point latch with the load quad in triode and the
+   outputs at 0.83 V (vga1) and 1.07 V (vga2), so that was removed. A common
+   mode loop that sets the PMOS sources from the follower's current, with a
+   gain small enough to have no second operating point, is the remaining
+   fix.
+
+Range 18 dB a stage with matched quads
+   With the quads matched the law is antisymmetric about x = 0, and each end
+   compresses where the quad with the large shift has its lower device in
+   weak inversion (the Gm quad at the top, the load quad at the bottom).
+   vga1 spanned -3.5 to +14.7 dB. A small current ib is now taken out of
+   each string (stacked pb units in vga1, a 0.5u/6.5u pb fraction in vga2),
+   so VBG = (i(1+x) - ib) R and 2 VBL = (i(1-x) - 0.8 ib) R. The range and
+   the law error trade against each other. With ib at 1.7 uA in vga1 the ac
+   bench gave 46.4 dB and a law error of 1.70 dB at typical, with 1.25 uA
+   42.5 dB and 1.29 dB, and with the 1.4 uA now used 43.2 dB and 1.46 dB
+   (1.48 at slow, 1.39 at cold and 1.92 at fast, where the DAC entry below
+   applies).
+
+Output common mode followed the load's upper device
+   With the output on the upper load gate, the output common mode followed
+   that device's Vgs as its share of the load current moved with x (27 mV in
+   the block testbench at typical). Tapping the string one unit below the
+   top cancels most of it, and the block testbench gives 10 mV (vga1) and
+   7 mV (vga2) at typical and 21 mV at most (vga1, cold). With the present
+   DAC, whose common-mode current falls from 20.9 to 8.1 uA a side towards
+   vc = 0.3 V, the ac bench gives 37 mV at typical and 85 mV at fast for vga1,
+   because the follower's margin (30 uA) is used up at fast, and the fast
+   gain at vc = 0.3 V rises to +2.19 dB with it. A DAC current that holds
+   20 uA a side over vc removes both.
+
+vga2's load collapsed on degenerated pb fingers
+   The pb diode is not degenerated, so degenerated pb fingers at the outputs
+   gave about 6 uA each, less than the tail, and vga2's outputs fell to
+   0.2 V. vga2 now has its own degenerated PMOS diode on one nb unit, whose
+   drain is held near the tail's by a pair of Gm fingers on the inputs, and
+   copies it six times a side.
+
+Minimum-gain IM3 at -28 dBc
+   The im3 bench gives -28.4 dBc at typical, -29.5 dBc at slow and
+   -26.5 dBc at cold at vc = 0.3 V. In the block testbench (125 mV a tone) vga1 gives -59 dBc and
+   vga2 -35 dBc. vga2's upper Gm devices run at 0.12 V overdrive, so at
+   minimum gain the lower load device, 0.2 V below, is off (-24 mV), and the
+   load stops being a linear quad. Half the fingers on a 12-unit tail lifted
+   the overdrive to 0.20 V and gave -52.5 dBc at vga2 (typical), but vga2's
+   gain fell to 25.9 dB for the chain at slow, so that was reverted. This is
+   open.
+
+DAC span at 13.6 to 14.3 mV
+   With the matched load quads the offset bench gives dac_span_mv of 13.6 to
+   14.3 mV at typical on five samples (first build 22.6 to 24.3 mV), while
+   offset_before_mv stays within 48 to 393 mV. The DAC netlist is
+   unchanged, so the change lies in how vga1 refers the DAC's output
+   current to its input. The cause has not been traced and this is open.
+
+Stage pole
+   vga1's output carries 1.45 pF a side at slow, of which the load quad's
+   gates are 0.69 pF, and its load conductance at maximum gain is 140 uS,
+   so its pole sits at 24 MHz at typical and 13 MHz at slow. The load
+   cascodes were halved to the Gm cascodes' density. The ac bench gives a
+   chain bandwidth of 14.2 MHz at typical and 9.75 MHz at slow. A common
+   L of 1 um for vga1's quads would cut the gate load to a quarter, but
+   moves the vcm replica in bias and the DAC replica with it.
+
+Lower gates lag the input at 2 MHz
+   The 12.8 kOhm string and the lower gate capacitance form a pole-zero pair
+   near 1 MHz. At minimum gain, where the lower devices carry most of the
+   upper devices' gm, the 2 MHz gain came out 1.1 dB above the DC gain with
+   10 pF across each string. A 20 pF cap_cmim cuts this to about 0.5 dB. The
+   load strings carry the same 20 pF between their ends.
+
+vga2 followed the ripple on its input
+   A replica on vga2's inputs passed vga1's common-mode ripple into vga2's
+   load current. vga2's Gm quad has a tail of nb units and its PMOS sources
+   copy a diode on an nb unit, so its current does not depend on vc or on
+   its input common mode.
+
+PMOS mirror too slow for the K v^2 current
+   The replica mirror at 1/12 had a pole near 8 MHz, so the quad's common
+   current at twice the tone frequency reached the load. The replica is 1/6
+   of the quad, which doubles the diode current at the same gate
+   capacitance.
+
+Headroom at minimum gain with the tones
+   The PSP model keeps Vdsat near 0.12 V even at low overdrive, so every
+   cascode needs about 0.15 V. The table gives Vds - Vdsat in volts at the
+   worst instant of the two-tone run (135 mV a tone at x = -0.57, 0.8 mV a
+   tone at x = +0.57) at the slow models and 1.08 V. Negative entries are
+   devices that leave
+   saturation at the signal peak. Every cascode is short at 85 C and at
+   minimum gain at -20 C, and vga1's upper Gm devices at -20 C. The stack of
+   PMOS source, cascode and Gm drain does not fit 1.08 V with these margins.
+
+   ============  ==========  ==========  ===========  ===========
+   Device        85 C, low   85 C, high  -20 C, low   -20 C, high
+   ============  ==========  ==========  ===========  ===========
+   vga1 xg1/xg2  0.012       0.199       -0.044       0.195
+   vga1 xg3/xg4  0.072       0.281       0.033        0.289
+   vga1 xcgp1    -0.104      -0.032      -0.122       0.051
+   vga1 xl1/xl3  0.032       0.069       0.108        0.110
+   vga1 xl2/xl4  0.125       0.090       0.174        0.134
+   vga1 xclp     -0.130      -0.033      -0.141       0.049
+   vga1 xpp      0.056       0.163       0.069        0.112
+   vga2 xg1/xg2  0.080       0.135       0.182        0.177
+   vga2 xg3/xg4  0.104       0.196       0.201        0.233
+   vga2 xcgp1    -0.046      -0.014      -0.023       0.036
+   vga2 xl1/xl3  0.037       0.048       0.090        0.110
+   vga2 xl2/xl4  0.117       0.070       0.164        0.135
+   vga2 xclp     -0.062      -0.015      -0.042       0.031
+   vga2 xpp      0.070       0.057       0.124        0.103
+   ============  ==========  ==========  ===========  ===========
+
+Input noise 16.3 nV/rtHz at slow
+   The noise bench gives 11.5 nV/rtHz at typical and 16.3 nV/rtHz at slow,
+   of which vga1 takes 15.7 and vga2 4.0 at slow. vga1's largest shares at
+   slow in the block testbench, referred to the input, are the Gm quad 9.0,
+   the PMOS sources 7.6 and their degeneration 4.3, the load quad 6.4 and
+   the DAC's pb units 3.1 nV/rtHz.
 
 Gain control
 ------------
@@ -120,15 +246,81 @@ Loop gain of 22 to 33 dB at the ends of the range
    phase margin of 61 deg or more at every corner (schematic). x at 0.3 and
    0.8 V stays within 0.008 of typical at every corner (block testbench).
 
+Gain controller at 99 uA
+   The block drew 99 uA at typical against 80 uA planned (block testbench,
+   schematic). The cascode bias line ran at a full unit and the two second
+   stages at half a unit. The line now runs at a quarter unit through a
+   quarter-width diode on 100 kOhm, so the cascode gates keep their level,
+   and each second stage runs on a quarter-unit load. The block draws 87 uA
+   at typical. The loop testbench gives 54.7 to 63.1 dB of loop gain and
+   51 to 54 deg of phase margin at every corner, x at 0.3 and 0.8 V stays
+   within 0.0075 of typical, and calibration and the run agree within
+   0.072 dB through 10 kOhm (block testbench, schematic).
+
+Clamp at 0.65 with a half-unit tail feed
+   Feeding the tail diode from a half-unit PMOS with half its fingers saved
+   3.6 uA more, but the 3 um PMOS finger carries more than half of the 6 um
+   unit, so the tail grew and x clamped at -0.65 and +0.66 at typical. The
+   tail feed stays a full unit, since the clamp was trimmed on it.
+
+vcm shift of 12 mV with a 10 uA buffer
+   Halving the vcm buffer's tail and input pair kept the pair's density but
+   halved its transconductance, which alone sets the follower's output
+   resistance. The vcm testbench gave 12.0 mV under 1 uA at slow against
+   10 mV. The buffer keeps its 20 uA tail (6.2 mV at slow), and the bias
+   block draws 72 uA at typical, plus 9.5 uA in the power-on reset.
+
 Fixed-gain stage and buffer
 ---------------------------
 
-Plain pair in the FGA at -49 dBc
-   A gain of 4.47 with a 0.3 V load drop forces gm/Id of about 15, and the
-   0.6 V input common mode leaves no tail headroom for more overdrive. PMOS bleed
-   sources made the output common mode the difference of two large currents
-   (1.09 V) and were removed. The stage stays a plain resistor-loaded pair at
-   -50.3 dBc together with the buffer.
+The FGA is a pair degenerated by 2 rs between its sources, each source on
+its own tail of four reference fingers, with NMOS cascodes and rl loads.
+Its gm reference is a beta multiplier in weak inversion, where gm of xm1 is
+ln 4 / rb, and each pair device is four times xm1 at xm1's current density,
+so the gain rl gm / (1 + gm rs) is a ratio of the rppd units that make rl,
+rs and rb. The cascode gate is the input centre plus a fifth of its distance
+to vdd, taken from rhigh units.
+
+FGA gain moved by 2 dB between the corners
+   The constant-gm reference held gm = 1/rb only in strong inversion, and the
+   pair ran near moderate inversion, so the gain followed n Vt (12.0 dB at
+   slow to 13.9 dB at fast, block testbench). In weak inversion with
+   gm rs near 1.5 the block testbench gives 10.07 dB at typical, 9.69 dB at
+   slow, 10.02 dB at cold and 10.32 dB at fast. The fixes that brought it
+   there are the next three entries.
+
+Beta multiplier stuck on its start-up path
+   At weak inversion n1 sits near 0.21 V, where the 2u/1u device that turns
+   the kick off could not pull its node low, so the start-up device kept
+   16.6 uA flowing into the multiplier. That device is now 20u/1u.
+
+gm rb moved with the supply
+   xm2's drain sat at vdd less a PMOS Vsg while xm1's sat at 0.21 V, and in
+   weak inversion the drain-induced shift changes the current ratio, so
+   gm rb ran from 1.36 (slow) to 1.59 (fast). A cascode on xm2, with its gate
+   from a stacked copy of xm1 and the cascode, holds xm2's drain at xm1's,
+   and the PMOS copies are 4 um long. gm rb now stays within 1.08 to 1.14.
+
+Pair drain conductance at low supply
+   Without cascodes the pair's drain conductance was 0.15 to 0.28 of 1/rb,
+   which cost the gain 0.43 dB at slow against typical. The cascodes bring
+   the spread to the figures above. The tail copy (3.82 at cold to 4.04 at
+   fast, against 4) is the largest remaining term.
+
+FGA linearity
+   The im3 bench gives -59.9 dBc at typical, -56.7 dBc at slow and -56.6 dBc
+   at cold at vc = 0.8 V, where the FGA and buffer carry the full output. At
+   fast it gives -3.7 dBc because the output envelope is still moving during
+   the run (0.20 V peak in the first 2 us, 0.08 to 0.15 V later), which the
+   block testbench does not show at fast. This is open.
+
+Supply current above the plan
+   The whole circuit drew 1.62 mA at typical with vc = 0.8 V (operating
+   point of bomgain_core with the stand-ins), and the buffer's sinks went
+   from seven to five nb units each (100 uA in all). With the matched load
+   quads, whose load carries half the Gm quad's current, the startup bench
+   gave 1.67 mA on one typical sample. The matched load costs about 80 uA at
+   maximum gain against the first build, so the 1.6 mA limit is missed.
 
 Offset DAC, comparator and power-on reset
 -----------------------------------------
@@ -207,17 +399,62 @@ DAC span 17.2 to 17.9 mV at cold with the larger replica
    VBG that drifted from vga1's. The replica draws about 45 uA, which is
    above the 10 uA planned for it.
 
+DAC common-mode draw followed vc
+   The DAC's full scale follows its replica's transconductance, so the current
+   it drew from vga1's two outputs together fell from 20.9 to 8.1 uA between
+   vc = 0.8 and 0.3 V, and vga1's output common mode moved by 50 mV at
+   typical and 47 mV at fast (ac testbench, schematic). A complement cell now
+   sinks a fixed current less the full scale, half from each output. A
+   half-unit PMOS feeds 28 reference units (7/64 of the full scale), and the
+   remainder runs through a cascoded diode copied 32:7 into each output
+   through cascodes. One more reference unit is added to the 28, since the
+   copy's drain sits above the reference diode's. The two outputs together
+   carry 46 uA at typical (45 to 47 uA over the corners), and the sum moves by
+   0.4 uA or less from vc = 0.3 to 0.8 V at every corner (block testbench
+   and its corner copies, schematic). The ac testbench gives cm_shift_vga1_mv of 15.1 at typical,
+   2.2 at slow and cold and 25.7 at fast. With an ideal 23 uA sink on each
+   output in place of the DAC, fast gives 35 mV, so the rest of the shift
+   belongs to vga1.
+
+DAC span 12.0 to 13.7 mV with the 12-finger vga1
+   The reference was sized for a vga1 quad of 8 fingers a device. With 12
+   fingers (1.6 mS at maximum gain) the nominal span fell to 12.0 mV at cold
+   and 13.0 to 13.7 mV elsewhere, cold sitting 12 % below slow. The replica
+   ran at 8 uA a finger with its common source at 93 mV on 2.8 kOhm, against
+   11.7 uA a finger at 22 mV on 40 Ohm in vga1. Its common source now sits on
+   700 Ohm (two of the 350 Ohm units), which brings cold to 9 % below slow,
+   and 480 Ohm gave no further gain. The ratio mirror went from 2:1 to 1:1
+   and the reference diode to 67 unit fingers, and the drive resistor to
+   6.75 kOhm to centre the window. The remaining corner spread comes mostly
+   from the replica's level-shift strings, whose quarter sinks give a VBG
+   3.8 % above vga1's at typical and 1.0 % above at cold. The span scales as
+   the inverse of the reference finger count, which must follow any change
+   in the number of vga1's Gm fingers.
+
+DAC supply above its share
+   The replica at vga1's density draws about 55 uA, and the DAC with its
+   replica, strings, drive and complement draws 93 uA at typical with vc at
+   0.8 V (96 uA at 0.3 V) against 50 uA planned (block testbench). A
+   replica at 2.8 kOhm draws 33 uA, but its corner spread and the mismatch
+   spread together exceed the 20.5 to 25 mV window. This is open.
+
+DAC noise share 1.65 nV/rtHz
+   At the required span the full scale rose from 21 to 36 uA with vga1's Gm,
+   and the DAC's share of the input noise at typical rose from 1.30 to
+   1.65 nV/rtHz, against 1.5 planned (noise testbench, schematic). Longer
+   complement devices gave only 1.61 nV/rtHz and a larger common-mode error
+   at cold, so they stay at 8 um.
+
 The offset testbench gives the following spans on five samples (schematic,
-with vga1 and vga2 string sinks degenerated like the bgp diode, as the
-interface asks):
+vga1 with 12 Gm fingers a device and degenerated string sinks):
 
 ================  ===================  =======================
 Corner            dac_span_mv          dac_span_max_mv
 ================  ===================  =======================
-typ               21.83 to 24.21       22.03 to 24.41
-slow              21.91 to 24.33       22.11 to 24.54
-cold              20.63 to 22.75       20.84 to 22.96
-fast              22.02 to 24.35       22.22 to 24.55
+typ               22.40 to 23.94       22.60 to 24.13
+slow              22.77 to 24.27       22.97 to 24.46
+cold              20.96 to 22.46       21.15 to 22.64
+fast              22.27 to 23.83       22.47 to 24.01
 ================  ===================  =======================
 
 Decision noise at the latch
@@ -233,6 +470,15 @@ Comparator offset near 0.6 mV rms
    at typical (schematic). The preamplifier pair went from 32/1 um to
    64/2 um, whose extra capacitance the 2 MHz pole hides, and four samples
    then gave +0.31, +0.81, -0.49 and -0.04 mV, about 0.5 mV rms.
+
+Comparator offset 0.5 mV rms with the 64/2 um pair
+   Four samples left the offset at the 0.5 mV limit. The preamplifier pair
+   went to 128/2 um (eight fingers) and the latch input pair to 32/0.5 um
+   (two fingers). Ten seeded samples of the comparator testbench then give
+   0.34 mV sigma at typical and 0.32 mV at cold, the largest being -0.59 and
+   -0.54 mV. The nominal comparator decides -0.5 mV correctly 490 ns after
+   the 50 mV step at typical and at cold, and the preamplifier gain at the
+   latch is 11.0 (noise testbench).
 
 Power-on reset released at 0.6 V on a 100 us ramp
    With the real bias block in the testbench, vpr was still at 0.28 V when
