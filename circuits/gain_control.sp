@@ -35,7 +35,7 @@ xna4 na2 dia vss vss sg13_lv_nmos w=0.5u l=2u
 xga  ga  oa vss vss sg13_lv_nmos w=4u l=2u ng=2     $ second stage, the follower alone loses 16 dB at 5 % of the tail
 xla  ga  pb vdd vdd sg13_lv_pmos w=1.5u l=2u     $ quarter unit
 xma  da  ga xa vss sg13_lv_nmos w=16u l=1u ng=2  $ follower
-cca  ga  oa  1p                                   $ miller compensation
+xcca ga  oa  cap_cmim w=26u l=26u                  $ 1 pf miller compensation
 
 * loop b, v(xb) = vmid
 xpb1 ob  vmid sb vdd sg13_lv_pmos w=16u l=4u
@@ -48,7 +48,7 @@ xnb4 nb2 dib vss vss sg13_lv_nmos w=0.5u l=2u
 xgb  gb  ob vss vss sg13_lv_nmos w=4u l=2u ng=2     $ second stage, the follower alone loses 16 dB at 5 % of the tail
 xlb  gb  pb vdd vdd sg13_lv_pmos w=1.5u l=2u
 xmb  db  gb xb vss sg13_lv_nmos w=16u l=1u ng=2
-ccb  gb  ob  1p
+xccb gb  ob  cap_cmim w=26u l=26u
 
 * degenerated pair, the step vsel - vmid across 2 x 21.9k
 * the tail limits the split, so x stops at about 0.62 whatever vc does
