@@ -135,8 +135,4 @@ xrpn pn vdd vss rppd w=3u l=3.37u b=0
 xdp outp pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 xdn outn pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 
-* wiring
-cwp outp vss 20f ; output route to the next stage
-cwn outn vss 20f
-
 .ends vga1
