@@ -1,121 +1,204 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vga1.tcl
 
-# sizes of circuits/vga1.sp: total width, length and fingers of each transistor
+# transistor sizes of circuits/vga1.sp: kind, total width, length and fingers
 set mos_size [dict create \
-    gm          {36 2 8} \
-    gm_cascode  {20 0.5 4} \
-    load        {20 2 4} \
-    load_cascode {20 0.5 4} \
-    sink        {2 2 1} \
-    source      {6 2 1} \
-    diode       {5 0.5 1} \
-    replica     {4.5 2 1} \
-    fixed       {6 2 3} \
-    pdiode      {30 2 4} \
-    pout        {120 2 16} \
+    gm              {nmos 54 2 12} \
+    gm_cascode      {nmos 180 1 40} \
+    load            {nmos 27 2 6} \
+    load_cascode    {nmos 90 1 20} \
+    sink            {nmos 2 2 1} \
+    follower        {nmos 4.5 2 1} \
+    load_sink       {nmos 54 2 12} \
+    nb3             {nmos 6 2 3} \
+    nb2             {nmos 4 2 2} \
+    cascode_diode   {nmos 4.5 1 1} \
+    replica         {nmos 9 2 2} \
+    replica_zero    {nmos 4.5 2 1} \
+    replica_cascode {nmos 72 1 16} \
+    unit            {pmos 6 2 1} \
+    dac             {pmos 12 2 2} \
+    pdiode          {pmos 144 2 12} \
+    pout            {pmos 432 2 36} \
 ]
 
-# width, total length and units in series of each rppd
+# rppd width and length, and whether it lies across its row
 set res_size [dict create \
-    gm_string   {1 49.5 1} \
-    degeneration {1 19.3 1} \
-    gm_common   {4 5.2 1} \
-    load_string {1 17.2 1} \
-    load_common {2 9.05 1} \
-    vcg         {1 166 4} \
-    vcl         {1 193 4} \
-    replica_common {1 10.6 1} \
-    pdiode_degeneration {1 5.94 1} \
-    pout_degeneration {4 5.94 1} \
+    string          {1 9.69 0} \
+    degeneration    {1 19.19 1} \
+    level           {1 49.55 1} \
+    common_mode     {1 253.41 1} \
+    cascode_bias    {1 178.79 1} \
+    gm_common       {12 1.6 0} \
+    load_common     {6 1.6 0} \
+    replica_common  {2 1.6 0} \
+    zero_common     {1 1.6 0} \
+    pdiode_degeneration {1 3.37 0} \
+    pout_degeneration {3 3.37 0} \
 ]
 
-# each bypass cap is split into an array of equal units, at most 30 um on a side
-set cap_size {80 80}
-set cap_array {4 4}
+# bypass caps, top plate net first; the generator stops at 30 um, so its
+# limits are raised to draw each cap whole
+set cap_side 116
+set caps {
+    xcgp {inp inps left}
+    xcgn {inn inns left}
+    xclbp {opt opb right}
+    xclbn {ont onb right}
+}
 
-# devices: kind, size, nets (drain gate source, or top bottom)
+# devices: kind, size and nets (drain gate source and a pmos body, or the two
+# ends of a resistor). The body net of a pmos is put first where it is also a
+# terminal, so that the ring tie lands on it.
 set devices [dict create \
-    xrgp  {rppd gm_string {inp inps}} \
-    xrgn  {rppd gm_string {inn inns}} \
+    xrgp1 {rppd string {inp gp1}} \
+    xrgp2 {rppd string {gp1 gp2}} \
+    xrgp3 {rppd string {gp2 gp3}} \
+    xrgp4 {rppd string {gp3 gp4}} \
+    xrgp5 {rppd string {gp4 inps}} \
+    xrgn1 {rppd string {inn gn1}} \
+    xrgn2 {rppd string {gn1 gn2}} \
+    xrgn3 {rppd string {gn2 gn3}} \
+    xrgn4 {rppd string {gn3 gn4}} \
+    xrgn5 {rppd string {gn4 inns}} \
     xsgp  {nmos sink {inps bgp sgp}} \
     xsgn  {nmos sink {inns bgp sgn}} \
-    xdgp  {rppd degeneration {sgp vss}} \
-    xdgn  {rppd degeneration {sgn vss}} \
-    xg1   {nmos gm {an inp sg}} \
-    xg2   {nmos gm {ap inn sg}} \
-    xg3   {nmos gm {ap inps sg}} \
-    xg4   {nmos gm {an inns sg}} \
+    xrsgp {rppd degeneration {sgp vss}} \
+    xrsgn {rppd degeneration {sgn vss}} \
+    xbgp1 {pmos unit {vdd pb bgp1}} \
+    xbgp2 {pmos unit {bgp1 pb bgp2}} \
+    xbgp3 {pmos unit {bgp2 pb bgp3}} \
+    xbgp4 {pmos unit {bgp3 pb bgp4}} \
+    xbgp5 {pmos unit {bgp4 pb bgp5}} \
+    xbgp6 {pmos unit {bgp5 pb bgp6}} \
+    xbgp7 {pmos unit {bgp6 pb inps}} \
+    xbgn1 {pmos unit {vdd pb bgn1}} \
+    xbgn2 {pmos unit {bgn1 pb bgn2}} \
+    xbgn3 {pmos unit {bgn2 pb bgn3}} \
+    xbgn4 {pmos unit {bgn3 pb bgn4}} \
+    xbgn5 {pmos unit {bgn4 pb bgn5}} \
+    xbgn6 {pmos unit {bgn5 pb bgn6}} \
+    xbgn7 {pmos unit {bgn6 pb inns}} \
+    xg1   {nmos gm {dgn inp sg}} \
+    xg2   {nmos gm {dgp inn sg}} \
+    xg3   {nmos gm {dgp inps sg}} \
+    xg4   {nmos gm {dgn inns sg}} \
     xrg   {rppd gm_common {sg vss}} \
-    xcap  {nmos gm_cascode {outp vcg ap}} \
-    xcan  {nmos gm_cascode {outn vcg an}} \
-    xslp  {pmos source {opt bpm vdd}} \
-    xsln  {pmos source {ont bpm vdd}} \
-    xrlp1 {rppd load_string {opt outp}} \
-    xrlp2 {rppd load_string {outp opb}} \
-    xrln1 {rppd load_string {ont outn}} \
-    xrln2 {rppd load_string {outn onb}} \
-    xklp  {nmos sink {opb bgm skp}} \
-    xkln  {nmos sink {onb bgm skn}} \
-    xdkp  {rppd degeneration {skp vss}} \
-    xdkn  {rppd degeneration {skn vss}} \
-    xl1   {nmos load {bp opt sl}} \
-    xl2   {nmos load {bp onb sl}} \
-    xl3   {nmos load {bn ont sl}} \
-    xl4   {nmos load {bn opb sl}} \
-    xrl   {rppd load_common {sl vss}} \
-    xclp  {nmos load_cascode {outp vcl bp}} \
-    xcln  {nmos load_cascode {outn vcl bn}} \
-    xpcg  {pmos source {vcg pb vdd}} \
-    xncg  {nmos diode {vcg vcg rcg}} \
-    xrcg  {rppd vcg {rcg vss}} \
-    xpcl  {pmos source {vcl pb vdd}} \
-    xncl  {nmos diode {vcl vcl rcl}} \
-    xrcl  {rppd vcl {rcl vss}} \
-    xr1   {nmos replica {pr inp sr}} \
-    xr2   {nmos replica {pr inn sr}} \
-    xr3   {nmos replica {pr inps sr}} \
-    xr4   {nmos replica {pr inns sr}} \
+    xcgp1 {nmos gm_cascode {outp vgc dgp}} \
+    xcgn1 {nmos gm_cascode {outn vgc dgn}} \
+    xslp  {pmos unit {vdd bpm opt}} \
+    xsln  {pmos unit {vdd bpm ont}} \
+    xrlp1 {rppd string {opt outp}} \
+    xrlp2 {rppd string {outp lp2}} \
+    xrlp3 {rppd string {lp2 lp3}} \
+    xrlp4 {rppd string {lp3 lp4}} \
+    xrlp5 {rppd string {lp4 opb}} \
+    xrln1 {rppd string {ont outn}} \
+    xrln2 {rppd string {outn ln2}} \
+    xrln3 {rppd string {ln2 ln3}} \
+    xrln4 {rppd string {ln3 ln4}} \
+    xrln5 {rppd string {ln4 onb}} \
+    xklp  {nmos sink {opb bgm klp}} \
+    xkln  {nmos sink {onb bgm kln}} \
+    xrklp {rppd degeneration {klp vss}} \
+    xrkln {rppd degeneration {kln vss}} \
+    xblp1 {pmos unit {vdd pb blp1}} \
+    xblp2 {pmos unit {blp1 pb blp2}} \
+    xblp3 {pmos unit {blp2 pb blp3}} \
+    xblp4 {pmos unit {blp3 pb blp4}} \
+    xblp5 {pmos unit {blp4 pb blp5}} \
+    xblp6 {pmos unit {blp5 pb opb}} \
+    xbln1 {pmos unit {vdd pb bln1}} \
+    xbln2 {pmos unit {bln1 pb bln2}} \
+    xbln3 {pmos unit {bln2 pb bln3}} \
+    xbln4 {pmos unit {bln3 pb bln4}} \
+    xbln5 {pmos unit {bln4 pb bln5}} \
+    xbln6 {pmos unit {bln5 pb onb}} \
+    xl1   {nmos load {dlp opt sl}} \
+    xl2   {nmos load {dlp onb sl}} \
+    xl3   {nmos load {dln ont sl}} \
+    xl4   {nmos load {dln opb sl}} \
+    xclp  {nmos load_cascode {outp vgc dlp}} \
+    xcln  {nmos load_cascode {outn vgc dln}} \
+    xfl   {nmos follower {vdd vcr sl}} \
+    xbr   {pmos unit {vdd pb vcr}} \
+    xrr2  {rppd common_mode {vcr vss}} \
+    xsu   {nmos load_sink {sl vb ss}} \
+    xsl   {nmos load_sink {sl va ss}} \
+    xrs   {rppd load_common {ss vss}} \
+    xsf   {nmos nb3 {vss nb sl}} \
+    xrbp  {rppd level {inp vb}} \
+    xrbn  {rppd level {inn vb}} \
+    xrap1 {rppd string {inp ap1}} \
+    xrap2 {rppd string {ap1 ap2}} \
+    xrap3 {rppd string {ap2 ap3}} \
+    xrap4 {rppd string {ap3 ap4}} \
+    xrap5 {rppd string {ap4 va}} \
+    xran1 {rppd string {inn an1}} \
+    xran2 {rppd string {an1 an2}} \
+    xran3 {rppd string {an2 an3}} \
+    xran4 {rppd string {an3 an4}} \
+    xran5 {rppd string {an4 va}} \
+    xsa   {nmos nb2 {vss nb va}} \
+    xbc   {pmos unit {vdd pb vgc}} \
+    xdc   {nmos cascode_diode {vgc vgc sc}} \
+    xrgc  {rppd cascode_bias {sc vss}} \
+    xr1   {nmos replica {dr inp sr}} \
+    xr2   {nmos replica {dr inn sr}} \
+    xr3   {nmos replica {dr inps sr}} \
+    xr4   {nmos replica {dr inns sr}} \
     xrr   {rppd replica_common {sr vss}} \
-    xrf   {nmos fixed {pr nb vss}} \
-    xpd   {pmos pdiode {pr pr pd}} \
-    xrpd  {rppd pdiode_degeneration {vdd pd}} \
-    xpp   {pmos pout {outp pr pp}} \
-    xrpp  {rppd pout_degeneration {vdd pp}} \
-    xpn   {pmos pout {outn pr pn}} \
-    xrpn  {rppd pout_degeneration {vdd pn}} \
+    xq1   {nmos replica_zero {dr vb sq}} \
+    xq2   {nmos replica_zero {dr vb sq}} \
+    xq3   {nmos replica_zero {dr va sq}} \
+    xq4   {nmos replica_zero {dr va sq}} \
+    xrq   {rppd zero_common {sq vss}} \
+    xcr   {nmos replica_cascode {pr vgc dr}} \
+    xpd   {pmos pdiode {pd pr pr pd}} \
+    xrpd  {rppd pdiode_degeneration {pd vdd}} \
+    xpp   {pmos pout {pp pr outp pp}} \
+    xrpp  {rppd pout_degeneration {pp vdd}} \
+    xpn   {pmos pout {pn pr outn pn}} \
+    xrpn  {rppd pout_degeneration {pn vdd}} \
+    xdp   {pmos dac {vdd pb outp}} \
+    xdn   {pmos dac {vdd pb outn}} \
 ]
 
-# bypass caps with the string under each, and the top and bottom plate nets
-# (the first cap is placed left of its string, the second right)
-set bypass {
-    xcgn {xrgn inn inns}
-    xcgp {xrgp inp inps}
-}
-
-# rows from the bottom up, in two columns over a row of resistors
-# (NAME/a and NAME/b are the halves of a quad member, and dummy:SIZE is a
-# dummy of that size tied to its supply)
-set bottom_row {
-    dummy:degeneration xdgp xdkp xdkn xdgn dummy:degeneration
-    dummy:load_string xrlp1 xrln1 xrln2 xrlp2 dummy:load_string
-    xrg xrl xrr
-    dummy:gm_string xrgn dummy:gm_string xrgp dummy:gm_string
-    xrcg xrcl xrpd xrpp xrpn
+# Rows from the bottom up: full-width rows of resistors, then two columns.
+# NAME/a, NAME/b and so on are equal parts of one device, dummy:SIZE is a
+# one-finger dummy of that size tied to its supply, and gap:N leaves N um.
+set bottom_rows {
+    {xrr2}
+    {xrgc xrbp}
+    {xrbn xrsgp xrsgn xrklp xrkln xrg xrs xrr xrq xrpd xrpp xrpn}
+    {dummy:string xrgp1 xrgn1 xrgp2 xrgn2 xrgp3 xrgn3 xrgp4 xrgn4 xrgp5 xrgn5
+     dummy:string dummy:string xrap1 xran1 xrap2 xran2 xrap3 xran3 xrap4 xran4
+     xrap5 xran5 dummy:string gap:24 dummy:string xrlp1 xrln1 xrlp2 xrln2 xrlp3
+     xrln3 xrlp4 xrln4 xrlp5 xrln5 dummy:string}
 }
 set left_rows {
-    {dummy:sink xsgp xsgn xklp xkln dummy:sink xncg xncl xrf dummy:fixed}
+    {dummy:sink xsgp xsgn xklp xkln dummy:sink xsf xsa xdc xfl}
+    {dummy:unit xbgp1 xbgn1 xbgp2 xbgn2 xbgp3 xbgn3 xbgp4 xbgn4 xbgp5 xbgn5
+     xbgp6 xbgn6 xbgp7 xbgn7 dummy:unit}
+    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica dummy:replica_zero xq1 xq3 xq2
+     xq4 dummy:replica_zero xcr}
     {dummy:gm xg1/a xg2/a xg3/a xg4/a dummy:gm}
     {dummy:gm xg4/b xg3/b xg2/b xg1/b dummy:gm}
-    {dummy:gm_cascode xcap/a xcan/a xcan/b xcap/b dummy:gm_cascode}
-    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica}
+    {dummy:gm_cascode xcgp1/a xcgn1/a xcgn1/b xcgp1/b dummy:gm_cascode}
+    {dummy:gm_cascode xcgn1/c xcgp1/c xcgp1/d xcgn1/d dummy:gm_cascode}
+    {dummy:load_sink xsu/a xsl/a xsl/b xsu/b dummy:load_sink}
 }
 set right_rows {
     {dummy:load xl1/a xl2/a xl3/a xl4/a dummy:load}
     {dummy:load xl4/b xl3/b xl2/b xl1/b dummy:load}
     {dummy:load_cascode xclp/a xcln/a xcln/b xclp/b dummy:load_cascode}
-    {dummy:source xslp xsln xpcg xpcl dummy:source xpd dummy:pdiode}
+    {dummy:load_cascode xcln/c xclp/c xclp/d xcln/d dummy:load_cascode}
+    {dummy:unit xslp xsln xbr xbc xdp xdn dummy:unit}
+    {dummy:unit xblp1 xbln1 xblp2 xbln2 xblp3 xbln3 xblp4 xbln4 xblp5 xbln5
+     xblp6 xbln6 dummy:unit}
+    {dummy:pdiode xpd dummy:pdiode}
     {dummy:pout xpp/a xpn/a xpn/b xpp/b dummy:pout}
+    {dummy:pout xpn/c xpp/c xpp/d xpn/d dummy:pout}
 }
 
 set ports {vdd vss inp inn outp outn bgp bgm bpm nb pb}
@@ -132,7 +215,9 @@ set power_spine 2.0
 set spine_space 0.5
 set channel_margin 1.0
 set ring_gap 0.6
+set well_gap 1.6
 set column_gap 3.0
+set cap_gap 2.0
 
 # offsets of the kit's generators: the space of a contact column between
 # two gates, and the centre of an rppd contact beyond the body
@@ -228,117 +313,146 @@ proc place_mos {inst kind width length fingers nets x y} {
     return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}]]
 }
 
-# a dummy transistor also ties its guard ring to its first contact column
+# ties the guard ring to the first contact column, the drain
 proc tie_ring {inst x y} {
     lassign [fixed_box $inst] fx1 fy1 fx2 fy2
     set cy [expr {$y - $fy1}]
     put_rect metal1 $x [expr {$cy - 0.15}] [expr {$x + 0.6}] [expr {$cy + 0.15}]
 }
 
-# an rppd unit, top contact pinned right of centre and bottom contact left
-proc place_res {inst width length nets x y} {
+# an rppd at the lower left corner of its ring, upright or turned across the row
+proc place_res {inst width length across nets x y} {
     global res_contact
     lassign $nets top bottom
     box $x $y $x $y
     magic::gencell sg13g2::rppd $inst w $width l $length bar 0
     lassign [fixed_box $inst] fx1 fy1 fx2 fy2
-    set cx [expr {$x - $fx1}]
-    set cy [expr {$y - $fy1}]
     set end [expr {$length / 2.0 + $res_contact}]
-    put_via via2 metal2 metal3 [expr {$cx + 0.25}] [expr {$cy + $end}]
-    put_via via2 metal2 metal3 [expr {$cx - 0.25}] [expr {$cy - $end}]
-    add_pin $top [expr {$cx + 0.25}] [expr {$cy + $end}]
-    add_pin $bottom [expr {$cx - 0.25}] [expr {$cy - $end}]
-    return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}] $cx]
+    if {!$across} {
+        set cx [expr {$x - $fx1}]
+        set cy [expr {$y - $fy1}]
+        put_via via2 metal2 metal3 [expr {$cx + 0.25}] [expr {$cy + $end}]
+        put_via via2 metal2 metal3 [expr {$cx - 0.25}] [expr {$cy - $end}]
+        add_pin $top [expr {$cx + 0.25}] [expr {$cy + $end}]
+        add_pin $bottom [expr {$cx - 0.25}] [expr {$cy - $end}]
+        return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}]]
+    }
+
+    # Magic turns a cell about its lower left corner, so the cell is turned
+    # once to find the offset and then drawn again from the corrected corner.
+    set cx [expr {$x + ($fy2 - $fy1) / 2.0}]
+    set cy [expr {$y + ($fx2 - $fx1) / 2.0}]
+    select cell $inst
+    rotate 90
+    select cell $inst
+    lassign [box values] bx1 by1 bx2 by2
+    delete
+    select clear
+    set dx [expr {$cx - ($bx1 + $bx2) / 2.0}]
+    set dy [expr {$cy - ($by1 + $by2) / 2.0}]
+    box [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]] [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]]
+    magic::gencell sg13g2::rppd $inst w $width l $length bar 0
+    select cell $inst
+    rotate 90
+    select clear
+    put_via via2 metal2 metal3 [expr {$cx + $end}] [expr {$cy - 0.18}]
+    put_via via2 metal2 metal3 [expr {$cx - $end}] [expr {$cy + 0.18}]
+    add_pin $top [expr {$cx + $end}] [expr {$cy - 0.18}]
+    add_pin $bottom [expr {$cx - $end}] [expr {$cy + 0.18}]
+    return [list [expr {$fy2 - $fy1}] [expr {$fx2 - $fx1}]]
 }
 
-# a dummy takes the kind of the devices of its size
-set kind_of [dict create]
-dict for {name device} $devices {
-    dict set kind_of [lindex $device 1] [lindex $device 0]
+# parts of each split device
+set parts [dict create]
+foreach row [concat $bottom_rows $left_rows $right_rows] {
+    foreach entry $row {
+        if {[string first / $entry] > 0} {
+            dict incr parts [lindex [split $entry /] 0]
+        }
+    }
+}
+
+# an entry of a row: instance name, kind, size, nets and body
+proc entry_device {entry} {
+    global devices mos_size parts dummy_count
+    if {[string match dummy:* $entry]} {
+        set size [string range $entry 6 end]
+        if {[dict exists $mos_size $size]} {
+            set kind [lindex [dict get $mos_size $size] 0]
+        } else {
+            set kind rppd
+        }
+        set net [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+        return [list dummy_[incr dummy_count] $kind $size [list $net $net $net] $net 1 1]
+    }
+    lassign [split $entry /] name part
+    lassign [dict get $devices $name] kind size nets
+    set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+    if {[llength $nets] > 3} {
+        set body [lindex $nets 3]
+    }
+    set count 1
+    set inst $name
+    if {$part ne ""} {
+        set count [dict get $parts $name]
+        set inst ${name}_$part
+    }
+    return [list $inst $kind $size [lrange $nets 0 2] $body 0 $count]
 }
 
 # nets of a row, before it is placed
 proc row_nets {entries} {
-    global devices res_size kind_of
+    global dummy_count
+    set saved $dummy_count
     set nets {}
     foreach entry $entries {
-        if {[string match dummy:* $entry]} {
-            set size [string range $entry 6 end]
-            lappend nets [expr {[dict get $kind_of $size] eq "pmos" ? "vdd" : "vss"}]
+        if {[string match gap:* $entry]} {
             continue
         }
-        set name [lindex [regexp -inline -all {[^/]+} $entry] 0]
-        lassign [dict get $devices $name] kind size device_nets
-        lappend nets {*}$device_nets
-        if {$kind eq "rppd"} {
-            for {set k 1} {$k < [lindex [dict get $res_size $size] 2]} {incr k} {
-                lappend nets ${name}_$k
-            }
-        }
+        lassign [entry_device $entry] inst kind size device_nets
+        lappend nets {*}[lrange $device_nets 0 [expr {$kind eq "rppd" ? 1 : 2}]]
     }
+    set dummy_count $saved
     return [lsort -unique $nets]
 }
 
-# a row from its lower left corner, giving its top and right edge
+# a row from its lower left corner, giving its top and right edge; pmos
+# wells of different bodies are kept apart
 proc place_row {entries x y} {
-    global devices mos_size res_size kind_of ring_gap centre dummy_count
+    global mos_size res_size ring_gap well_gap
     set top $y
+    set last_well ""
+    set first 1
     foreach entry $entries {
-        set half ""
-        if {[string match dummy:* $entry]} {
-            set size [string range $entry 6 end]
-            set dummy 1
-        } else {
-            lassign [regexp -inline -all {[^/]+} $entry] name half
-            lassign [dict get $devices $name] kind size nets
-            set dummy 0
+        if {[string match gap:* $entry]} {
+            set x [expr {$x + [string range $entry 4 end]}]
+            continue
         }
-        if {[dict exists $mos_size $size]} {
-            lassign [dict get $mos_size $size] width length fingers
+        lassign [entry_device $entry] inst kind size nets body dummy count
+        set well [expr {$kind eq "pmos" ? $body : ""}]
+        if {!$first && $well ne $last_well && ($well ne "" || $last_well ne "")} {
+            set x [expr {$x + $well_gap - $ring_gap}]
+        }
+        set first 0
+        set last_well $well
+        if {$kind eq "rppd"} {
+            lassign [dict get $res_size $size] width length across
+            lassign [place_res $inst $width $length $across $nets $x $y] dx dy
+        } else {
+            lassign [dict get $mos_size $size] kind width length fingers
             if {$dummy} {
-                set kind [dict get $kind_of $size]
-                set net [expr {$kind eq "pmos" ? "vdd" : "vss"}]
                 set width [expr {$width / double($fingers)}]
                 set fingers 1
-                set nets [list $net $net $net]
-                set inst dummy_[incr dummy_count]
-            } elseif {$half ne ""} {
-                if {$fingers % 2} {
-                    error "$name has $fingers fingers, which do not split into two halves"
+            } elseif {$count > 1} {
+                if {$fingers % $count} {
+                    error "$inst: $fingers fingers do not split into $count parts"
                 }
-                set width [expr {$width / 2.0}]
-                set fingers [expr {$fingers / 2}]
-                set inst ${name}_$half
-            } else {
-                set inst $name
+                set width [expr {$width / double($count)}]
+                set fingers [expr {$fingers / $count}]
             }
             lassign [place_mos $inst $kind $width $length $fingers $nets $x $y] dx dy
-            if {$dummy} {
+            if {$dummy || [lindex $nets 0] eq $body} {
                 tie_ring $inst $x $y
-            }
-        } else {
-            lassign [dict get $res_size $size] width length units
-            set unit [expr {$length / double($units)}]
-            if {$dummy} {
-                set nodes {vss vss}
-                set units 1
-                set base dummy_[incr dummy_count]
-            } else {
-                set nodes [list [lindex $nets 0]]
-                for {set k 1} {$k < $units} {incr k} {
-                    lappend nodes ${name}_$k
-                }
-                lappend nodes [lindex $nets 1]
-                set base $name
-            }
-            for {set k 0} {$k < $units} {incr k} {
-                set inst [expr {$units > 1 ? "${base}_u$k" : $base}]
-                lassign [place_res $inst $width $unit [lrange $nodes $k [expr {$k + 1}]] $x $y] dx dy cx
-                dict set centre $inst $cx
-                if {$k < $units - 1} {
-                    set x [expr {$x + $dx + $ring_gap}]
-                }
             }
         }
         set top [expr {max($top, $y + $dy)}]
@@ -366,20 +480,24 @@ proc make_channel {nets top} {
     return [list $tracks [expr {$level + $channel_margin}]]
 }
 
-# nets that both columns use meet on the bottom row's tracks
-set centre [dict create]
+# nets that both columns use meet on the last bottom row's tracks
 set dummy_count 0
 set left_nets [concat {*}[lmap row $left_rows {row_nets $row}]]
 set right_nets [concat {*}[lmap row $right_rows {row_nets $row}]]
 set shared [lsort -unique [lmap net $left_nets {expr {$net in $right_nets ? $net : [continue]}}]]
 
-# bottom row, then the left column, then the right column beside it
+# bottom rows, then the left column, then the right column beside it
 set channels {}
-set pins {}
-lassign [place_row $bottom_row 0.0 0.0] top bottom_right
-lassign [make_channel $shared $top] tracks y
-lappend channels [list bottom $tracks $pins]
-set bottom_pins $pins
+set y 0.0
+set bottom_right 0.0
+foreach row $bottom_rows {
+    set pins {}
+    lassign [place_row $row 0.0 $y] top right
+    set bottom_right [expr {max($bottom_right, $right)}]
+    set extra [expr {$row eq [lindex $bottom_rows end] ? $shared : {}}]
+    lassign [make_channel $extra $top] tracks y
+    lappend channels [list bottom $tracks $pins]
+}
 set column_base $y
 
 set left_right 0.0
@@ -390,6 +508,7 @@ foreach row $left_rows {
     lassign [make_channel {} $top] tracks y
     lappend channels [list left $tracks $pins]
 }
+set left_top $y
 set right_x [expr {$left_right + $column_gap}]
 set right_right $bottom_right
 set y $column_base
@@ -400,9 +519,15 @@ foreach row $right_rows {
     lassign [make_channel {} $top] tracks y
     lappend channels [list right $tracks $pins]
 }
+set block_top [expr {max($left_top, $y)}]
+
+# caps in two columns over the devices, the gm caps on the left
+set cap_pitch [expr {$cap_side + 1.2 + $cap_gap}]
+set cap_right [expr {2 * $cap_pitch - $cap_gap}]
+set cap_base [expr {max(0.0, ($block_top - 2 * $cap_pitch + $cap_gap) / 2.0)}]
 
 # M4 spines beside the columns for nets that leave their row and for ports
-# (the bottom row's tracks reach the spines on both sides)
+# (the bottom rows' tracks reach the spines on both sides)
 set count [dict create]
 foreach channel $channels {
     lassign $channel side tracks
@@ -410,9 +535,14 @@ foreach channel $channels {
         dict lappend count $net $side
     }
 }
+foreach {cap cap_nets} $caps {
+    lassign $cap_nets top_net bottom_net side
+    dict lappend count $top_net $side
+    dict lappend count $bottom_net $side
+}
 set spine_x [dict create]
 set left_x -1.0
-set far_x [expr {$right_right + 1.0}]
+set far_x [expr {max($right_right, $cap_right) + 1.0}]
 foreach net [lsort [dict keys $count]] {
     set sides [dict get $count $net]
     set w [expr {$net in $power ? $power_spine : $spine_width}]
@@ -431,6 +561,15 @@ foreach net [lsort [dict keys $count]] {
 # later paint lands on a cut.
 set joints {}
 set span [dict create]
+proc widen_span {key y} {
+    global span
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] lo hi
+        dict set span $key [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+    } else {
+        dict set span $key [list $y $y]
+    }
+}
 foreach channel $channels {
     lassign $channel side tracks pins
     dict for {net ty} $tracks {
@@ -444,12 +583,7 @@ foreach channel $channels {
             lappend xs [expr {$sx - $sw / 2.0 + 0.15}] [expr {$sx + $sw / 2.0 - 0.15}]
             set h [expr {min($sw, $w) / 2.0 - 0.05}]
             lappend joints [list [expr {$sx - ($sw / 2.0 - 0.05)}] [expr {$ty - $h}] [expr {$sx + ($sw / 2.0 - 0.05)}] [expr {$ty + $h}]]
-            if {[dict exists $span $net,$spine_side]} {
-                lassign [dict get $span $net,$spine_side] lo hi
-                dict set span $net,$spine_side [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
-            } else {
-                dict set span $net,$spine_side [list $ty $ty]
-            }
+            widen_span $net,$spine_side $ty
         }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
@@ -462,6 +596,23 @@ foreach channel $channels {
         }
     }
 }
+
+# cap plates reach their spines at the height of the cap's middle
+set cap_taps {}
+set index 0
+foreach {cap cap_nets} $caps {
+    lassign $cap_nets top_net bottom_net side
+    set column [expr {$side eq "left" ? 0 : 1}]
+    set level [expr {$index % 2}]
+    incr index
+    set cap_x [expr {$column * $cap_pitch}]
+    set cap_y [expr {$cap_base + $level * $cap_pitch}]
+    set middle [expr {$cap_y + ($cap_side + 1.2) / 2.0}]
+    lappend cap_taps [list $cap $top_net $bottom_net $side $cap_x $cap_y $middle]
+    widen_span $bottom_net,$side [expr {$middle - 4.0}]
+    widen_span $top_net,$side [expr {$middle + 4.0}]
+}
+
 dict for {key spine} $spine_x {
     lassign $spine sx sw
     lassign [dict get $span $key] lo hi
@@ -474,86 +625,27 @@ foreach joint $joints {
     put_rect via3 {*}$joint
 }
 
-# bypass caps over the gm strings, wired from the strings' risers below the row
-lassign $cap_size cap_w cap_l
-lassign $cap_array cap_nx cap_ny
-set unit_w [expr {$cap_w / double($cap_nx)}]
-set unit_l [expr {$cap_l / double($cap_ny)}]
-set y0 0.0
-set cap_bottom [expr {$y0 + 0.5}]
-foreach {cap string_nets} $bypass sense {-1 1} {
-    lassign $string_nets string top_net plate_net
-    set xs [dict values [dict filter $centre key $string ${string}_u*]]
-    set near [expr {$sense > 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
-    set far [expr {$sense > 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
-    foreach pin $bottom_pins {
-        lassign $pin net px py
-        if {abs($px - $near) > abs($far - $near) + 0.5} {
-            continue
-        }
-        if {$net eq $plate_net} {
-            lassign [list $px $py] bottom_pin bottom_end
-        } elseif {$net eq $top_net} {
-            lassign [list $px $py] top_pin top_end
-        }
-    }
-
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $cap w $unit_w l $unit_l nx $cap_nx ny $cap_ny
-    select cell $cap
-    lassign [box values] bx1 by1 bx2 by2
+# bypass caps: the bottom plate on an M5 strap, the top plate on a TopMetal1
+# strap down to an M5 pad, each to a via on its spine
+foreach tap $cap_taps {
+    lassign $tap cap top_net bottom_net side cap_x cap_y middle
+    box [snap $cap_x] [snap $cap_y] [snap $cap_x] [snap $cap_y]
+    magic::gencell sg13g2::cap_cmim $cap w $cap_side l $cap_side wmax $cap_side lmax $cap_side
     select clear
-    if {$sense > 0} {
-        set cap_x [expr {$near - 1.5}]
-    } else {
-        set cap_x [expr {$near + 1.5 - ($bx2 - $bx1)}]
-    }
-    select cell $cap
-    delete
-    box [snap [expr {$cap_x - $bx1}]] [snap [expr {$cap_bottom - $by1}]] \
-        [snap [expr {$cap_x - $bx1}]] [snap [expr {$cap_bottom - $by1}]]
-    magic::gencell sg13g2::cap_cmim $cap w $unit_w l $unit_l nx $cap_nx ny $cap_ny
-    select clear
+    set near [expr {$side eq "left" ? $cap_x + 1.0 : $cap_x + $cap_side + 0.2}]
+    set outward [expr {$side eq "left" ? -1 : 1}]
 
-    # the generator joins the units of a column only, so bridge the columns
-    set plate_w [expr {$unit_w + 1.2}]
-    set plate_l [expr {$unit_l + 1.2}]
-    for {set i 1} {$i < $cap_nx} {incr i} {
-        set gap [expr {$cap_x + $i * ($plate_w + 0.6) - 0.3}]
-        for {set j 0} {$j < $cap_ny} {incr j} {
-            set middle [expr {$cap_bottom + 0.3 + $j * ($plate_l + 0.6) + $plate_l / 2.0}]
-            put_rect metal5 [expr {$gap - 1.0}] [expr {$middle - 0.5}] [expr {$gap + 1.0}] [expr {$middle + 0.5}]
-            put_rect metal6 [expr {$gap - 2.5}] [expr {$middle - 0.82}] [expr {$gap + 2.5}] [expr {$middle + 0.82}]
-        }
-    }
+    lassign [dict get $spine_x $bottom_net,$side] bx
+    set strap_y [expr {$middle - 4.0}]
+    put_via via4 metal4 metal5 $bx $strap_y
+    put_rect metal5 [expr {$bx + $outward * 0.5}] [expr {$strap_y - 0.5}] $near [expr {$strap_y + 0.5}]
 
-    # risers of the string continue below the row
-    set plate_x [expr {$far + $sense * 3.0}]
-    set top_x [expr {$far + $sense * 5.0}]
-    set plate_y [expr {$y0 - 1.0}]
-    set top_y [expr {$y0 - 1.8}]
-    put_rect metal4 [expr {$bottom_pin - 0.1}] [expr {$plate_y - 0.15}] [expr {$bottom_pin + 0.1}] $bottom_end
-    put_rect metal4 [expr {$top_pin - 0.1}] [expr {$top_y - 0.15}] [expr {$top_pin + 0.1}] $top_end
-    put_via via3 metal3 metal4 $bottom_pin $bottom_end
-    put_via via3 metal3 metal4 $top_pin $top_end
-    put_rect metal3 $bottom_pin [expr {$plate_y - 0.15}] $plate_x [expr {$plate_y + 0.15}]
-    put_rect metal3 $top_pin [expr {$top_y - 0.15}] $top_x [expr {$top_y + 0.15}]
-    put_via via3 metal3 metal4 $bottom_pin $plate_y
-    put_via via3 metal3 metal4 $top_pin $top_y
-
-    # bottom plate: a tab of M5 down to a via stack
-    put_rect metal4 [expr {$plate_x - 0.1}] [expr {$plate_y - 0.4}] [expr {$plate_x + 0.1}] [expr {$plate_y + 0.4}]
-    put_via via3 metal3 metal4 $plate_x $plate_y
-    put_via via4 metal4 metal5 $plate_x $plate_y
-    put_rect metal5 [expr {$plate_x - 0.5}] [expr {$plate_y - 0.3}] [expr {$plate_x + 0.5}] [expr {$cap_bottom + 1.0}]
-
-    # top plate: TopMetal1 down to a TopVia1 on an M5 pad
-    put_rect metal4 [expr {$top_x - 0.15}] [expr {$y0 - 3.55}] [expr {$top_x + 0.15}] $top_y
-    put_via via3 metal3 metal4 $top_x $top_y
-    put_via via4 metal4 metal5 $top_x [expr {$y0 - 3.4}]
-    put_rect metal5 [expr {$top_x - 0.5}] [expr {$y0 - 5.25}] [expr {$top_x + 0.5}] [expr {$y0 - 3.15}]
-    put_rect metal6 [expr {$top_x - 0.82}] [expr {$y0 - 5.4}] [expr {$top_x + 0.82}] [expr {$cap_bottom + 4.0}]
-    put_rect via5 [expr {$top_x - 0.31}] [expr {$y0 - 5.01}] [expr {$top_x + 0.31}] [expr {$y0 - 4.39}]
+    lassign [dict get $spine_x $top_net,$side] tx
+    set pad_y [expr {$middle + 4.0}]
+    put_via via4 metal4 metal5 $tx $pad_y
+    put_rect metal5 [expr {$tx - 0.5}] [expr {$pad_y - 1.05}] [expr {$tx + 0.5}] [expr {$pad_y + 1.05}]
+    put_rect via5 [expr {$tx - 0.31}] [expr {$pad_y - 0.31}] [expr {$tx + 0.31}] [expr {$pad_y + 0.31}]
+    put_rect metal6 [expr {$tx + $outward * 0.82}] [expr {$pad_y - 1.2}] $near [expr {$pad_y + 1.2}]
 }
 
 # port labels on the spines
