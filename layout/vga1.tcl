@@ -37,9 +37,10 @@ set res_size [dict create \
     pout_degeneration {3 3.37 0} \
 ]
 
-# bypass caps, top plate net first; the generator stops at 30 um, so its
-# limits are raised to draw each cap whole
-set cap_side 116
+# bypass caps, top plate net first, each an array of units under the kit's
+# 5625 um2 limit on one MIM
+set cap_unit 58
+set cap_units 2
 set caps {
     xcgp {inp inps left}
     xcgn {inn inns left}
@@ -215,9 +216,9 @@ set power_spine 2.0
 set spine_space 0.5
 set channel_margin 1.0
 set ring_gap 0.6
-set well_gap 1.6
+set well_gap 4.2
 set column_gap 3.0
-set cap_gap 2.0
+set cap_gap 3.0
 
 # offsets of the kit's generators: the space of a contact column between
 # two gates, and the centre of an rppd contact beyond the body
@@ -522,7 +523,8 @@ foreach row $right_rows {
 set block_top [expr {max($left_top, $y)}]
 
 # caps in two columns over the devices, the gm caps on the left
-set cap_pitch [expr {$cap_side + 1.2 + $cap_gap}]
+set cap_span [expr {$cap_units * ($cap_unit + 1.2) + ($cap_units - 1) * 0.6}]
+set cap_pitch [expr {$cap_span + $cap_gap}]
 set cap_right [expr {2 * $cap_pitch - $cap_gap}]
 set cap_base [expr {max(0.0, ($block_top - 2 * $cap_pitch + $cap_gap) / 2.0)}]
 
@@ -607,7 +609,7 @@ foreach {cap cap_nets} $caps {
     incr index
     set cap_x [expr {$column * $cap_pitch}]
     set cap_y [expr {$cap_base + $level * $cap_pitch}]
-    set middle [expr {$cap_y + ($cap_side + 1.2) / 2.0}]
+    set middle [expr {$cap_y + $cap_span / 2.0}]
     lappend cap_taps [list $cap $top_net $bottom_net $side $cap_x $cap_y $middle]
     widen_span $bottom_net,$side [expr {$middle - 4.0}]
     widen_span $top_net,$side [expr {$middle + 4.0}]
@@ -629,10 +631,23 @@ foreach joint $joints {
 # strap down to an M5 pad, each to a via on its spine
 foreach tap $cap_taps {
     lassign $tap cap top_net bottom_net side cap_x cap_y middle
-    box [snap $cap_x] [snap $cap_y] [snap $cap_x] [snap $cap_y]
-    magic::gencell sg13g2::cap_cmim $cap w $cap_side l $cap_side wmax $cap_side lmax $cap_side
+    set centre_x [expr {$cap_x + $cap_span / 2.0}]
+    box [snap [expr {$centre_x + 0.3}]] [snap [expr {$middle + 0.3}]] [snap [expr {$centre_x + 0.3}]] [snap [expr {$middle + 0.3}]]
+    magic::gencell sg13g2::cap_cmim $cap w $cap_unit l $cap_unit nx $cap_units ny $cap_units \
+        wmax $cap_unit lmax $cap_unit
     select clear
-    set near [expr {$side eq "left" ? $cap_x + 1.0 : $cap_x + $cap_side + 0.2}]
+
+    # the generator joins the units of a column only, so bridge the columns
+    set plate [expr {$cap_unit + 1.2}]
+    for {set i 1} {$i < $cap_units} {incr i} {
+        set gap_x [expr {$cap_x + $i * ($plate + 0.6) - 0.3}]
+        for {set j 0} {$j < $cap_units} {incr j} {
+            set unit_y [expr {$cap_y + $j * ($plate + 0.6) + $plate / 2.0}]
+            put_rect metal5 [expr {$gap_x - 1.0}] [expr {$unit_y - 0.5}] [expr {$gap_x + 1.0}] [expr {$unit_y + 0.5}]
+            put_rect metal6 [expr {$gap_x - 2.5}] [expr {$unit_y - 0.82}] [expr {$gap_x + 2.5}] [expr {$unit_y + 0.82}]
+        }
+    }
+    set near [expr {$side eq "left" ? $cap_x + 1.0 : $cap_x + $cap_span - 1.0}]
     set outward [expr {$side eq "left" ? -1 : 1}]
 
     lassign [dict get $spine_x $bottom_net,$side] bx
