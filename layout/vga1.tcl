@@ -174,7 +174,7 @@ set bottom_rows {
     {xrbn xrsgp xrsgn xrklp xrkln xrg xrs xrr xrq xrpd xrpp xrpn}
     {dummy:string xrgp1 xrgn1 xrgp2 xrgn2 xrgp3 xrgn3 xrgp4 xrgn4 xrgp5 xrgn5
      dummy:string dummy:string xrap1 xran1 xrap2 xran2 xrap3 xran3 xrap4 xran4
-     xrap5 xran5 dummy:string gap:24 dummy:string xrlp1 xrln1 xrlp2 xrln2 xrlp3
+     xrap5 xran5 dummy:string gap:60 dummy:string xrlp1 xrln1 xrlp2 xrln2 xrlp3
      xrln3 xrlp4 xrln4 xrlp5 xrln5 dummy:string}
 }
 set left_rows {
@@ -204,6 +204,10 @@ set right_rows {
 
 set ports {vdd vss inp inn outp outn bgp bgm bpm nb pb}
 set power {vdd vss}
+
+# the outputs take the first and last track of a channel and the inner and
+# outer spine of a side, so that they never run side by side
+set outputs {outn outp}
 
 # wiring rules, um
 set grid 0.005
@@ -462,12 +466,21 @@ proc place_row {entries x y} {
     return [list $top [expr {$x - $ring_gap}]]
 }
 
+# nets in order with the outputs at the two ends
+proc apart {nets} {
+    global outputs
+    lassign $outputs first last
+    set nets [lsort -unique $nets]
+    set middle [lmap net $nets {expr {$net in $outputs ? [continue] : $net}}]
+    return [concat [expr {$first in $nets ? $first : {}}] $middle [expr {$last in $nets ? $last : {}}]]
+}
+
 # channel of M3 tracks above a row, one per net, with M4 risers from the pins
 proc make_channel {nets top} {
     global pins power power_width track_width track_space channel_margin
     set level [expr {$top + $channel_margin}]
     set tracks [dict create]
-    foreach net [lsort -unique [concat $nets [lmap pin $pins {lindex $pin 0}]]] {
+    foreach net [apart [concat $nets [lmap pin $pins {lindex $pin 0}]]] {
         set w [expr {$net in $power ? $power_width : $track_width}]
         dict set tracks $net [expr {$level + $w / 2.0}]
         set level [expr {$level + $w + $track_space}]
@@ -545,7 +558,7 @@ foreach {cap cap_nets} $caps {
 set spine_x [dict create]
 set left_x -1.0
 set far_x [expr {max($right_right, $cap_right) + 1.0}]
-foreach net [lsort [dict keys $count]] {
+foreach net [apart [dict keys $count]] {
     set sides [dict get $count $net]
     set w [expr {$net in $power ? $power_spine : $spine_width}]
     set many [expr {[llength $sides] > 1 || $net in $ports}]
