@@ -205,8 +205,8 @@ set right_rows {
 set ports {vdd vss inp inn outp outn bgp bgm bpm nb pb}
 set power {vdd vss}
 
-# the outputs take the first and last track of a channel and the inner and
-# outer spine of a side, so that they never run side by side
+# The outputs take the first and last track of a channel and the inner and
+# outer spine of a side, to keep them from running side by side.
 set outputs {outn outp}
 
 # wiring rules, um
@@ -220,8 +220,14 @@ set power_spine 2.0
 set spine_space 0.5
 set channel_margin 1.0
 set ring_gap 0.6
+
+# Wells of different pmos bodies stand 4.2 um apart, which the deck's NWell
+# and nBuLay spacing to a well of another net needs.
 set well_gap 4.2
 set column_gap 3.0
+
+# The cap generator's end tabs stand 0.3 um beyond the plates, so the caps
+# are 3 um apart to keep 1.64 um of TopMetal1 space between the tabs.
 set cap_gap 3.0
 
 # offsets of the kit's generators: the space of a contact column between
@@ -318,7 +324,7 @@ proc place_mos {inst kind width length fingers nets x y} {
     return [list [expr {$fx2 - $fx1}] [expr {$fy2 - $fy1}]]
 }
 
-# ties the guard ring to the first contact column, the drain
+# ring tie to the drain column
 proc tie_ring {inst x y} {
     lassign [fixed_box $inst] fx1 fy1 fx2 fy2
     set cy [expr {$y - $fy1}]
@@ -421,8 +427,7 @@ proc row_nets {entries} {
     return [lsort -unique $nets]
 }
 
-# a row from its lower left corner, giving its top and right edge; pmos
-# wells of different bodies are kept apart
+# a row from its lower left corner, giving its top and right edge
 proc place_row {entries x y} {
     global mos_size res_size ring_gap well_gap
     set top $y
@@ -467,7 +472,7 @@ proc place_row {entries x y} {
 }
 
 # nets in order with the outputs at the two ends
-proc apart {nets} {
+proc outputs_apart {nets} {
     global outputs
     lassign $outputs first last
     set nets [lsort -unique $nets]
@@ -480,7 +485,7 @@ proc make_channel {nets top} {
     global pins power power_width track_width track_space channel_margin
     set level [expr {$top + $channel_margin}]
     set tracks [dict create]
-    foreach net [apart [concat $nets [lmap pin $pins {lindex $pin 0}]]] {
+    foreach net [outputs_apart [concat $nets [lmap pin $pins {lindex $pin 0}]]] {
         set w [expr {$net in $power ? $power_width : $track_width}]
         dict set tracks $net [expr {$level + $w / 2.0}]
         set level [expr {$level + $w + $track_space}]
@@ -558,7 +563,7 @@ foreach {cap cap_nets} $caps {
 set spine_x [dict create]
 set left_x -1.0
 set far_x [expr {max($right_right, $cap_right) + 1.0}]
-foreach net [apart [dict keys $count]] {
+foreach net [outputs_apart [dict keys $count]] {
     set sides [dict get $count $net]
     set w [expr {$net in $power ? $power_spine : $spine_width}]
     set many [expr {[llength $sides] > 1 || $net in $ports}]
