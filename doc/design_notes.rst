@@ -179,6 +179,52 @@ Input noise 16.3 nV/rtHz at slow
    the PMOS sources 7.6 and their degeneration 4.3, the load quad 6.4 and
    the DAC's pb units 3.1 nV/rtHz.
 
+Minimum-gain IM3 at cold set by vga1
+   In the block testbench at cold (132 mV a tone at x = -0.57) vga1 alone
+   gives -26.7 dBc at its output, against -56.1 dBc at typical, -52.5 dBc at
+   slow and -40.0 dBc at fast. With the DAC stand-in at 5 and 12 uA a side
+   instead of 20 uA, vga1's output common mode rose from 0.590 V to 0.624 and
+   0.608 V and its IM3 stayed at -27.0 and -26.8 dBc, so the cause lies in
+   vga1's own Gm devices and cascodes (the headroom table above), not in its
+   output level or in its loads. No change after vga1 can bring the chain to
+   -40 dBc at cold, and vga1 must change for that row.
+
+vga2's load quad is a diode pair at minimum gain
+   At x = -0.57 the operating point gives the lower load devices (xl2, xl4)
+   a Vgs - Vt of -24 mV at typical and -42 mV at cold, with the upper devices
+   at +161 and +133 mV and 2 VBL at 0.185 V. The lower devices are off even
+   without signal, so the load behaves as a diode pair on a held common
+   source. Four changes were tried in the block testbench and reverted.
+
+   ================================  ============  =============  ===============
+   Change                            vga2 IM3 typ  vga2 IM3 cold  Side effect
+   ================================  ============  =============  ===============
+   none                              -34.0 dBc     -27.4 dBc
+   bpm boost into the load           -32.4 dBc     -25.1 dBc     cm +42 mV
+   both quads at half the fingers    -36.8 dBc                   slow top 36.7 dB
+   Gm quad at half the fingers       -36.0 dBc                   stage gain -5 dB
+   load quad at half the fingers     -34.1 dBc                   stage gain +4 dB
+   ================================  ============  =============  ===============
+
+   The bpm boost added two bpm units into each output and six bgm units out
+   of the load common source. The half-finger rows halve the follower with
+   the load quad, and the row with both quads sets xrr2 to 62.8k, which still
+   leaves the output common mode at 0.73 V at slow and the chain bandwidth
+   there at 8.86 MHz.
+
+   Both quads contribute at about the same level, and neither density alone
+   is enough. Keeping every device on needs the load overdrive near
+   VBL + 16 mV, about twice the present current density, and the extra Vgs
+   has to be kept out of the output common mode at slow, where the PMOS
+   sources have no room for it. A load current that rises with VBL squared
+   would hold the overdrive constant over x but has not been built.
+
+Bandwidth shares at slow
+   At maximum gain the block testbench at slow gives 13.2 MHz for vga1 (with
+   vga2's input as its load), 21.6 MHz for vga2 and 39.6 MHz for the FGA and
+   buffer together, and 9.76 MHz for the chain. vga1's output pole is the
+   largest term.
+
 Gain control
 ------------
 
