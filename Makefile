@@ -2,9 +2,10 @@ CONFIG := signoff/bomgain.toml
 BUILD := build
 BENCH ?= startup
 CORNER ?= typ
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all logic test typical sim signoff check clean
-.PHONY: layout
+.PHONY: layout crossings
 
 all: logic
 
@@ -27,18 +28,22 @@ test:
 	python3 -m pytest -q tests
 
 # typical-corner figures of the whole circuit, one bench after another
-typical: logic
-	for bench in ac im3 noise offset loop gm_bias startup; do \
+typical: logic layout
+	for bench in ac im3 noise offset loop gm_bias clamp vcm startup; do \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
 
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: logic layout
+	benches/crossings/run.sh
 
 # every configuration in signoff/, the models one last
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic layout
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		signoff run $$config || exit 1; \
 	done
