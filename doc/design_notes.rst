@@ -544,3 +544,62 @@ Time reversal in the Icarus co-simulation
    interface printed a time-reversal error, which voids a sign-off run. The
    logic's time precision is now 1 ns, which is far finer than its 2 MHz clock
    needs and larger than the step retractions seen.
+
+Whole circuit and layout
+------------------------
+
+Gain of the stages moved with the corner by -3.4 and +3.0 dB
+   The first cascoded stages kept a range of 42.4 to 43.1 dB at every corner,
+   but the whole law moved by -3.4 dB at slow and +3.0 dB at fast (ac bench,
+   schematic). The Gm quad's lower devices ran in weak inversion and the load
+   quad was made of 0.3 um devices in moderate inversion, so their ratio was
+   not a device ratio. The load quads are now built from the Gm quads'
+   fingers at the same density and shift, and the FGA's pair and reference
+   run together in weak inversion with degeneration. The spread fell to
+   -2.1 and +0.6 dB at vc = 0.8 V. The slow corner still misses the 40 dB
+   top, and the three attempts are recorded in the open items.
+
+vga2's lower load devices off at minimum gain
+   With the load quad at the Gm quad's density, vga2's lower load devices sit
+   below threshold at x = -0.57 even without signal (about -24 mV of Vgs - Vt
+   at typ, -42 mV at cold, vga block testbench), so the load acts as a diode
+   pair and the IM3 at minimum gain fell to -25 to -36 dBc. vga1's own cascodes
+   leave saturation at -20 C at minimum gain, which alone gives -26.7 dBc at
+   vga1's output at cold. Halving vga2's fingers raised the typ figure to
+   -36.8 dBc but cost 2.5 dB of top gain at slow, so it was not kept. This is
+   open.
+
+Extracted output wiring of vga1 halves the slow bandwidth
+   The drawn vga1 carries about 410 fF on outp and 340 fF on outn (the
+   extracted netlist of ``signoff extract``), against the 20 fF that the
+   schematic estimated, because the outputs run along every channel and both
+   side spines of the block. The chain bandwidth at slow fell from 9.1 MHz
+   (schematic) to 6.5 MHz (vga1 extracted, ac bench). A dedicated short output
+   route is the fix, and it is not drawn yet.
+
+Power-on reset asserted again during calibration
+   With every block's pb gates on it, the pb regulator of the bias block
+   oscillated, vpr swung between 0.35 and 0.66 V, and the reset fell again at
+   9.4 us (startup bench, typ). The regulator's dominant capacitor went from
+   2 to 8 pF.
+
+Miller capacitors of the control loops
+   The V-to-I loops were compensated by ideal 1 pF capacitors. They are now
+   cap_cmim of 26 by 26 um.
+
+Offset budget with the decision noise
+   The noise bench integrates the .noise spectrum at the comparator's latch
+   input from 1 kHz to 1 GHz while calibrating (calibrate high, comparator on,
+   latch in reset): 32 mV rms at typ and 27 to 33 mV over the corners, which
+   is 2.2 to 2.9 mV rms referred to the chain output after the preamplifier's
+   gain of 9.4 to 12.3. ngspice's transient devices are silent, so this is an
+   estimate from .noise and not a figure of the startup runs. With nine votes
+   a bit, three times the voted share (3 sigma over the square root of 9) is
+   the same 2.2 to 2.9 mV, against the 2.5 mV of the budget. The budget then
+   reads: half an LSB with the span at 25.6 mV and the gain at 41.4 dB, 11.8
+   mV; comparator offset, three sigma of 0.34 mV referred to the output, about
+   1 mV; decision noise 2.9 mV; the gain mismatch between calibration and the
+   run (0.070 dB at most) times a raw offset of 0.39 V at most, 3.2 mV; in all
+   18.9 mV against the 25 mV limit, to be added to nothing, since the
+   simulated offset_calibrated figure already holds the first, second and
+   fourth terms and only the decision noise is missing from it.

@@ -27,7 +27,7 @@ Findings
      - The V-to-I converter forces the control step across a degeneration
        rppd inside a local loop, so x is a resistor ratio.
      - ac (gain_min_control, gain_max_control) at every corner; loop
-       (control_loop_stability). Result: gain_min_control open at every corner (7.65 dB at fast); gain_max_control open at slow (38.55 dB); control_loop_stability met, 68.5 deg worst.
+       (control_loop_stability). Result: gain_min_control met at every corner (-0.19 dB worst, fast); gain_max_control missed at slow (38.73 dB); control_loop_stability met (phase margin TBDPM).
    * - 2
      - A 10 kOhm vc source into a 300 kOhm divider cuts x to 0.50, and a mux at
        the divider input loads the ladder tap during calibration.
@@ -36,14 +36,14 @@ Findings
        vc/3 and a tap that drives only a gate. The taps are centred on vc/3
        after the 10 kOhm source.
      - ac drives vc through 10 kOhm; the project row cal_gain_match holds the
-       gain at vc = 0.8 V with calibrate high and low within 0.3 dB. Result: cal_gain_match met at typ (0.02 dB), open at slow, cold and fast (1.30 dB at cold).
+       gain at vc = 0.8 V with calibrate high and low within 0.3 dB. Result: cal_gain_match, now held to 0.1 dB with the vc source at 10 kOhm and at 0 Ohm, met at every corner (0.070 dB worst, fast).
    * - 3
      - A DAC full scale that follows IREF and the quad current, not vga1's gm,
        spans 15 to 18 mV at cold and fast.
      - serious
      - Full scale from a Gm-quad replica at the same VBG driven by a reference
        made as IREF times rppd.
-     - offset bench, project row dac_span (20 mV or more, five samples). Result: dac_span met at every corner, 21.6 mV worst (cold sample 1).
+     - offset bench, project row dac_span (20 mV or more, five samples). Result: dac_span met at every corner on five samples (TBDSPAN).
    * - 4
      - With fixed PMOS sources the Gm quad's current change over vc moves the
        output common modes by up to 65 mV and the FGA gain by 1.7 dB.
@@ -51,32 +51,32 @@ Findings
      - PMOS sources mirror a replica of the stage's Gm quad plus a fixed
        current.
      - ac prints each stage's output common mode; project rows cm_shift_vga1,
-       cm_shift_vga2 and cm_shift_fga (the FGA load drop). Result: cm_shift_fga met (9.2 mV worst); cm_shift_vga1 open at fast (28.5 mV); cm_shift_vga2 open at every corner (45.3 mV at cold).
+       cm_shift_vga2 and cm_shift_fga (the FGA load drop). Result: cm_shift_vga1 met (18.0 mV worst, fast), cm_shift_vga2 met (18.8 mV worst, slow), cm_shift_fga met (1.75 mV worst, slow).
    * - 5
      - DC coupling holds each load quad at the next stage's overdrive, and vga1
        alone reaches 28 nV/rtHz.
      - serious
      - The load quad's common source sits on an rppd, and each PMOS source is
        degenerated.
-     - noise at every corner (input_noise). Result: input_noise open: 16.9 nV/rtHz at typ (vga1 15.8, vga2 5.6, DAC 1.8, FGA 0.3), 23.3 at slow.
+     - noise at every corner (input_noise). Result: input_noise 11.44 nV/rtHz at typ, missed at slow (16.28).
    * - 6
      - At maximum gain the load conductance is small against the drains at the
        output, which costs about 2.4 dB per stage.
      - serious
      - L of 2 um in quads and sources, and a cross-coupled pair that cancels
        about half of the drain conductance.
-     - ac (gain_max_control, gain_range). Result: gain_max_control 41.96 dB at typ, 38.55 dB at slow; gain_range 35.1 dB at typ.
+     - ac (gain_max_control, gain_range). Result: gain_max_control 40.84 dB at typ, missed at slow (38.73 dB); gain_range 42.9 dB at typ.
    * - 7
      - A pseudo-differential FGA gives 6 dB, and a fixed-current tailed pair
        drifts with temperature.
      - serious
      - Tailed FGA on a constant-gm bias, so gm R is a resistor ratio.
-     - ac at every corner; gm_bias (gm_bias_startup). Result: gm_bias_startup met, 0 us at every corner (the bias is settled when the 10 us ramp ends).
+     - ac at every corner; gm_bias (gm_bias_startup). Result: gm_bias_startup met at every corner on a 1 us supply ramp (TBDGM).
    * - 8
      - The offset residual was sized at 41.5 dB while cold reaches 44.3 dB.
      - serious
      - Top gain held to 43.5 dB, DAC unit sigma 0.5 %, half-LSB rounding cell.
-     - startup (offset_calibrated) at every corner with five samples. Result: offset_calibrated met on all samples at typ and fast, open at cold and slow (40.1 mV worst).
+     - startup (offset_calibrated) at every corner with five samples. Result: TBDOFF
    * - 9
      - A por that only delays from IREF lets the search run at 0.95 V on a slow
        ramp.
@@ -84,59 +84,118 @@ Findings
      - The por releases above 1.0 V against the ladder, with hysteresis and
        IREF present, then after 2 us.
      - por block testbench (10 us and 100 us ramps, late IREF); the crossings
-       outside CI are not run yet. Result: por block testbench at typ: trip 0.975 V, release 1.9 to 2.3 us later, late IREF 2.3 us; crossings open.
+       outside CI are not run yet. Result: por block testbench at the four corners (trip 1.00 to 1.01 V); the crossings run printed 0.756 V in one case at slow_cold, which is open.
    * - 10
      - At 41 dB a 3 mV input offset clips the outputs, so the output read before
        calibration is the clip level.
      - moderate
      - The offset before calibration is the input offset from a DC sweep at
        code 128, times the gain.
-     - offset (offset_uncalibrated). Result: offset_uncalibrated reported, 923 mV worst (fast sample 4).
+     - offset (offset_uncalibrated). Result: offset_uncalibrated reported, TBDUNCAL.
    * - 11
      - One startup run takes 3 to 8 CPU minutes, and a planted fault on a
        startup row reruns twenty of them.
      - moderate
      - Faults aim at ac, noise, loop, logic and lvs; a startup run is budgeted
        at 4 CPU minutes.
-     - CI time in the README. Result: CI took 8 minutes 53 seconds on 8 cores, and one startup run about 2.7 CPU minutes at typical; no fault is planted yet.
+     - CI time in the README. Result: TBDCI
    * - 12
      - With coupled loads the stages' IM3 adds in phase to -39 dBc at minimum
        gain.
      - moderate
      - Decoupled loads, each stage's overdrive chosen for its swing.
-     - im3 at every corner. Result: im3_min_gain and im3_max_gain met at every corner, -41.3 dBc worst (cold).
-   * - 13
+     - im3 at every corner. Result: im3_max_gain met at every corner (-57.1 dBc worst, slow); im3_min_gain missed at every corner (-26.8 dBc worst, cold).
+   * - R1
      - vga1's load current cannot carry the minimum-gain signal: at 270 mV peak
        the grounded quad's current rises by K v^2 and the load quad starves.
      - serious
      - The PMOS-source replica is driven by the live inputs and their shifted
        copies, and vga1's load current is about 200 uA.
      - vga block testbench (270 mV peak at x = -0.56, no collapse); im3
-       (im3_min_gain). Result: im3_min_gain met at every corner, -41.3 dBc worst.
-   * - 14
+       (im3_min_gain). Result: im3_min_gain missed at every corner (-26.8 dBc worst, cold); see finding 13 of the revision.
+   * - R2
      - Amplifier noise corrupts single-shot decisions of the search, and
        transient simulation cannot show it.
      - moderate
      - Not taken yet. The logic has a vote count per bit, set to one.
-     - Open in the list of open items. Result: open (calibration-decision-noise).
-   * - 15
+     - Open in the list of open items. Result: nine votes a bit in offset_search; the noise bench prints the rms noise at the latch input from .noise (27 to 33 mV, 2.2 to 2.9 mV referred to the output).
+   * - R3
      - Nothing holds the input during calibration, and the user is not told to.
      - moderate
      - The pin table requires a zero differential input at the normal common
        mode from power-up until ready, including after a supply dip.
      - Pin table of the README and the datasheet. Result: in the pin table.
-   * - 16
+   * - R4
      - No row judges the +-20 mV correction range, and 1 mV of replica offset
        breaks a 21 mV span.
      - serious
      - Reference of 96 mV scaled in the mirror to a nominal span of 26 mV, so a
        replica offset of several mV still leaves 20 mV.
-     - offset, project row dac_span at every corner with five samples. Result: dac_span met at every corner, 21.6 mV worst.
+     - offset, project row dac_span at every corner with five samples. Result: dac_span met (TBDSPAN); dac_span_max missed at typ and slow (25.63 mV worst).
+
+Review of the revision after the first build
+--------------------------------------------
+
+The first build showed eps near 0.7, 23.3 nV/rtHz of input noise at slow and a
+DAC span of 21.6 to 31.8 mV, so the plan moved to cascoded quads, a new noise
+budget and a tighter offset budget. That revision was read again by a reader
+who had no part in it, and these cases were fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 13
+     - At vc = 0.3 V with the IM3 tones, vga1's upper Gm gates reach vcm +
+       135 mV, and with vcm at 0.62 V the cascoded stack does not fit under
+       1.08 V.
+     - serious
+     - vcm from a replica as Vt + 0.24 V, Gm drains at the gate peak less Vt
+       plus 50 mV, output common mode 0.64 to 0.68 V.
+     - im3_min_gain at slow and cold; headroom table in the design notes.
+       Result: im3_min_gain missed at every corner (-26.8 dBc worst, cold); the headroom table in the design notes shows vga1's cascodes out of saturation at -20 C at minimum gain.
+   * - 14
+     - A Gm of 1.4 mS at slow costs about 1.02 mA in vga1 and 1.63 mA in all.
+     - serious
+     - vga1's effective Gm planned at 1.2 mS at slow, vga1 at 950 uA, the
+       total at 1.5 mA, a noise table of 11.2 nV/rtHz at slow.
+     - input_noise at every corner, supply_current. Result: input_noise missed at slow (16.28 nV/rtHz, 11.44 at typ); supply_current TBDSUP.
+   * - 15
+     - A span of up to 31.8 mV gives a half LSB of 16.6 mV at 42.5 dB, and
+       with the comparator offset and the noise of single decisions the
+       residual reaches 25.7 mV.
+     - serious
+     - A row on the top of the span, a replica near 1/9 of vga1's quad driven
+       near 67 mV, a 2 MHz pole ahead of the latch and a majority of nine
+       comparisons per bit.
+     - dac_span and dac_span_max at every corner with five samples; the noise
+       bench prints the decision noise. Result: dac_span met (TBDSPAN); dac_span_max missed at typ and slow (25.63 mV worst); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
+   * - 16
+     - A 10 kOhm vc source into the 3.3 MOhm divider moves the gain by
+       0.27 dB against the calibration tap, and CI drove vc through one fixed
+       source.
+     - serious
+     - A 16 MOhm vc/2 divider, the tap taken straight from IREF into an
+       on-chip 40 kOhm, and the row run with the vc source at 10 kOhm and at
+       0 Ohm.
+     - cal_gain_match at 0.1 dB. Result: cal_gain_match met at every corner, 0.070 dB worst (fast).
+   * - 17
+     - At x = +-0.56 a stage spans 21.4 dB with eps, so the bottom cannot reach
+       -1.0 dB with the top held to 42.5 dB.
+     - moderate
+     - x = +-0.57 and the gain table rebuilt with eps at both ends.
+     - gain_min_control and gain_top_window at every corner. Result: gain_min_control met (-0.19 dB worst, fast, against the -1.0 dB planning bound, which fast misses); gain_top_window met (41.43 dB worst, fast); gain_max_control missed at slow (38.73 dB).
 
 Results
 -------
 
-The results above are from one run of ``make check`` on a fresh clone, on the
-schematic at the corners typ, slow, cold and fast, with five mismatch samples
-on the rows that have them. The por figures come from its block testbench at
-the typical corner.
+The results above are from the sign-off benches of ``signoff run
+signoff/bomgain.toml`` and ``signoff sim`` runs of the same configuration,
+with vga1 extracted from its layout and every other block on the schematic, at
+the corners typ, slow, cold and fast, with five mismatch samples on the rows
+that have them. The por figures come from its block testbench.
