@@ -599,7 +599,7 @@ Offset budget with the decision noise
    reads: half an LSB with the span at 25.6 mV and the gain at 41.4 dB, 11.8
    mV; comparator offset, three sigma of 0.34 mV referred to the output, about
    1 mV; decision noise 2.9 mV; the gain mismatch between calibration and the
-   run (0.070 dB at most) times a raw offset of 0.39 V at most, 3.2 mV; in all
-   18.9 mV against the 25 mV limit, to be added to nothing, since the
-   simulated offset_calibrated figure already holds the first, second and
-   fourth terms and only the decision noise is missing from it.
+   run (0.070 dB at most) times a raw offset of 0.34 V at most, 2.7 mV; in all
+   18.4 mV against the 25 mV limit. The simulated offset_calibrated figure
+   already holds every term but the decision noise, so the estimate adds
+   2.9 mV to its worst sample.

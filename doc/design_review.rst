@@ -27,7 +27,7 @@ Findings
      - The V-to-I converter forces the control step across a degeneration
        rppd inside a local loop, so x is a resistor ratio.
      - ac (gain_min_control, gain_max_control) at every corner; loop
-       (control_loop_stability). Result: gain_min_control met at every corner (-0.19 dB worst, fast); gain_max_control missed at slow (38.73 dB); control_loop_stability met (phase margin TBDPM).
+       (control_loop_stability). Result: gain_min_control met at every corner (-0.19 dB worst, fast); gain_max_control missed at slow (38.73 dB); control_loop_stability met (phase margin 46.8 deg worst, fast).
    * - 2
      - A 10 kOhm vc source into a 300 kOhm divider cuts x to 0.50, and a mux at
        the divider input loads the ladder tap during calibration.
@@ -43,7 +43,7 @@ Findings
      - serious
      - Full scale from a Gm-quad replica at the same VBG driven by a reference
        made as IREF times rppd.
-     - offset bench, project row dac_span (20 mV or more, five samples). Result: dac_span met at every corner on five samples (TBDSPAN).
+     - offset bench, project row dac_span (20 mV or more, five samples). Result: dac_span met at every corner on five samples (21.62 mV worst, cold sample 2).
    * - 4
      - With fixed PMOS sources the Gm quad's current change over vc moves the
        output common modes by up to 65 mV and the FGA gain by 1.7 dB.
@@ -71,12 +71,12 @@ Findings
        drifts with temperature.
      - serious
      - Tailed FGA on a constant-gm bias, so gm R is a resistor ratio.
-     - ac at every corner; gm_bias (gm_bias_startup). Result: gm_bias_startup met at every corner on a 1 us supply ramp (TBDGM).
+     - ac at every corner; gm_bias (gm_bias_startup). Result: gm_bias_startup met at every corner on a 1 us supply ramp (0 us).
    * - 8
      - The offset residual was sized at 41.5 dB while cold reaches 44.3 dB.
      - serious
      - Top gain held to 43.5 dB, DAC unit sigma 0.5 %, half-LSB rounding cell.
-     - startup (offset_calibrated) at every corner with five samples. Result: TBDOFF
+     - startup (offset_calibrated) at every corner with five samples. Result: not yet recorded for this version, because its startup runs had not finished when this table was written.
    * - 9
      - A por that only delays from IREF lets the search run at 0.95 V on a slow
        ramp.
@@ -91,14 +91,14 @@ Findings
      - moderate
      - The offset before calibration is the input offset from a DC sweep at
        code 128, times the gain.
-     - offset (offset_uncalibrated). Result: offset_uncalibrated reported, TBDUNCAL.
+     - offset (offset_uncalibrated). Result: offset_uncalibrated reported, 336 mV worst (fast sample 1).
    * - 11
      - One startup run takes 3 to 8 CPU minutes, and a planted fault on a
        startup row reruns twenty of them.
      - moderate
      - Faults aim at ac, noise, loop, logic and lvs; a startup run is budgeted
        at 4 CPU minutes.
-     - CI time in the README. Result: TBDCI
+     - CI time in the README. Result: the planted faults aim at ac and lvs. The CI time of this version was not measured; an extracted startup run takes more than ten CPU minutes, so about an hour is expected.
    * - 12
      - With coupled loads the stages' IM3 adds in phase to -39 dBc at minimum
        gain.
@@ -131,7 +131,7 @@ Findings
      - serious
      - Reference of 96 mV scaled in the mirror to a nominal span of 26 mV, so a
        replica offset of several mV still leaves 20 mV.
-     - offset, project row dac_span at every corner with five samples. Result: dac_span met (TBDSPAN); dac_span_max missed at typ and slow (25.63 mV worst).
+     - offset, project row dac_span at every corner with five samples. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ and slow (25.63 mV worst).
 
 Review of the revision after the first build
 --------------------------------------------
@@ -164,7 +164,7 @@ who had no part in it, and these cases were fixed in the plan.
      - serious
      - vga1's effective Gm planned at 1.2 mS at slow, vga1 at 950 uA, the
        total at 1.5 mA, a noise table of 11.2 nV/rtHz at slow.
-     - input_noise at every corner, supply_current. Result: input_noise missed at slow (16.28 nV/rtHz, 11.44 at typ); supply_current TBDSUP.
+     - input_noise at every corner, supply_current. Result: input_noise missed at slow (16.28 nV/rtHz, 11.44 at typ); supply_current missed, 1.67 mA at typ from an operating point of bomgain_core.
    * - 15
      - A span of up to 31.8 mV gives a half LSB of 16.6 mV at 42.5 dB, and
        with the comparator offset and the noise of single decisions the
@@ -174,7 +174,7 @@ who had no part in it, and these cases were fixed in the plan.
        near 67 mV, a 2 MHz pole ahead of the latch and a majority of nine
        comparisons per bit.
      - dac_span and dac_span_max at every corner with five samples; the noise
-       bench prints the decision noise. Result: dac_span met (TBDSPAN); dac_span_max missed at typ and slow (25.63 mV worst); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
+       bench prints the decision noise. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ and slow (25.63 mV worst); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
    * - 16
      - A 10 kOhm vc source into the 3.3 MOhm divider moves the gain by
        0.27 dB against the calibration tap, and CI drove vc through one fixed
