@@ -66,8 +66,8 @@ planted layout fault caught.
 | IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -34.2 dBc | -26.8 dBc, cold | open |
 | IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -59.7 dBc | -57.1 dBc, slow | met |
 | input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 11.44 nV/rtHz | 16.28 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | not yet recorded | not yet recorded | see below |
-| calibration cycles (calibration_cycles) | at most 128 | 99 (one run, before the final stages) | not yet recorded | see below |
+| offset after calibration (offset_calibrated) | at most 25 mV | 2.2 mV (typ sample 2; the other samples not yet recorded) | 9.0 mV on slow sample 1; the other corners not yet recorded | see below |
+| calibration cycles (calibration_cycles) | at most 128 | 99 (typ sample 2) | 98 on slow sample 1; the other corners not yet recorded | see below |
 | offset before calibration (offset_uncalibrated) | reported | 314 mV (worst of 5 samples) | 336 mV, fast sample 1 | reported |
 | supply current after calibration (supply_current) | at most 1.6 mA | 1.67 mA (operating point, see below) | typical only | open |
 | tone gain through the whole circuit (function_typical) | at least 40 dB | not yet recorded | typical only | see below |
@@ -81,8 +81,8 @@ planted layout fault caught.
 | gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.84 dB | 41.43 dB, fast | met |
 | DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 23.09 mV (worst of 5 samples) | 21.62 mV, cold sample 2 | met |
 | DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 25.56 mV (worst of 5 samples) | 25.63 mV, slow sample 3 | open |
-| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.7 dB (schematic vga1) | 45.3 dB, fast (schematic vga1) | met on the schematic |
-| falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 (schematic vga1) | 0 (schematic vga1) | met on the schematic |
+| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.14 dB | 44.75 dB, fast | met |
+| falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 4.7 mV | 6.2 mV, slow | met |
 | vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 4.8 mV | 18.0 mV, fast | met |
 | vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 3.6 mV | 18.8 mV, slow | met |
@@ -101,10 +101,9 @@ ten CPU minutes, and the startup runs of this version had not finished when
 this table was written, so the startup rows above are either not yet
 recorded or taken from the run named. The supply current is from an
 operating point of bomgain_core at typ with the DAC at mid code and the
-comparator off, the state after ready. The clamp rows come from the
-schematic of every block (`signoff sim` before vga1 was drawn); their
-extracted figures were not yet recorded either. CI's own run of
-`make check` gives every figure.
+comparator off, the state after ready; typ sample 2 of the startup bench
+gave 1.64 mA. Slow sample 1 of the startup bench gave a tone gain of
+39.4 dB. CI's own run of `make check` gives every figure.
 
 ## Commands
 
