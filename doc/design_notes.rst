@@ -596,7 +596,7 @@ Offset budget with the decision noise
    estimate from .noise and not a figure of the startup runs. With nine votes
    a bit, three times the voted share (3 sigma over the square root of 9) is
    the same 2.2 to 2.9 mV, against the 2.5 mV of the budget. The budget then
-   reads: half an LSB with the span at 25.6 mV and the gain at 41.4 dB, 11.8
+   reads: half an LSB with the span at 26.0 mV and the gain at 41.4 dB, 11.8
    mV; comparator offset, three sigma of 0.34 mV referred to the output, about
    1 mV; decision noise 2.9 mV; the gain mismatch between calibration and the
    run (0.070 dB at most) times a raw offset of 0.34 V at most, 2.7 mV; in all

@@ -80,7 +80,7 @@ planted layout fault caught.
 | calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.057 dB | 0.070 dB, fast | met |
 | gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.84 dB | 41.43 dB, fast | met |
 | DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 23.09 mV (worst of 5 samples) | 21.62 mV, cold sample 2 | met |
-| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 25.56 mV (worst of 5 samples) | 25.63 mV, slow sample 3 | open |
+| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 25.56 mV (worst of 5 samples) | 25.99 mV, slow sample 4 | open |
 | largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.14 dB | 44.75 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 4.7 mV | 6.2 mV, slow | met |
