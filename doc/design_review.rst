@@ -131,7 +131,7 @@ Findings
      - serious
      - Reference of 96 mV scaled in the mirror to a nominal span of 26 mV, so a
        replica offset of several mV still leaves 20 mV.
-     - offset, project row dac_span at every corner with five samples. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ and slow (25.99 mV worst).
+     - offset, project row dac_span at every corner with five samples. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ, slow and fast (25.99 mV worst).
 
 Review of the revision after the first build
 --------------------------------------------
@@ -174,7 +174,7 @@ who had no part in it, and these cases were fixed in the plan.
        near 67 mV, a 2 MHz pole ahead of the latch and a majority of nine
        comparisons per bit.
      - dac_span and dac_span_max at every corner with five samples; the noise
-       bench prints the decision noise. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ and slow (25.99 mV worst); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
+       bench prints the decision noise. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ, slow and fast (25.99 mV worst); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
    * - 16
      - A 10 kOhm vc source into the 3.3 MOhm divider moves the gain by
        0.27 dB against the calibration tap, and CI drove vc through one fixed
