@@ -1,4 +1,4 @@
-* vga1 stage: gain of vga1 alone at both ends of x, biased as in the chain
+* vga1 stage: gain of vga1 alone at its maximum-gain bias, biased as in the chain
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
