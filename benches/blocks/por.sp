@@ -47,7 +47,8 @@ tran 20n 200u
 meas tran vpr_final_a find v(vpra) at=190u
 let vpr_settled_a = 0.99*vpr_final_a
 meas tran tvpra when v(vpra)=vpr_settled_a rise=1
-meas tran toka when v(xpa.okb)=0.5 fall=1
+* on the fast ramp the comparison can read good for a moment while vpr is still rising, so the trip is its last fall
+meas tran toka when v(xpa.okb)=0.5 fall=last
 meas tran vdd_trip_a find v(sa) at=toka
 meas tran tra when v(rsta)=0.6 rise=1
 meas tran vdd_rise_a find v(sa) at=tra
