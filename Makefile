@@ -5,7 +5,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all logic test typical sim signoff check clean
-.PHONY: layout crossings
+.PHONY: layout crossings logic-bench
 
 all: logic
 
@@ -22,6 +22,10 @@ $(BUILD)/layout/vga1.gds: layout/vga1.tcl layout/extblock.py
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vga1.tcl > $(BUILD)/layout/magic.log
 	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+# self-checking bench and reset test of offset_search in Icarus
+logic-bench:
+	logic/run_bench.sh
 
 # measurement scripts
 test:
