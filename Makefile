@@ -5,7 +5,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all logic test typical sim signoff check clean
-.PHONY: layout crossings logic-bench
+.PHONY: layout crossings logic-bench flow
 
 all: logic
 
@@ -26,6 +26,18 @@ $(BUILD)/layout/vga1.gds: layout/vga1.tcl layout/extblock.py
 # self-checking bench and reset test of offset_search in Icarus
 logic-bench:
 	logic/run_bench.sh
+
+# offset_search through the stock OpenROAD flow, timed at slow and fast with a 5 % derate
+FLOW_WORK := $(BUILD)/flow
+FLOW_REPORTS := $(FLOW_WORK)/orfs/reports/ihp-sg13g2/offset_search/base
+FLOW_LOGS := $(FLOW_WORK)/orfs/logs/ihp-sg13g2/offset_search/base
+
+flow:
+	mkdir -p $(FLOW_WORK)
+	openroad -exit -no_splash flow/flow.tcl > $(FLOW_WORK)/openroad.log 2>&1 \
+		|| { tail -n 20 $(FLOW_WORK)/openroad.log >&2; exit 1; }
+	python3 flow/figures.py $(FLOW_WORK)/slack.txt $(FLOW_REPORTS)/5_route_drc.rpt \
+		$(FLOW_LOGS)/5_2_route.json
 
 # measurement scripts
 test:
