@@ -116,5 +116,15 @@ print fga_drop_low_mv
 print fga_drop_high_mv
 setscale vc
 wrdata law.dat gain_db
+
+* frequency response at both ends of vc, for the datasheet plots
+alter vcontrol dc = 0.3
+ac dec 20 100k 1g
+let response_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata response_min.dat response_db
+alter vcontrol dc = 0.8
+ac dec 20 100k 1g
+let response_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata response_max.dat response_db
 .endc
 .end

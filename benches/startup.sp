@@ -75,5 +75,20 @@ meas tran in_c integ in_cos from = $&t_tone to = $&t_stop
 let signal_gain_db = 10 * log10((out_s^2 + out_c^2) / (in_s^2 + in_c^2))
 
 print t_reset t_ready calibration_cycles offset_after_mv supply_ma signal_gain_db
+
+* waveforms every 50 ns for the datasheet plots
+let ready_v = v(ready)
+let reset_v = v(xdut.rst_n)
+let supply_a = i(vsupply)
+set wr_singlescale
+set wr_vecnames
+setplot new
+compose time start = 0 stop = $&t_stop step = 50n
+setscale time
+let vout = interpolate(tran1.vout)
+let ready_v = interpolate(tran1.ready_v)
+let reset_v = interpolate(tran1.reset_v)
+let supply_a = interpolate(tran1.supply_a)
+wrdata startup.dat vout ready_v reset_v supply_a
 .endc
 .end
