@@ -5,7 +5,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all logic test typical sim signoff check clean
-.PHONY: layout crossings
+.PHONY: layout crossings datasheet
 
 all: logic
 
@@ -39,6 +39,13 @@ sim: logic layout
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: logic layout
 	benches/crossings/run.sh
+
+# datasheet tables and curves from the last sign-off run, with the signoff sim
+# folders in DATASHEET_SIM for bench data that the run lacks
+DATASHEET_SIM ?=
+
+datasheet:
+	python3 doc/datasheet.py $(foreach folder,$(DATASHEET_SIM),--sim $(folder))
 
 # every configuration in signoff/, the models one last
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
