@@ -181,10 +181,10 @@ def open_folder(path, config_name):
     if len(netlists) != 1:
         raise DatasheetError(f"{path / 'values.csv'}: figures from more than one netlist ({', '.join(sorted(netlists))})")
     if (path.parent / "report.json").is_file():
-        label = f"signoff run of {config_name}"
+        label = f"the signoff run of {config_name}"
     else:
         benches = sorted({child.name for child in path.iterdir() if child.is_dir()})
-        label = f"signoff sim of the {' and '.join(benches)} bench"
+        label = f"a signoff sim of the {' and '.join(benches)} bench"
     return Folder(path, values, label, netlist_source(path, netlists.pop()))
 
 
@@ -225,8 +225,11 @@ def limit_text(row):
     return ", ".join(parts) if parts else "reported"
 
 
-def summarize(row, entries, status, source):
-    """Cells of one table line: row, limit, typical, worst corner, source, status."""
+def summarize(row, entries, status, source, elsewhere=False):
+    """Cells of one table line: row, limit, typical, worst corner, source, status.
+
+    elsewhere marks figures taken from another run than the one whose report gives the status.
+    """
     typical = [entry for entry in entries if entry.corner == "typ"]
     if not typical:
         typical_text = "not measured"
@@ -252,13 +255,17 @@ def summarize(row, entries, status, source):
         status_text = "stretch, reported"
     elif status == "pass":
         status_text = "met"
-    elif entries:
-        status_text = "open"
-    else:
+    elif not entries:
         status_text = "open, not measured"
+    elif elsewhere:
+        status_text = "open, not measured in the sign-off run"
+    else:
+        status_text = "open"
 
+    if not entries:
+        source = f"no value from the {row.figure.split('.')[0]} bench"
     name = f"{row.about} (``{row.name}``)" if row.about else f"``{row.name}``"
-    return [name, limit_text(row), typical_text, worst_text, source if entries else "", status_text]
+    return [name, limit_text(row), typical_text, worst_text, source, status_text]
 
 
 def table_lines(rows, folders, statuses):
@@ -267,19 +274,19 @@ def table_lines(rows, folders, statuses):
     for row in rows:
         if not row.stretch and row.name not in statuses:
             raise DatasheetError(f"the sign-off report has no verdict on row {row.name}")
-        entries, source = [], ""
+        entries, source, elsewhere = [], "", False
         for index, folder in enumerate(folders):
             found = [entry for entry in folder.values if entry.row == row.name]
             if found:
-                entries = found
-                source = folder.source if index == 0 else f"{folder.source}, {folder.label}"
+                entries, elsewhere = found, index > 0
+                source = f"{folder.source}, {folder.label}" if elsewhere else folder.source
                 break
-        lines.append(summarize(row, entries, statuses.get(row.name), source))
+        lines.append(summarize(row, entries, statuses.get(row.name), source, elsewhere))
     return lines
 
 
 def list_table(title, lines):
-    header = ["Row", "Limit", "Typical", "Worst corner", "Netlist", "Status"]
+    header = ["Row", "Limit", "Typical", "Worst corner", "From", "Status"]
     text = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 34 12 14 18 12 10", ""]
     for cells in [header] + lines:
         text.append(f"   * - {cells[0]}")
@@ -353,7 +360,7 @@ def provenance(used):
 
 
 def save(figure, path, source):
-    figure.savefig(path, dpi=90, metadata={"Software": GENERATED.format(source=source)})
+    figure.savefig(path, dpi=80, metadata={"Software": GENERATED.format(source=source)})
 
 
 def plot_gain(curves, path):
@@ -396,7 +403,7 @@ def plot_response(low, high, path):
     axes.set_ylim(-30, 50)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
-    axes.grid(True, which="both", linewidth=0.3)
+    axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()
     save(figure, path, "response_min.dat and response_max.dat of the ac bench")
@@ -412,14 +419,13 @@ def plot_startup(columns, path):
     figure, (output, logic, supply) = pyplot.subplots(3, 1, sharex=True, figsize=(6.4, 5.2), gridspec_kw={"height_ratios": [2, 1, 1]})
     output.plot(time, [v * 1e3 for v in columns["vout"]], linewidth=0.8)
     output.set_ylabel("outp - outn (mV)")
-    output.set_ylim(-400, 400)
-    logic.plot(time, columns["reset_v"], label="reset released (rst_n)")
+    logic.plot(time, columns["reset_v"], label="rst_n")
     logic.plot(time, columns["ready_v"], label="ready")
     logic.set_ylabel("V")
     logic.legend(fontsize=7, loc="center right")
     supply.plot(time, [-a * 1e3 for a in columns["supply_a"]], linewidth=0.8)
     supply.set_ylabel("supply (mA)")
-    supply.set_ylim(0, 4)
+    supply.set_ylim(0, 3)
     supply.set_xlabel("time (us)")
     for axes in (output, logic, supply):
         axes.grid(True, linewidth=0.3)

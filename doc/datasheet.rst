@@ -121,12 +121,12 @@ Characteristics
 The figures come from the sign-off run of the bomgain configuration
 (``signoff run signoff/bomgain.toml``). In that configuration every bench
 simulates vga1 from its extracted layout and every other block from its
-schematic, so the Netlist column reads "schematic, vga1 extracted". The rows
+schematic, so the From column reads "schematic, vga1 extracted". The rows
 judged on the Verilog-A model, and the logic's bench and flow, are not built
 yet and are open. A row reads met when the sign-off run passed it at every
 corner and sample. An open row is not met yet and keeps its figures, and a
 row that the sign-off run could not measure says so. Where a figure comes
-from a separate ``signoff sim`` run of one bench, the Netlist column names
+from a separate ``signoff sim`` run of one bench, the From column names
 that run. Stretch rows are reported and gate nothing. vga1's own row comes
 from the sign-off run of its own configuration on the extracted layout, which
 also passes DRC and LVS.
