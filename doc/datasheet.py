@@ -499,7 +499,7 @@ def main(arguments):
         ("Rows of the project", table_lines(own, [run] + sims, statuses)),
         ("Rows of vga1 alone", table_lines(block_locked + block_own, [block], block_statuses)),
     ]
-    (out / "datasheet_table.rst").write_text(table_rst(sections, f"{shown(run.path)} and {shown(block.path)}"))
+    (out / "datasheet_table.rst").write_text(table_rst(sections, ", ".join(shown(folder.path) for folder in [run, block] + sims)))
     if not options.table_only:
         (out / "datasheet_curves.rst").write_text(make_curves([run] + sims, out))
 
