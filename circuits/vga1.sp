@@ -84,7 +84,7 @@ xcln outn vgc dln vss sg13_lv_nmos w=90u l=1u ng=20
 * load common source, follower on a sink at the load current
 xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=2u ; one load finger at the upper devices' density
 xbr vcr pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrr2 vcr vss vss rppd w=1u l=253.41u b=0 ; 65.2k, sets the output common mode
+xrr2 vcr vss vss rppd w=1u l=255.94u b=0 ; 65.8k, sets the output common mode
 xsu sl vb ss vss sg13_lv_nmos w=54u l=2u ng=12 ; half the gm quad at x = 0
 xsl sl va ss vss sg13_lv_nmos w=54u l=2u ng=12
 xrs ss vss vss rppd w=6u l=1.6u b=0 ; 80 ohm
@@ -110,22 +110,21 @@ xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
 xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; cascode finger, quad drains near 10u * 46k
 xrgc sc vss vss rppd w=1u l=178.79u b=0
 
-* gm replica, 1/6, on the live inputs, and a 1/12 replica at x = 0 for the load
-xr1 dr inp  sr vss sg13_lv_nmos w=9u l=2u ng=2
-xr2 dr inn  sr vss sg13_lv_nmos w=9u l=2u ng=2
-xr3 dr inps sr vss sg13_lv_nmos w=9u l=2u ng=2
-xr4 dr inns sr vss sg13_lv_nmos w=9u l=2u ng=2
-xrr sr vss vss rppd w=2u l=1.6u b=0
-xq1 dr vb sq vss sg13_lv_nmos w=4.5u l=2u
-xq2 dr vb sq vss sg13_lv_nmos w=4.5u l=2u
+* gm replica, 1/12, on the live inputs, and a 1/24 replica at x = 0 for the load
+* the diode's noise is common to both outputs, so a small replica under a 6:1 mirror costs no differential noise
+xr1 dr inp  sr vss sg13_lv_nmos w=4.5u l=2u ; one gm finger per device
+xr2 dr inn  sr vss sg13_lv_nmos w=4.5u l=2u
+xr3 dr inps sr vss sg13_lv_nmos w=4.5u l=2u
+xr4 dr inns sr vss sg13_lv_nmos w=4.5u l=2u
+xrr sr vss vss rppd w=1u l=1.6u b=0 ; 480 ohm, the gm quad's over 12
+xq1 dr vb sq vss sg13_lv_nmos w=4.5u l=2u ; one finger on each x = 0 level
 xq3 dr va sq vss sg13_lv_nmos w=4.5u l=2u
-xq4 dr va sq vss sg13_lv_nmos w=4.5u l=2u
-xrq sq vss vss rppd w=1u l=1.6u b=0
-xcr pr vgc dr vss sg13_lv_nmos w=72u l=1u ng=16 ; holds the replica drains at the quad's
+xrq sq vss vss rppd w=0.5u l=1.6u b=0
+xcr pr vgc dr vss sg13_lv_nmos w=36u l=1u ng=8 ; holds the replica drains at the quad's
 
-* pmos sources, 3 x the diode a side
-xpd pr pr pd pd sg13_lv_pmos w=144u l=2u ng=12
-xrpd pd vdd vss rppd w=1u l=3.37u b=0 ; 0.94k, degeneration for noise and output resistance
+* pmos sources, 6 x the diode a side
+xpd pr pr pd pd sg13_lv_pmos w=72u l=2u ng=6
+xrpd pd vdd vss rppd w=0.5u l=3.37u b=0 ; 1.9k, the outputs' degeneration at a sixth of their width
 xpp outp pr pp pp sg13_lv_pmos w=432u l=2u ng=36
 xrpp pp vdd vss rppd w=3u l=3.37u b=0
 xpn outn pr pn pn sg13_lv_pmos w=432u l=2u ng=36

@@ -13,12 +13,12 @@ set mos_size [dict create \
     nb3             {nmos 6 2 3} \
     nb2             {nmos 4 2 2} \
     cascode_diode   {nmos 4.5 1 1} \
-    replica         {nmos 9 2 2} \
+    replica         {nmos 4.5 2 1} \
     replica_zero    {nmos 4.5 2 1} \
-    replica_cascode {nmos 72 1 16} \
+    replica_cascode {nmos 36 1 8} \
     unit            {pmos 6 2 1} \
     dac             {pmos 12 2 2} \
-    pdiode          {pmos 144 2 12} \
+    pdiode          {pmos 72 2 6} \
     pout            {pmos 432 2 36} \
 ]
 
@@ -27,13 +27,13 @@ set res_size [dict create \
     string          {1 9.69 0} \
     degeneration    {1 19.19 1} \
     level           {1 49.55 1} \
-    common_mode     {1 253.41 1} \
+    common_mode     {1 255.94 1} \
     cascode_bias    {1 178.79 1} \
     gm_common       {12 1.6 0} \
     load_common     {6 1.6 0} \
-    replica_common  {2 1.6 0} \
-    zero_common     {1 1.6 0} \
-    pdiode_degeneration {1 3.37 0} \
+    replica_common  {1 1.6 0} \
+    zero_common     {0.5 1.6 0} \
+    pdiode_degeneration {0.5 3.37 0} \
     pout_degeneration {3 3.37 0} \
 ]
 
@@ -150,9 +150,7 @@ set devices [dict create \
     xr4   {nmos replica {dr inns sr}} \
     xrr   {rppd replica_common {sr vss}} \
     xq1   {nmos replica_zero {dr vb sq}} \
-    xq2   {nmos replica_zero {dr vb sq}} \
     xq3   {nmos replica_zero {dr va sq}} \
-    xq4   {nmos replica_zero {dr va sq}} \
     xrq   {rppd zero_common {sq vss}} \
     xcr   {nmos replica_cascode {pr vgc dr}} \
     xpd   {pmos pdiode {pd pr pr pd}} \
@@ -181,8 +179,8 @@ set left_rows {
     {dummy:sink xsgp xsgn xklp xkln dummy:sink xsf xsa xdc xfl}
     {dummy:unit xbgp1 xbgn1 xbgp2 xbgn2 xbgp3 xbgn3 xbgp4 xbgn4 xbgp5 xbgn5
      xbgp6 xbgn6 xbgp7 xbgn7 dummy:unit}
-    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica dummy:replica_zero xq1 xq3 xq2
-     xq4 dummy:replica_zero xcr}
+    {dummy:replica xr1 xr2 xr3 xr4 dummy:replica dummy:replica_zero xq1 xq3
+     dummy:replica_zero xcr}
     {dummy:gm xg1/a xg2/a xg3/a xg4/a dummy:gm}
     {dummy:gm xg4/b xg3/b xg2/b xg1/b dummy:gm}
     {dummy:gm_cascode xcgp1/a xcgn1/a xcgn1/b xcgp1/b dummy:gm_cascode}
