@@ -15,10 +15,10 @@ module offset_search #(
     output logic b2,
     output logic b1,
     output logic b0,
-    output logic rnd,
-    output logic cal,
-    output logic comp_en,
-    output logic ready
+    output logic rnd = 1'b0,
+    output logic cal = 1'b1,
+    output logic comp_en = 1'b1,
+    output logic ready = 1'b0
 );
 
   typedef enum logic [1:0] {
@@ -27,15 +27,17 @@ module offset_search #(
     DONE
   } state_t;
 
-  logic [1:0] reset_sync;
+  // every register starts in its reset state, as the power-on reset holds it there while the
+  // supply rises; a simulator would otherwise keep it unknown when no clock edge falls in that reset
+  logic [1:0] reset_sync = 2'b00;
   logic       reset_n;
-  state_t     state;
-  logic [4:0] wait_count;
-  logic [2:0] bit_index;
-  logic [3:0] phase;
-  logic [3:0] votes_high;
-  logic [7:0] code;
-  logic       decision;
+  state_t     state = SETTLE;
+  logic [4:0] wait_count = '0;
+  logic [2:0] bit_index = 3'd7;
+  logic [3:0] phase = '0;
+  logic [3:0] votes_high = '0;
+  logic [7:0] code = 8'h80;
+  logic       decision = 1'b0;
 
   // reset synchroniser, asserted at once and released on the clock
   always_ff @(posedge clk or negedge rst_n) begin
