@@ -577,6 +577,47 @@ Extracted output wiring of vga1 halves the slow bandwidth
    (schematic) to 6.5 MHz (vga1 extracted, ac bench). A dedicated short output
    route is the fix, and it is not drawn yet.
 
+Supply current over its limit
+   The whole circuit drew 1.668 mA at typ after ready (startup bench), against
+   1.6 mA. An operating point at vc = 0.8 V split it into vga1 1.099 mA, vga2
+   0.160, buffer 0.100, offset_dac 0.093, gain_control 0.084, bias 0.071, fga
+   0.033 and gm_bias 0.018. vga1's PMOS diode carried 144 uA for a 3:1 mirror
+   to the outputs. Its noise is common to both outputs, so it costs no
+   differential noise, and the replica is now 1/12 of the Gm quad with a 1/24
+   pair at x = 0 under a 6:1 mirror. Each buffer follower went from five to
+   four nb units. The lower replica moved vga1's output common mode down by
+   6.5 mV at slow, which took vga2's cm_shift from 18.8 to 20.1 mV there, so
+   vga1's common-mode resistor is 1 % longer (19.85 mV). The supply is 1.574
+   mA at typ (startup bench, vga1 extracted). Input noise stayed at 16.30
+   nV/rtHz at slow. At slow the top gain fell from 38.73 to 38.70 dB, the
+   bandwidth from 6.47 to 6.34 MHz and the minimum-gain IM3 from -29.3 to
+   -27.9 dBc (ac and im3 benches, signoff sim, vga1 extracted), all rows that
+   were already missed there.
+
+Input noise at slow, fourth attempt
+   With vga1's PMOS source degeneration 1.5 times longer (470 ohm, about
+   200 mV at the outputs' current) the input noise at slow fell from 16.30 to
+   15.71 nV/rtHz, but at cold the PMOS sources left saturation, vga1's output
+   common mode moved 49 mV over vc and vga2's 35 mV, and the top gain at slow
+   fell to 38.43 dB (noise and ac benches, vga1 extracted). It was not kept.
+   The four attempts are 23.3 (first build), 16.6 (cascoded stages), 16.3
+   (load quad of the Gm fingers) and 15.7 nV/rtHz (this one).
+
+Calibration never started on a 100 us supply ramp
+   On a 100 us ramp the reset released at 85 us, before the bench's clock
+   started at 100 us, and ready never rose (startup bench, 100 us ramp, typ).
+   The logic's registers had been put in their reset state only by a clock
+   edge during the reset, because the power-on reset holds the reset line low
+   from time 0 and the simulator sees no edge on it. The registers now start in
+   their reset state, as the power-on reset holds them there in silicon.
+
+Supply trip of the power-on reset read at 0.756 V
+   The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V
+   on its 10 us ramp. The supply comparison read good for a moment while vpr
+   was still rising (it settled 1.3 us later), and the reference check held the
+   reset, which released at 12.6 us with the supply at 1.08 V, 4.3 us after vpr
+   settled. The testbench now takes the trip at the comparison's last fall.
+
 Power-on reset asserted again during calibration
    With every block's pb gates on it, the pb regulator of the bias block
    oscillated, vpr swung between 0.35 and 0.66 V, and the reset fell again at
