@@ -15,10 +15,10 @@ module offset_search #(
     output logic b2,
     output logic b1,
     output logic b0,
-    output logic rnd = 1'b0,
-    output logic cal = 1'b1,
-    output logic comp_en = 1'b1,
-    output logic ready = 1'b0
+    output logic rnd,
+    output logic cal,
+    output logic comp_en,
+    output logic ready
 );
 
   typedef enum logic [1:0] {
@@ -27,8 +27,9 @@ module offset_search #(
     DONE
   } state_t;
 
-  // every register starts in its reset state, as the power-on reset holds it there while the
-  // supply rises; a simulator would otherwise keep it unknown when no clock edge falls in that reset
+  // the state registers start in their reset state, as the power-on reset holds them there while
+  // the supply rises; a simulator would otherwise leave them unknown when no clock edge falls in
+  // that reset. The outputs take theirs at the first edge, because the analog side sees changes only.
   logic [1:0] reset_sync = 2'b00;
   logic       reset_n;
   state_t     state = SETTLE;
@@ -36,7 +37,7 @@ module offset_search #(
   logic [2:0] bit_index = 3'd7;
   logic [3:0] phase = '0;
   logic [3:0] votes_high = '0;
-  logic [7:0] code = 8'h80;
+  logic [7:0] code;
   logic       decision = 1'b0;
 
   // reset synchroniser, asserted at once and released on the clock
