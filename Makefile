@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: all logic test typical sim signoff check clean
 .PHONY: layout crossings
-.PHONY: model model-params records
+.PHONY: model model-params records records-corners
 
 all: logic
 
@@ -42,6 +42,15 @@ model-params: model logic layout
 # records on the model, too long for CI (doc/records.rst)
 records: model
 	python3 model/records.py model/typ.params $(BUILD)/records
+
+# the same at every corner, each corner's parameters from its own model bench run
+records-corners: model logic layout
+	for corner in slow cold fast; do \
+		rm -rf $(BUILD)/model-$$corner; \
+		signoff sim $(CONFIG) model --corner $$corner --out $(BUILD)/model-$$corner || exit 1; \
+		test -s $(BUILD)/model-$$corner/spec/model/$$corner/params.txt || exit 1; \
+	done
+	python3 model/records.py model/typ.params $(foreach corner,slow cold fast,$(BUILD)/model-$(corner)/spec/model/$(corner)/params.txt) $(BUILD)/records
 
 # measurement scripts
 test:

@@ -12,7 +12,9 @@
 //   offset vos + dac_lsb (code - 128 + rnd / 2) is added to the input, so a code above
 //          the right one drives the output high, and the search clears that bit
 //   levels vcm_in at vcm, out_cm at the outputs
-// gains and poles are those at 2 MHz: the stages' bypass capacitors make their DC gains differ
+// gains and poles are the stages' at 2 MHz. Below about 1 MHz the VGA stages' gains differ
+// from these by up to 15 % at typ, so the model's DC gain is that much off, while vos and
+// dac_lsb are referred to the input at DC.
 
 `include "constants.vams"
 `include "disciplines.vams"
