@@ -94,8 +94,9 @@ Bandwidths are in MHz. This record misses. At vc = 0.8 V the model's
 bandwidth lies 10 to 21 % above the transistors' (10.4, 6.47, 14.9 and
 15.3 MHz at typ, slow, cold and fast). The model has one pole a stage, taken
 3 dB below the stage's gain at 2 MHz, and its gain is flat below 2 MHz, while
-vga1 on transistors falls faster than one pole above its corner and loses
-0.7 dB between 200 kHz and 2 MHz at maximum gain at typ. The trend over vc and the
+vga1 on transistors loses 0.7 dB between 200 kHz and 2 MHz at maximum gain at
+typ, which moves the transistors' -3 dB point, taken against the gain at
+200 kHz, down. The trend over vc and the
 order of the corners are the transistors', but the model's bandwidth is
 optimistic and must not stand in for the bandwidth row.
 
