@@ -12,9 +12,10 @@
 //   offset vos + dac_lsb (code - 128 + rnd / 2) is added to the input, so a code above
 //          the right one drives the output high, and the search clears that bit
 //   levels vcm_in at vcm, out_cm at the outputs
-// gains and poles are the stages' at 2 MHz. Below about 1 MHz the VGA stages' gains differ
-// from these by up to 15 % at typ, so the model's DC gain is that much off, while vos and
-// dac_lsb are referred to the input at DC.
+// gains and poles are the stages' at 2 MHz. Below about 1 MHz vga1's gain differs from
+// its 2 MHz gain by up to 15 % at typ, so the model's DC gain is off by as much, while
+// vos and dac_lsb are referred to the input at DC.
+// the defaults are the typical corner's (make model-params)
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -26,51 +27,51 @@ module bomgain_chain(vdd, vss, inp, inn, vcm, outp, outn, vc, cal, b7, b6, b5, b
 
   // gain control
   parameter real divider = 0.5 from (0:1];
-  parameter real vmid = 0.2745;
-  parameter real vstep = 0.219 from (0:inf);
-  parameter real x_low = 0.611 from (0:1);
-  parameter real x_high = 0.624 from (0:1);
-  parameter real x_sharp = 48 from [2:inf);
-  parameter real vtap = 0.400;
+  parameter real vmid = 0.274531;
+  parameter real vstep = 0.219162 from (0:inf);
+  parameter real x_low = 0.611201 from (0:1);
+  parameter real x_high = 0.624018 from (0:1);
+  parameter real x_sharp = 48.0 from [2:inf);
+  parameter real vtap = 0.400283;
 
   // stages
-  parameter real k1 = 1.96 from (0:inf);
-  parameter real eps1_x = 0.0;
-  parameter real eps1_xx = 0.0;
-  parameter real k2 = 1.96 from (0:inf);
-  parameter real eps2_x = 0.0;
-  parameter real eps2_xx = 0.0;
-  parameter real a_fga = 4.3 from (0:inf);
-  parameter real a_buf = 0.82 from (0:inf);
+  parameter real k1 = 1.95762 from (0:inf);
+  parameter real eps1_x = 0.0964033;
+  parameter real eps1_xx = -0.00639947;
+  parameter real k2 = 1.77593 from (0:inf);
+  parameter real eps2_x = 0.127724;
+  parameter real eps2_xx = 0.124295;
+  parameter real a_fga = 3.18866 from (0:inf);
+  parameter real a_buf = 0.868803 from (0:inf);
 
   // poles, ln of Hz
-  parameter real lfp1_0 = 18.0;
-  parameter real lfp1_x = 0.0;
-  parameter real lfp1_xx = 0.0;
-  parameter real lfp2_0 = 18.0;
-  parameter real lfp2_x = 0.0;
-  parameter real lfp2_xx = 0.0;
-  parameter real fp_fga = 100e6 from (0:inf);
-  parameter real fp_buf = 100e6 from (0:inf);
+  parameter real lfp1_0 = 18.0658;
+  parameter real lfp1_x = -1.9434;
+  parameter real lfp1_xx = -1.32467;
+  parameter real lfp2_0 = 18.485;
+  parameter real lfp2_x = -1.51638;
+  parameter real lfp2_xx = -0.97456;
+  parameter real fp_fga = 6.51779e+07 from (0:inf);
+  parameter real fp_buf = 5.59722e+07 from (0:inf);
 
   // cubic terms, 1/V^2
-  parameter real h31_0 = 0.0;
-  parameter real h31_x = 0.0;
-  parameter real h31_l = 0.0;
-  parameter real h32_0 = 0.0;
-  parameter real h32_x = 0.0;
-  parameter real h32_l = 0.0;
-  parameter real h3_fga = 0.0;
-  parameter real h3_buf = 0.0;
+  parameter real h31_0 = 0.859078;
+  parameter real h31_x = 2.93694;
+  parameter real h31_l = 4.5978;
+  parameter real h32_0 = 0.599816;
+  parameter real h32_x = 9.93769;
+  parameter real h32_l = 9.68934;
+  parameter real h3_fga = -2.57404;
+  parameter real h3_buf = -0.0041685;
 
   // noise, offset, DAC and levels
-  parameter real en1 = 11e-9 from [0:inf);
-  parameter real en2 = 0.0 from [0:inf);
-  parameter real en3 = 0.0 from [0:inf);
-  parameter real vos = 0.0;
-  parameter real dac_lsb = 0.18e-3;
-  parameter real vcm_in = 0.476;
-  parameter real out_cm = 0.5;
+  parameter real en1 = 1.09346e-08 from [0:inf);
+  parameter real en2 = 1.80786e-08 from [0:inf);
+  parameter real en3 = 1.82956e-08 from [0:inf);
+  parameter real vos = 1.63816e-07;
+  parameter real dac_lsb = 0.000189126;
+  parameter real vcm_in = 0.47579;
+  parameter real out_cm = 0.492089;
   parameter real logic_width = 0.02 from (0:inf);
 
   real half, calibrate, code, round, correction;

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -86,3 +87,12 @@ def test_records_corner_of(tmp_path):
 def test_records_without_arguments_fails():
     done = subprocess.run([sys.executable, str(ROOT / "model" / "records.py")], capture_output=True, text=True)
     assert done.returncode != 0 and done.stdout == ""
+
+
+def test_model_defaults_are_the_typical_parameters():
+    text = (ROOT / "model" / "bomgain.va").read_text()
+    defaults = {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([-+0-9.eE]+)", text)}
+    typical = characterise.read_params(ROOT / "model" / "typ.params")
+    assert set(typical) <= set(defaults)
+    for name, value in typical.items():
+        assert defaults[name] == pytest.approx(value, rel=1e-5, abs=1e-12), name

@@ -35,7 +35,7 @@ def test_corner_of_a_single_pole():
     frequency = sweep()
     # 3 dB below the value at 2 MHz, which already lies 0.011 dB down
     pole = extract.corner_frequency(frequency, single_pole(frequency, 4.0, 20e6))
-    assert pole == pytest.approx(20e6 * 1.0, rel=0.03)
+    assert pole == pytest.approx(20e6, rel=0.03)
     assert extract.midband_gain(extract.gain_at(frequency, single_pole(frequency, 4.0, 20e6)), 20e6) == pytest.approx(4.0, rel=1e-9)
 
 
