@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 .PHONY: layout crossings logic-bench flow datasheet
 .PHONY: model model-params records records-corners
 
-all: logic
+all: model logic layout flow
 
 logic: $(BUILD)/offset_search.vvp
 
@@ -82,7 +82,7 @@ sim: model logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the corners, outside CI
-crossings: logic layout
+crossings: model logic layout
 	benches/crossings/run.sh
 
 # datasheet tables and curves from the last sign-off run, with the signoff sim

@@ -59,8 +59,8 @@ xlm ra rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; copies the rb side current into
 xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 8 uA
 xlo dref ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; 1:1 into the dac reference diode
 
-* dac reference, 67 unit fingers
-xdr dref dref vss vss sg13_lv_nmos w=35u l=80u ng=70 $ 0.5u x 80u unit, sets the span for vga1's 12 fingers
+* dac reference, 72 unit fingers
+xdr dref dref vss vss sg13_lv_nmos w=36u l=80u ng=72 $ 0.5u x 80u unit, centres the span window on the extracted vga1
 cdref dref vss 20f                        ; gate line along the dac array
 
 * common-mode complement

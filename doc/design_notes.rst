@@ -503,6 +503,14 @@ cold              20.96 to 22.46       21.15 to 22.64
 fast              22.27 to 23.83       22.47 to 24.01
 ================  ===================  =======================
 
+DAC span above 25 mV with vga1 extracted
+   With the 70-finger reference the extracted vga1 gave spans of 21.62 to
+   25.99 mV over the four corners and five samples (offset bench, sign-off
+   run), since the drawn vga1's Gm sits about 2 % below its schematic's. The
+   reference went to 73 fingers (20.29 to 24.42 mV) and then to 72, which
+   centres the window: 20.54 mV (cold sample 2) to 24.74 mV (slow sample 4),
+   offset bench at every corner with five samples, vga1 extracted.
+
 Decision noise at the latch
    The chain's wideband noise of about 6 mV rms reached the latch through a
    preamplifier with no band limit. A 0.66 pF cap_cmim across the 60 kOhm
