@@ -268,6 +268,14 @@ def summarize(row, entries, status, source, elsewhere=False):
     return [name, limit_text(row), typical_text, worst_text, source, status_text]
 
 
+# rows that the transistor benches do not make
+OTHER_SOURCES = {
+    "model": "model against the transistors ({source})",
+    "logic": "RTL in Icarus",
+    "flow": "routed offset_search, OpenROAD",
+}
+
+
 def table_lines(rows, folders, statuses):
     """Table lines of the rows, from the first folder that holds each row's figures."""
     lines = []
@@ -280,6 +288,9 @@ def table_lines(rows, folders, statuses):
             if found:
                 entries, elsewhere = found, index > 0
                 source = f"{folder.source}, {folder.label}" if elsewhere else folder.source
+                bench = row.figure.split(".")[0]
+                if bench in OTHER_SOURCES:
+                    source = OTHER_SOURCES[bench].format(source=source)
                 break
         lines.append(summarize(row, entries, statuses.get(row.name), source, elsewhere))
     return lines

@@ -121,9 +121,11 @@ Characteristics
 The figures come from the sign-off run of the bomgain configuration
 (``signoff run signoff/bomgain.toml``). In that configuration every bench
 simulates vga1 from its extracted layout and every other block from its
-schematic, so the From column reads "schematic, vga1 extracted". The rows
-judged on the Verilog-A model, and the logic's bench and flow, are not built
-yet and are open. A row reads met when the sign-off run passed it at every
+schematic, so the From column reads "schematic, vga1 extracted". The
+model_agreement row compares the Verilog-A model (``model/bomgain.va``), whose
+parameters come from block runs at the same corner, with those transistors.
+The logic rows come from offset_search's RTL in Icarus and from offset_search
+routed by the OpenROAD flow. A row reads met when the sign-off run passed it at every
 corner and sample. An open row is not met yet and keeps its figures, and a
 row that the sign-off run could not measure says so. Where a figure comes
 from a separate ``signoff sim`` run of one bench, the From column names

@@ -106,6 +106,18 @@ def test_table_from_a_run_folder(run_folder):
     assert lines[1][5] == "open, not measured"
 
 
+def test_model_and_logic_rows_name_their_own_source(run_folder):
+    run = datasheet.open_folder(run_folder / "spec", "bomgain.toml")
+    statuses = datasheet.read_report(run_folder / "report.json")
+    model_row = Row("gain_top", "model.gain_top", "", "dB", 40, None, ("typ", "slow", "cold", "fast"), 0, False)
+    logic_row = Row("gain_top", "logic.gain_top", "", "dB", 40, None, ("typ", "slow", "cold", "fast"), 0, False)
+    plain_row = row("gain_top", minimum=40)
+    model, logic, plain = datasheet.table_lines([model_row, logic_row, plain_row], [run], statuses)
+    assert model[4] == "model against the transistors (schematic, vga1 extracted)"
+    assert logic[4] == "RTL in Icarus"
+    assert plain[4] == "schematic, vga1 extracted"
+
+
 def test_row_without_a_verdict_fails(run_folder):
     run = datasheet.open_folder(run_folder / "spec", "bomgain.toml")
     with pytest.raises(DatasheetError, match="no verdict on row unknown"):
