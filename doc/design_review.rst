@@ -191,6 +191,51 @@ who had no part in it, and these cases were fixed in the plan.
      - x = +-0.57 and the gain table rebuilt with eps at both ends.
      - gain_min_control and gain_top_window at every corner. Result: gain_min_control met (-0.19 dB worst, fast, against the -1.0 dB planning bound, which fast misses); gain_top_window met (41.43 dB worst, fast); gain_max_control missed at slow (38.73 dB).
 
+Cases found while building the model, the logic bench and the flow
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - M1
+     - On a 100 us supply ramp the reset releases before the bench's clock
+       starts, and offset_search, simulated, never leaves its unknown state,
+       because its registers had been put in their reset state only by a clock
+       edge during the reset.
+     - serious
+     - The state registers start in their reset state, and the outputs take
+       theirs at the first clock edge.
+     - startup bench with ramp = 100 us among the crossings. Result: ready at
+       149 us, offset 11.4 mV, 40.84 dB (doc/crossings.rst).
+   * - M2
+     - A stage's gain is not flat below 2 MHz (vga1 loses 0.7 dB between
+       200 kHz and 2 MHz at typ), so a model fitted at 2 MHz is optimistic on
+       the -3 dB bandwidth, which the ac bench takes against the 200 kHz gain.
+     - moderate
+     - Not taken. The model's gains and poles are fitted at 2 MHz, where the
+       model_agreement row compares it.
+     - model_agreement (2 MHz). The bandwidth record on the model misses the
+       transistors by 10 to 21 % and says so (doc/records.rst).
+   * - M3
+     - A majority that ignores the ninth vote changes only the decisions that
+       fall within the injected noise, and the logic bench does not catch it.
+     - minor
+     - Not taken. The inverted majority, a bit index off by one, a shortened
+       settle phase and a missing reset are caught.
+     - logic bench, as a listed limit of its fault coverage.
+   * - M4
+     - ``signoff sim`` took a common-mode shift of a few uV, printed in mV, for
+       a figure without its unit prefix and reported it as not measured.
+     - minor
+     - The ac bench lists its three common-mode shifts as printed.
+     - ac bench at every corner.
+
 Results
 -------
 
