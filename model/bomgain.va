@@ -31,47 +31,47 @@ module bomgain_chain(vdd, vss, inp, inn, vcm, outp, outn, vc, cal, b7, b6, b5, b
   parameter real vstep = 0.219162 from (0:inf);
   parameter real x_low = 0.611201 from (0:1);
   parameter real x_high = 0.624018 from (0:1);
-  parameter real x_sharp = 48.0 from [2:inf);
+  parameter real x_sharp = 48 from [2:inf);
   parameter real vtap = 0.400283;
 
   // stages
-  parameter real k1 = 1.95762 from (0:inf);
-  parameter real eps1_x = 0.0964033;
-  parameter real eps1_xx = -0.00639947;
-  parameter real k2 = 1.77593 from (0:inf);
-  parameter real eps2_x = 0.127724;
-  parameter real eps2_xx = 0.124295;
-  parameter real a_fga = 3.18866 from (0:inf);
-  parameter real a_buf = 0.868803 from (0:inf);
+  parameter real k1 = 1.95464 from (0:inf);
+  parameter real eps1_x = 0.0896668;
+  parameter real eps1_xx = -0.00266906;
+  parameter real k2 = 1.77269 from (0:inf);
+  parameter real eps2_x = 0.128925;
+  parameter real eps2_xx = 0.125636;
+  parameter real a_fga = 3.18881 from (0:inf);
+  parameter real a_buf = 0.869991 from (0:inf);
 
   // poles, ln of Hz
-  parameter real lfp1_0 = 18.0658;
-  parameter real lfp1_x = -1.9434;
-  parameter real lfp1_xx = -1.32467;
-  parameter real lfp2_0 = 18.485;
-  parameter real lfp2_x = -1.51638;
-  parameter real lfp2_xx = -0.97456;
-  parameter real fp_fga = 6.51779e+07 from (0:inf);
-  parameter real fp_buf = 5.59722e+07 from (0:inf);
+  parameter real lfp1_0 = 18.0523;
+  parameter real lfp1_x = -1.94101;
+  parameter real lfp1_xx = -1.32635;
+  parameter real lfp2_0 = 18.4853;
+  parameter real lfp2_x = -1.51485;
+  parameter real lfp2_xx = -0.976404;
+  parameter real fp_fga = 6.43237e+07 from (0:inf);
+  parameter real fp_buf = 4.84705e+07 from (0:inf);
 
   // cubic terms, 1/V^2
-  parameter real h31_0 = 0.859078;
-  parameter real h31_x = 2.93694;
-  parameter real h31_l = 4.5978;
-  parameter real h32_0 = 0.599816;
-  parameter real h32_x = 9.93769;
-  parameter real h32_l = 9.68934;
-  parameter real h3_fga = -2.57404;
-  parameter real h3_buf = -0.0041685;
+  parameter real h31_0 = 1.28147;
+  parameter real h31_x = 3.56818;
+  parameter real h31_l = 3.70216;
+  parameter real h32_0 = 0.620722;
+  parameter real h32_x = 9.95152;
+  parameter real h32_l = 9.63773;
+  parameter real h3_fga = -2.57406;
+  parameter real h3_buf = -0.00427568;
 
   // noise, offset, DAC and levels
-  parameter real en1 = 1.09346e-08 from [0:inf);
-  parameter real en2 = 1.80786e-08 from [0:inf);
-  parameter real en3 = 1.82956e-08 from [0:inf);
-  parameter real vos = 1.63816e-07;
-  parameter real dac_lsb = 0.000189126;
+  parameter real en1 = 1.0934e-08 from [0:inf);
+  parameter real en2 = 1.8115e-08 from [0:inf);
+  parameter real en3 = 1.83086e-08 from [0:inf);
+  parameter real vos = 1.33613e-07;
+  parameter real dac_lsb = 0.000182738;
   parameter real vcm_in = 0.47579;
-  parameter real out_cm = 0.492089;
+  parameter real out_cm = 0.503637;
   parameter real logic_width = 0.02 from (0:inf);
 
   real half, calibrate, code, round, correction;
