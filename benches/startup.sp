@@ -46,8 +46,8 @@ cready ready 0 10f
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
-* steps of 20 ns at most, the truncation error takes finer ones at the clock edges and on the tone
-tran 20n $&t_stop
+* with steps of up to 20 ns two mismatch samples stopped with a time step too small at iref
+tran 5n $&t_stop
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 meas tran t_reset when v(xdut.rst_n) = 0.5 rise = last

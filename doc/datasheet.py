@@ -177,7 +177,8 @@ def open_folder(path, config_name):
     if not path.is_dir():
         raise DatasheetError(f"{path}: no such folder")
     values = read_values(path / "values.csv")
-    netlists = {entry.netlist for entry in values}
+    # the project's own commands (model, logic, flow) report their figures as configured
+    netlists = {entry.netlist for entry in values if entry.netlist != "configured"}
     if len(netlists) != 1:
         raise DatasheetError(f"{path / 'values.csv'}: figures from more than one netlist ({', '.join(sorted(netlists))})")
     if (path.parent / "report.json").is_file():

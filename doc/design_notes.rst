@@ -619,6 +619,15 @@ Calibration never started on a 100 us supply ramp
    from time 0 and the simulator sees no edge on it. The registers now start in
    their reset state, as the power-on reset holds them there in silicon.
 
+Startup runs stopped on a 20 ns step limit
+   To shorten CI, the startup bench's step limit went from 5 to 20 ns. The
+   typical run gave the same figures (11.50 mV offset, 40.844 dB) in 8 % less
+   CPU time, but in the fresh-clone sign-off run two of the 20 mismatch runs
+   (typ sample 3 at 4.4 us and cold sample 1 at 40.5 us) stopped with a time
+   step too small at the iref node. With the 5 ns limit both finish (6.96 and
+   4.17 mV, 98 cycles, run from their sign-off decks), so the limit is 5 ns
+   again.
+
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V
    on its 10 us ramp. The supply comparison read good for a moment while vpr

@@ -118,6 +118,18 @@ def test_model_and_logic_rows_name_their_own_source(run_folder):
     assert plain[4] == "schematic, vga1 extracted"
 
 
+def test_command_figures_do_not_count_as_a_second_netlist(tmp_path):
+    folder = tmp_path / "sim"
+    folder.mkdir()
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                       "gain_top,typ,40.8,dB,schematic\nlogic_bench,typ,0,,configured\n")
+    assert datasheet.open_folder(folder, "bomgain.toml").source == "schematic"
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                       "gain_top,typ,40.8,dB,schematic\ngain_top,slow,38.7,dB,layout\n")
+    with pytest.raises(DatasheetError, match="more than one netlist"):
+        datasheet.open_folder(folder, "bomgain.toml")
+
+
 def test_row_without_a_verdict_fails(run_folder):
     run = datasheet.open_folder(run_folder / "spec", "bomgain.toml")
     with pytest.raises(DatasheetError, match="no verdict on row unknown"):

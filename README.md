@@ -46,64 +46,81 @@ returns.
 
 ## Results
 
-The figures below come from the sign-off benches of `signoff/bomgain.toml`
-(`signoff run`, and `signoff sim` of the startup bench), run on this commit
-with vga1 extracted from its drawn layout and every other block on its
-schematic. Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ,
-slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V,
--20 C), and over five mismatch samples where the row has them. Rows not met
-stand in `signoff/pending` with their cause. vga1's own configuration,
-`signoff/vga1.toml`, ends SIGNOFF PASS: zero DRC errors, LVS match, the
-stage gain row met extracted (15.95 dB worst, slow, limit 15 dB) and its
-planted layout fault caught.
+The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
+one that `.ci/run` made on a fresh clone of the commit before the startup
+bench's step limit went back to 5 ns (since then no circuit and no other
+bench changed, and the model's typical parameters were regenerated from that
+run), with vga1 extracted
+from its drawn layout and every other block on its schematic, except where a
+row names another run. Typical is tt, 1.20 V, 27 C. The worst corner is taken
+over typ, slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff,
+1.32 V, -20 C), and over five mismatch samples where the row has them. Rows
+not met stand in `signoff/pending` with their cause. vga1's own
+configuration, `signoff/vga1.toml`, ends SIGNOFF PASS in the same run: zero
+DRC errors, LVS match, the stage gain row met extracted (15.95 dB worst, slow,
+limit 15 dB) and its planted layout fault caught. The datasheet
+(doc/datasheet.rst) gives the pins, the operating conditions, every row with
+its typical and worst-corner figures, the calibration sequence and the main
+curves, and `make datasheet` regenerates its table and plots from the last
+sign-off run.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -2.01 dB | -0.19 dB, fast | met |
-| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 40.84 dB | 38.73 dB, slow | open at slow |
-| gain law error (gain_law_error) | at most 1.5 dB | 1.16 dB | 1.39 dB, slow | met |
-| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 10.4 MHz | 6.47 MHz, slow | open at slow |
-| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -34.2 dBc | -26.8 dBc, cold | open |
-| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -59.7 dBc | -57.1 dBc, slow | met |
-| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 11.44 nV/rtHz | 16.28 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | 2.2 mV (typ sample 2; the other samples not yet recorded) | 9.0 mV on slow sample 1; the other corners not yet recorded | see below |
-| calibration cycles (calibration_cycles) | at most 128 | 99 (typ sample 2) | 98 on slow sample 1; the other corners not yet recorded | see below |
-| offset before calibration (offset_uncalibrated) | reported | 314 mV (worst of 5 samples) | 336 mV, fast sample 1 | reported |
-| supply current after calibration (supply_current) | at most 1.6 mA | 1.67 mA (operating point, see below) | typical only | open |
-| tone gain through the whole circuit (function_typical) | at least 40 dB | not yet recorded | typical only | see below |
-| tone gain through the whole circuit (function) | at least 40 dB | not yet recorded | not yet recorded, 38.7 dB expected at slow from the ac bench | open at slow |
-| phase margin of the control loop (control_loop_stability) | at least 45 deg | 51.5 deg | 46.8 deg, fast | met |
+| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -2.08 dB | -0.33 dB, fast | met |
+| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 40.83 dB | 38.70 dB, slow | open at slow |
+| gain law error (gain_law_error) | at most 1.5 dB | 1.17 dB | 1.41 dB, slow | met |
+| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 10.2 MHz | 6.34 MHz, slow | open at slow |
+| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -33.9 dBc | -26.5 dBc, cold | open |
+| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -59.7 dBc | -57.4 dBc, cold | met |
+| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 11.45 nV/rtHz | 16.30 nV/rtHz, slow | open at slow |
+| offset after calibration (offset_calibrated) | at most 25 mV | 10.4 mV (worst of typ samples 1, 2, 4, 5) | 10.4 mV, typ sample 2, over 18 of the 20 samples; see below | see below |
+| calibration cycles (calibration_cycles) | at most 128 | 99 | 99, over 18 of the 20 samples; see below | see below |
+| offset before calibration (offset_uncalibrated) | reported | 141 mV (worst of 5 samples) | 155 mV, fast sample 2 | reported |
+| supply current after calibration (supply_current) | at most 1.6 mA | 1.574 mA | typical only | met |
+| tone gain through the whole circuit (function_typical) | at least 40 dB | 40.84 dB | typical only | met |
+| tone gain through the whole circuit (function) | at least 40 dB | 40.84 dB | 38.69 dB, slow | open at slow |
+| phase margin of the control loop (control_loop_stability) | at least 45 deg | 51.5 deg | 46.9 deg, fast | met |
 | constant-gm bias start-up, 1 us ramp (gm_bias_startup) | at most 2 us | 0 us | 0 us | met |
-| model against transistors (model_agreement) | at most 0.5 dB | not built | | open |
-| logic bench and flow (logic_*) | | not built | | open |
-| gain range (gain_range, stretch) | at least 50 dB | 42.9 dB | 41.6 dB, fast | reported |
+| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.018 dB | 0.040 dB, slow | met |
+| failed checks of the logic bench and reset test (logic_bench) | 0 | 0 | no corners | met |
+| setup and hold slack, slow and fast, 5 % derate (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | at least 0 ns | 150.0, 0.63, 149.9, 0.20 ns | no corners | met |
+| violations after detailed routing (logic_routing) | 0 | 0 | no corners | met |
+| gain range (gain_range, stretch) | at least 50 dB | 42.9 dB | 41.8 dB, fast | reported |
 | calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.057 dB | 0.070 dB, fast | met |
-| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.84 dB | 41.43 dB, fast | met |
-| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 23.09 mV (worst of 5 samples) | 21.62 mV, cold sample 2 | met |
-| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 25.56 mV (worst of 5 samples) | 25.99 mV, slow sample 4 | open |
-| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.14 dB | 44.75 dB, fast | met |
+| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.83 dB | 41.42 dB, fast | met |
+| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.14 mV (worst of 5 samples) | 20.54 mV, cold sample 2 | met |
+| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.34 mV (worst of 5 samples) | 24.74 mV, slow sample 4 | met |
+| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.13 dB | 44.75 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 4.7 mV | 6.2 mV, slow | met |
-| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 4.8 mV | 18.0 mV, fast | met |
-| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 3.6 mV | 18.8 mV, slow | met |
-| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.30 mV | 1.75 mV, slow | met |
+| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 3.5 mV | 15.7 mV, cold | met |
+| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 4.7 mV | 19.85 mV, slow | met |
+| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.40 mV | 1.85 mV, slow | met |
+
+The startup bench powers the whole circuit up on a 5 us supply ramp. The
+power-on reset releases at about 6.6 us, the search runs with the logic in
+Icarus, and ready rises at 56 us at the typical corner. The offset and cycle
+rows above cover 18 of their 20 mismatch runs: in that sign-off run the bench
+stepped at up to 20 ns, and typ sample 3 and cold sample 1 stopped with a
+time step too small at the iref node. Their decks, run again with the 5 ns
+step limit that the bench now has, gave 6.96 mV and 98 cycles (typ sample 3)
+and 4.17 mV and 98 cycles (cold sample 1). The plain runs at each corner gave
+9.3 to 11.6 mV and 98 or 99 cycles. The supply current after ready is 1.574
+mA at typ.
 
 The noise bench also prints the rms noise at the comparator's latch input
 while calibrating, from .noise (the transient devices are silent, so this is
-an estimate): 32 mV at typ and 27 to 33 mV over the corners, 2.2 to 2.9 mV
-referred to the chain output.
+an estimate). The offset budget with it is in the design notes.
 
-The startup bench powers the whole circuit up on a 5 us supply ramp. The
-power-on reset releases at about 6.4 us, the search runs with the logic in
-Icarus, and ready rises at 56 us at the typical corner (one run of the bench
-before the final stages). With vga1 extracted a startup run takes more than
-ten CPU minutes, and the startup runs of this version had not finished when
-this table was written, so the startup rows above are either not yet
-recorded or taken from the run named. The supply current is from an
-operating point of bomgain_core at typ with the DAC at mid code and the
-comparator off, the state after ready; typ sample 2 of the startup bench
-gave 1.64 mA. Slow sample 1 of the startup bench gave a tone gain of
-39.4 dB. CI's own run of `make check` gives every figure.
+## Views beside the transistors
+
+| View | Source | Built by | Judged by |
+|---|---|---|---|
+| Verilog-A model of the chain | `model/bomgain.va`, parameters from block runs at each corner (`model/characterise.py`, `model/decks`) | `make model` (OpenVAF, into build/model) | the `model` bench, row model_agreement |
+| logic bench and reset test | `logic/tb`, around the model's typical parameters in `model/typ.params` | `make logic-bench` (Icarus) | the `logic` bench, row logic_bench |
+| hardened offset_search | `flow/flow.tcl` and `flow/config.mk` through the stock OpenROAD flow on ihp-sg13g2 at 2 MHz | `make flow` (into build/flow) | the `flow` bench, rows logic_setup_slow to logic_routing |
+| datasheet | `doc/datasheet.rst` with its generated table and plots | `make datasheet` after a sign-off run | read |
+| records on the model | `model/records.py` | `make records`, `make records-corners` | recorded in doc/records.rst |
 
 ## Commands
 
@@ -117,34 +134,36 @@ every configuration in signoff/, then the open items):
 
     make check
 
-`make layout` builds vga1's layout into build/layout, and `make crossings`
-runs each block's shortest bench at the crossings of the corners outside CI
-(results in doc/crossings.rst).
+`make` builds the model, the logic, vga1's layout and the flow from source.
+`make crossings` runs each block's shortest bench at the crossings of the
+corners outside CI (results in doc/crossings.rst).
 
 `make check` is what CI runs through `.ci/run`. It needs ngspice, Icarus
-Verilog, Magic, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off tool, which judges every bench against
-the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff
-run` is signed off. `SIGNOFF OPEN` means that every miss stands in
-`signoff/pending`, which CI prints.
+Verilog, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, OpenVAF, Python 3 with NumPy and pytest, the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which judges
+every bench against the specification's limits. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+every miss stands in `signoff/pending`, which CI prints.
 
-CI's time for this version was not measured in this session. With vga1
-extracted, each of the 24 startup runs takes more than ten CPU minutes, so
-`.ci/run` is expected to take about an hour on 8 cores, beyond the 30 minutes
-aimed at. The previous version took 8 minutes 53 seconds with every block on
-its schematic and a search of one comparison a bit.
+`.ci/run` took 59 minutes on 8 cores on a fresh clone with an empty HOME
+(that run, with the 20 ns step limit of the startup bench), against the
+30 minutes aimed at. The 24 startup runs, each more than ten CPU minutes with
+vga1 extracted, take most of it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit a block, and the two top levels `bomgain_core` (analog blocks, DAC code as ports) and `bomgain` (with the logic) |
-| logic | `offset_search.sv`, run inside ngspice through d_cosim and Icarus |
+| logic | `offset_search.sv`, run inside ngspice through d_cosim and Icarus, its self-checking bench and reset test in `tb`, and their runner |
 | layout | `vga1.tcl`, the Magic script that draws vga1 from the kit's generators, and the scripts that add the EXTBlock layer and draw doc/vga1_layout.png |
 | benches | the sign-off decks (ac, im3, noise, offset, loop, gm_bias, clamp, vcm, startup, vga1_stage) with the shared fixture of the bomgain_core decks, the block testbenches in `blocks`, the measurement scripts in `post`, and the crossings configuration and runner in `crossings` |
 | signoff | the two configurations (bomgain, of kind models, and vga1, of kind analog), the copied limits and the list of open items |
 | tests | tests of the measurement scripts, their inputs in `cases`, and the planted faults in `faults` |
-| doc | design notes, the review table, the crossings record and the layout picture |
+| model | the Verilog-A model, its block decks, the parameter extraction and the records script |
+| flow | the OpenROAD flow script of offset_search, its configuration, constraints and report reader |
+| doc | design notes, the datasheet and its generator, the records on the model, the review table, the crossings record and the layout picture |
 
 ## Pins
 
