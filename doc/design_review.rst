@@ -27,7 +27,7 @@ Findings
      - The V-to-I converter forces the control step across a degeneration
        rppd inside a local loop, so x is a resistor ratio.
      - ac (gain_min_control, gain_max_control) at every corner; loop
-       (control_loop_stability). Result: gain_min_control met at every corner (-0.19 dB worst, fast); gain_max_control missed at slow (38.73 dB); control_loop_stability met (phase margin 46.8 deg worst, fast).
+       (control_loop_stability). Result: gain_min_control met at every corner (-0.33 dB worst, fast); gain_max_control missed at slow (38.70 dB); control_loop_stability met (phase margin 46.9 deg worst, fast).
    * - 2
      - A 10 kOhm vc source into a 300 kOhm divider cuts x to 0.50, and a mux at
        the divider input loads the ladder tap during calibration.
@@ -43,7 +43,7 @@ Findings
      - serious
      - Full scale from a Gm-quad replica at the same VBG driven by a reference
        made as IREF times rppd.
-     - offset bench, project row dac_span (20 mV or more, five samples). Result: dac_span met at every corner on five samples (21.62 mV worst, cold sample 2).
+     - offset bench, project row dac_span (20 mV or more, five samples). Result: dac_span met at every corner on five samples (20.54 mV worst, cold sample 2).
    * - 4
      - With fixed PMOS sources the Gm quad's current change over vc moves the
        output common modes by up to 65 mV and the FGA gain by 1.7 dB.
@@ -51,21 +51,21 @@ Findings
      - PMOS sources mirror a replica of the stage's Gm quad plus a fixed
        current.
      - ac prints each stage's output common mode; project rows cm_shift_vga1,
-       cm_shift_vga2 and cm_shift_fga (the FGA load drop). Result: cm_shift_vga1 met (18.0 mV worst, fast), cm_shift_vga2 met (18.8 mV worst, slow), cm_shift_fga met (1.75 mV worst, slow).
+       cm_shift_vga2 and cm_shift_fga (the FGA load drop). Result: cm_shift_vga1 met (15.7 mV worst, cold), cm_shift_vga2 met (19.85 mV worst, slow), cm_shift_fga met (1.85 mV worst, slow).
    * - 5
      - DC coupling holds each load quad at the next stage's overdrive, and vga1
        alone reaches 28 nV/rtHz.
      - serious
      - The load quad's common source sits on an rppd, and each PMOS source is
        degenerated.
-     - noise at every corner (input_noise). Result: input_noise 11.44 nV/rtHz at typ, missed at slow (16.28).
+     - noise at every corner (input_noise). Result: input_noise 11.45 nV/rtHz at typ, missed at slow (16.30).
    * - 6
      - At maximum gain the load conductance is small against the drains at the
        output, which costs about 2.4 dB per stage.
      - serious
      - L of 2 um in quads and sources, and a cross-coupled pair that cancels
        about half of the drain conductance.
-     - ac (gain_max_control, gain_range). Result: gain_max_control 40.84 dB at typ, missed at slow (38.73 dB); gain_range 42.9 dB at typ.
+     - ac (gain_max_control, gain_range). Result: gain_max_control 40.83 dB at typ, missed at slow (38.70 dB); gain_range 42.9 dB at typ.
    * - 7
      - A pseudo-differential FGA gives 6 dB, and a fixed-current tailed pair
        drifts with temperature.
@@ -76,7 +76,7 @@ Findings
      - The offset residual was sized at 41.5 dB while cold reaches 44.3 dB.
      - serious
      - Top gain held to 43.5 dB, DAC unit sigma 0.5 %, half-LSB rounding cell.
-     - startup (offset_calibrated) at every corner with five samples. Result: not yet recorded for this version, because its startup runs had not finished when this table was written.
+     - startup (offset_calibrated) at every corner with five samples. Result: offset_calibrated 10.4 mV worst (typ sample 2) on 18 of the 20 samples; the other two stopped on the startup bench's 20 ns step limit in that run and gave 6.96 and 4.17 mV when run again with the 5 ns limit that the bench has now.
    * - 9
      - A por that only delays from IREF lets the search run at 0.95 V on a slow
        ramp.
@@ -84,27 +84,27 @@ Findings
      - The por releases above 1.0 V against the ladder, with hysteresis and
        IREF present, then after 2 us.
      - por block testbench (10 us and 100 us ramps, late IREF); the crossings
-       outside CI are not run yet. Result: por block testbench at the four corners (trip 1.00 to 1.01 V); the crossings run printed 0.756 V in one case at slow_cold, which is open.
+       outside CI are not run yet. Result: por block testbench at the four corners (trip 1.00 to 1.01 V) and at the four crossings (0.99 to 1.02 V, doc/crossings.rst); the whole circuit calibrates on a 100 us ramp and with IREF 20 us late.
    * - 10
      - At 41 dB a 3 mV input offset clips the outputs, so the output read before
        calibration is the clip level.
      - moderate
      - The offset before calibration is the input offset from a DC sweep at
        code 128, times the gain.
-     - offset (offset_uncalibrated). Result: offset_uncalibrated reported, 336 mV worst (fast sample 1).
+     - offset (offset_uncalibrated). Result: offset_uncalibrated reported, 155 mV worst (fast sample 2).
    * - 11
      - One startup run takes 3 to 8 CPU minutes, and a planted fault on a
        startup row reruns twenty of them.
      - moderate
      - Faults aim at ac, noise, loop, logic and lvs; a startup run is budgeted
        at 4 CPU minutes.
-     - CI time in the README. Result: the planted faults aim at ac and lvs. The CI time of this version was not measured; an extracted startup run takes more than ten CPU minutes, so about an hour is expected.
+     - CI time in the README. Result: the planted faults aim at ac, logic and lvs. .ci/run took 59 minutes on a fresh clone, most of it in the 24 extracted startup runs.
    * - 12
      - With coupled loads the stages' IM3 adds in phase to -39 dBc at minimum
        gain.
      - moderate
      - Decoupled loads, each stage's overdrive chosen for its swing.
-     - im3 at every corner. Result: im3_max_gain met at every corner (-57.1 dBc worst, slow); im3_min_gain missed at every corner (-26.8 dBc worst, cold).
+     - im3 at every corner. Result: im3_max_gain met at every corner (-57.4 dBc worst, cold); im3_min_gain missed at every corner (-26.5 dBc worst, cold).
    * - R1
      - vga1's load current cannot carry the minimum-gain signal: at 270 mV peak
        the grounded quad's current rises by K v^2 and the load quad starves.
@@ -112,7 +112,7 @@ Findings
      - The PMOS-source replica is driven by the live inputs and their shifted
        copies, and vga1's load current is about 200 uA.
      - vga block testbench (270 mV peak at x = -0.56, no collapse); im3
-       (im3_min_gain). Result: im3_min_gain missed at every corner (-26.8 dBc worst, cold); see finding 13 of the revision.
+       (im3_min_gain). Result: im3_min_gain missed at every corner (-26.5 dBc worst, cold); see finding 13 of the revision.
    * - R2
      - Amplifier noise corrupts single-shot decisions of the search, and
        transient simulation cannot show it.
@@ -131,7 +131,7 @@ Findings
      - serious
      - Reference of 96 mV scaled in the mirror to a nominal span of 26 mV, so a
        replica offset of several mV still leaves 20 mV.
-     - offset, project row dac_span at every corner with five samples. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ, slow and fast (25.99 mV worst).
+     - offset, project row dac_span at every corner with five samples. Result: dac_span met (20.54 mV worst, cold sample 2); dac_span_max met (24.74 mV worst, slow sample 4).
 
 Review of the revision after the first build
 --------------------------------------------
@@ -158,13 +158,13 @@ who had no part in it, and these cases were fixed in the plan.
      - vcm from a replica as Vt + 0.24 V, Gm drains at the gate peak less Vt
        plus 50 mV, output common mode 0.64 to 0.68 V.
      - im3_min_gain at slow and cold; headroom table in the design notes.
-       Result: im3_min_gain missed at every corner (-26.8 dBc worst, cold); the headroom table in the design notes shows vga1's cascodes out of saturation at -20 C at minimum gain.
+       Result: im3_min_gain missed at every corner (-26.5 dBc worst, cold); the headroom table in the design notes shows vga1's cascodes out of saturation at -20 C at minimum gain.
    * - 14
      - A Gm of 1.4 mS at slow costs about 1.02 mA in vga1 and 1.63 mA in all.
      - serious
      - vga1's effective Gm planned at 1.2 mS at slow, vga1 at 950 uA, the
        total at 1.5 mA, a noise table of 11.2 nV/rtHz at slow.
-     - input_noise at every corner, supply_current. Result: input_noise missed at slow (16.28 nV/rtHz, 11.44 at typ); supply_current missed, 1.67 mA at typ from an operating point of bomgain_core.
+     - input_noise at every corner, supply_current. Result: input_noise missed at slow (16.30 nV/rtHz, 11.45 at typ); supply_current met, 1.574 mA at typ (startup bench).
    * - 15
      - A span of up to 31.8 mV gives a half LSB of 16.6 mV at 42.5 dB, and
        with the comparator offset and the noise of single decisions the
@@ -174,7 +174,7 @@ who had no part in it, and these cases were fixed in the plan.
        near 67 mV, a 2 MHz pole ahead of the latch and a majority of nine
        comparisons per bit.
      - dac_span and dac_span_max at every corner with five samples; the noise
-       bench prints the decision noise. Result: dac_span met (21.62 mV worst, cold sample 2); dac_span_max missed at typ, slow and fast (25.99 mV worst); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
+       bench prints the decision noise. Result: dac_span met (20.54 mV worst, cold sample 2); dac_span_max met (24.74 mV worst, slow sample 4); decision noise 27 to 33 mV rms at the latch input, 2.2 to 2.9 mV referred to the output.
    * - 16
      - A 10 kOhm vc source into the 3.3 MOhm divider moves the gain by
        0.27 dB against the calibration tap, and CI drove vc through one fixed
@@ -189,7 +189,7 @@ who had no part in it, and these cases were fixed in the plan.
        -1.0 dB with the top held to 42.5 dB.
      - moderate
      - x = +-0.57 and the gain table rebuilt with eps at both ends.
-     - gain_min_control and gain_top_window at every corner. Result: gain_min_control met (-0.19 dB worst, fast, against the -1.0 dB planning bound, which fast misses); gain_top_window met (41.43 dB worst, fast); gain_max_control missed at slow (38.73 dB).
+     - gain_min_control and gain_top_window at every corner. Result: gain_min_control met (-0.33 dB worst, fast, against the -1.0 dB planning bound, which fast misses); gain_top_window met (41.42 dB worst, fast); gain_max_control missed at slow (38.70 dB).
 
 Cases found while building the model, the logic bench and the flow
 ------------------------------------------------------------------
@@ -239,8 +239,9 @@ Cases found while building the model, the logic bench and the flow
 Results
 -------
 
-The results above are from the sign-off benches of ``signoff run
-signoff/bomgain.toml`` and ``signoff sim`` runs of the same configuration,
-with vga1 extracted from its layout and every other block on the schematic, at
-the corners typ, slow, cold and fast, with five mismatch samples on the rows
-that have them. The por figures come from its block testbench.
+The results above are from the sign-off benches of the ``signoff run
+signoff/bomgain.toml`` that ``.ci/run`` made on a fresh clone, with vga1
+extracted from its layout and every other block on the schematic, at the
+corners typ, slow, cold and fast, with five mismatch samples on the rows that
+have them, and from the runs that a row names. The por figures come from its
+block testbench and the crossings.
