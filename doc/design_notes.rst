@@ -177,7 +177,11 @@ Input noise 16.3 nV/rtHz at slow
    of which vga1 takes 15.7 and vga2 4.0 at slow. vga1's largest shares at
    slow in the block testbench, referred to the input, are the Gm quad 9.0,
    the PMOS sources 7.6 and their degeneration 4.3, the load quad 6.4 and
-   the DAC's pb units 3.1 nV/rtHz.
+   the DAC's pb units 3.1 nV/rtHz. With vga1 extracted (noise bench of the
+   fresh-clone sign-off run, slow, 16.30 nV/rtHz in all, vga1 15.40) the
+   shares are the Gm quad 8.65, the PMOS sources 7.31, the load quad 6.12,
+   the PMOS degeneration 5.75, the strings and the other rppd 4.40, the other
+   devices 3.14, the DAC's pb units 3.00 and the cascodes 0.26 nV/rtHz.
 
 Minimum-gain IM3 at cold set by vga1
    In the block testbench at cold (132 mV a tone at x = -0.57) vga1 alone
