@@ -639,6 +639,16 @@ Supply trip of the power-on reset read at 0.756 V
    reset, which released at 12.6 us with the supply at 1.08 V, 4.3 us after vpr
    settled. The testbench now takes the trip at the comparison's last fall.
 
+Bandwidth at slow with shorter PMOS sources
+   vga1's PMOS output sources (432/2 um each) load its outputs with their
+   drain and gate-drain capacitance. At the same W/L and finger width,
+   288/1.33 um sources with a 48/1.33 um diode raised the chain bandwidth at
+   slow from 6.34 to 6.65 MHz and at typ from 10.22 to 10.71 MHz, but the
+   top gain at slow fell from 38.70 to 38.49 dB, vga2's common-mode shift at
+   slow rose from 19.85 to 20.60 mV (limit 20) and the input noise at slow
+   from 16.30 to 16.40 nV/rtHz (ac and noise benches, vga1 extracted). It was
+   not kept.
+
 Power-on reset asserted again during calibration
    With every block's pb gates on it, the pb regulator of the bias block
    oscillated, vpr swung between 0.35 and 0.66 V, and the reset fell again at
