@@ -647,7 +647,9 @@ Bandwidth at slow with shorter PMOS sources
    top gain at slow fell from 38.70 to 38.49 dB, vga2's common-mode shift at
    slow rose from 19.85 to 20.60 mV (limit 20) and the input noise at slow
    from 16.30 to 16.40 nV/rtHz (ac and noise benches, vga1 extracted). It was
-   not kept.
+   not kept. With vga1 on its schematic, that is with no drawn wiring at all,
+   the chain reaches 8.98 MHz at slow (ac bench, --schematic), so a shorter
+   output route alone cannot reach 10 MHz there either.
 
 Power-on reset asserted again during calibration
    With every block's pb gates on it, the pb regulator of the bias block
