@@ -651,6 +651,17 @@ Bandwidth at slow with shorter PMOS sources
    the chain reaches 8.98 MHz at slow (ac bench, --schematic), so a shorter
    output route alone cannot reach 10 MHz there either.
 
+   Two more attempts on the extracted vga1 followed. Cascodes of 126/1 um
+   (Gm side) and 72/1 um (load side) in place of 180/1 and 90/1 um gave
+   6.58 MHz at slow, with the top gain at slow up from 38.70 to 38.87 dB and
+   vga2's common-mode shift down to 18.45 mV, but the minimum-gain IM3 at
+   slow fell from -27.9 to -27.2 dBc and the noise rose to 16.32 nV/rtHz. The
+   smaller cascodes and the shorter PMOS sources together gave 6.93 MHz and
+   38.66 dB at slow. Neither was kept, since each leaves the row far from
+   10 MHz and was not run through the whole sign-off. The bandwidth at slow
+   needs more current in vga1's load for the same output capacitance, which
+   the supply limit does not leave.
+
 Power-on reset asserted again during calibration
    With every block's pb gates on it, the pb regulator of the bias block
    oscillated, vpr swung between 0.35 and 0.66 V, and the reset fell again at
