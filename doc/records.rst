@@ -24,8 +24,8 @@ Model against the transistors
 The model bench compares the model's gain at 2 MHz with bomgain_core's in the
 benches' fixture, vc at 0.55 V through 10 kOhm. The row model_agreement holds
 the difference to 0.5 dB. Figures from the model bench of one ``signoff
-run signoff/bomgain.toml`` on this version (the run of ``.ci/run`` on a fresh
-clone):
+run signoff/bomgain.toml`` on this version (a run of ``.ci/run`` on a fresh
+clone; a second such run gave the same figures):
 
 =======  ===========  ================  ==========
 Corner   Model, dB    Transistors, dB   Error, dB

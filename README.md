@@ -47,10 +47,9 @@ returns.
 ## Results
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
-one that `.ci/run` made on a fresh clone of the commit before the startup
-bench's step limit went back to 5 ns (since then no circuit and no other
-bench changed, and the model's typical parameters were regenerated from that
-run), with vga1 extracted
+one that `.ci/run` made on a fresh clone with an empty HOME (commit 2fea866;
+later commits changed only documents and the reasons in the pending list),
+with vga1 extracted
 from its drawn layout and every other block on its schematic, except where a
 row names another run. Typical is tt, 1.20 V, 27 C. The worst corner is taken
 over typ, slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff,
@@ -73,12 +72,12 @@ sign-off run.
 | IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -33.9 dBc | -26.5 dBc, cold | open |
 | IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -59.7 dBc | -57.4 dBc, cold | met |
 | input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 11.45 nV/rtHz | 16.30 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | 10.4 mV (worst of typ samples 1, 2, 4, 5) | 10.4 mV, typ sample 2, over 18 of the 20 samples; see below | see below |
-| calibration cycles (calibration_cycles) | at most 128 | 99 | 99, over 18 of the 20 samples; see below | see below |
+| offset after calibration (offset_calibrated) | at most 25 mV | 10.4 mV (worst of 5 samples) | 10.4 mV, typ sample 2 | met |
+| calibration cycles (calibration_cycles) | at most 128 | 99 (worst of 5 samples) | 99 | met |
 | offset before calibration (offset_uncalibrated) | reported | 141 mV (worst of 5 samples) | 155 mV, fast sample 2 | reported |
 | supply current after calibration (supply_current) | at most 1.6 mA | 1.574 mA | typical only | met |
 | tone gain through the whole circuit (function_typical) | at least 40 dB | 40.84 dB | typical only | met |
-| tone gain through the whole circuit (function) | at least 40 dB | 40.84 dB | 38.69 dB, slow | open at slow |
+| tone gain through the whole circuit (function) | at least 40 dB | 40.84 dB | 38.70 dB, slow | open at slow |
 | phase margin of the control loop (control_loop_stability) | at least 45 deg | 51.5 deg | 46.9 deg, fast | met |
 | constant-gm bias start-up, 1 us ramp (gm_bias_startup) | at most 2 us | 0 us | 0 us | met |
 | model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.018 dB | 0.040 dB, slow | met |
@@ -99,14 +98,10 @@ sign-off run.
 
 The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
-Icarus, and ready rises at 56 us at the typical corner. The offset and cycle
-rows above cover 18 of their 20 mismatch runs: in that sign-off run the bench
-stepped at up to 20 ns, and typ sample 3 and cold sample 1 stopped with a
-time step too small at the iref node. Their decks, run again with the 5 ns
-step limit that the bench now has, gave 6.96 mV and 98 cycles (typ sample 3)
-and 4.17 mV and 98 cycles (cold sample 1). The plain runs at each corner gave
-9.3 to 11.6 mV and 98 or 99 cycles. The supply current after ready is 1.574
-mA at typ.
+Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
+mismatch runs and the four plain runs calibrates within 99 cycles, to
+10.4 mV or less on the samples and 9.3 to 11.6 mV on the plain runs. The
+supply current after ready is 1.574 mA at typ.
 
 The noise bench also prints the rms noise at the comparator's latch input
 while calibrating, from .noise (the transient devices are silent, so this is
@@ -146,9 +141,8 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 59 minutes on 8 cores on a fresh clone with an empty HOME
-(that run, with the 20 ns step limit of the startup bench), against the
-30 minutes aimed at. The 24 startup runs, each more than ten CPU minutes with
+`.ci/run` took 56 minutes on 8 cores on a fresh clone with an empty HOME
+(the run above), against the 30 minutes aimed at. The 24 startup runs, each more than ten CPU minutes with
 vga1 extracted, take most of it.
 
 ## Layout of the repository
