@@ -25,23 +25,7 @@ module offset_search_tb;
 
   assign code = {b7, b6, b5, b4, b3, b2, b1, b0};
 
-  offset_search dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .dec(dec),
-      .b7(b7),
-      .b6(b6),
-      .b5(b5),
-      .b4(b4),
-      .b3(b3),
-      .b2(b2),
-      .b1(b1),
-      .b0(b0),
-      .rnd(rnd),
-      .cal(cal),
-      .comp_en(comp_en),
-      .ready(ready)
-  );
+  offset_search dut (.*);
 
   always #HALF_PERIOD clk = ~clk;
 
