@@ -31,8 +31,7 @@ add startup-ramp100 signoff/bomgain.toml startup --corner typ --samples 0 --at r
 add startup-late-iref signoff/bomgain.toml startup --corner typ --samples 0 --at iref_delay=25e-6
 
 # the long runs first, so that they overlap the short ones
-sort -r -s -k1,1 "$list" | awk '/^startup/' > "$out/order.txt"
-awk '!/^startup/' "$list" >> "$out/order.txt"
+{ grep '^startup' "$list"; grep -v '^startup' "$list"; } > "$out/order.txt"
 
 one() {
   local name=$1
