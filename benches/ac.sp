@@ -59,6 +59,8 @@ let const.gain_range_db = const.gain_max_db - const.gain_min_db
 alter vcontrol dc = 0.8
 ac dec 40 100k 1g
 let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let response_db = gdb
+wrdata response_max.dat response_db
 meas ac gain_low find gdb at=200k
 let cut = gain_low - 3
 meas ac f3db when gdb = cut fall = 1
@@ -117,14 +119,10 @@ print fga_drop_high_mv
 setscale vc
 wrdata law.dat gain_db
 
-* frequency response at both ends of vc, for the datasheet plots
+* frequency response at the low end of vc, for the datasheet plots beside the one at 0.8 V above
 alter vcontrol dc = 0.3
 ac dec 20 100k 1g
 let response_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata response_min.dat response_db
-alter vcontrol dc = 0.8
-ac dec 20 100k 1g
-let response_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-wrdata response_max.dat response_db
 .endc
 .end
