@@ -48,7 +48,10 @@ returns.
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
 one that `.ci/run` made on a fresh clone with an empty HOME (commit 2fea866;
-later commits changed only documents and the reasons in the pending list),
+later commits changed documents and the reasons in the pending list, joined
+the two logic testbenches' port lists, reordered the crossings runner and let
+the ac bench write its 0.8 V response from its bandwidth sweep, and the logic
+bench, the tests and the ac bench at typ gave the same results after them),
 with vga1 extracted
 from its drawn layout and every other block on its schematic, except where a
 row names another run. Typical is tt, 1.20 V, 27 C. The worst corner is taken
