@@ -35,6 +35,8 @@ let g_run = 0
 let g_cal = 0
 let g_run_stiff = 0
 let cal_gain_delta_db = 0
+let droop_max_db = 0
+let droop_min_db = 0
 let cm1_low = 0
 let cm2_low = 0
 let cm3_low = 0
@@ -62,9 +64,11 @@ let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let response_db = gdb
 wrdata response_max.dat response_db
 meas ac gain_low find gdb at=200k
+meas ac gain_if find gdb at=2e6
 let cut = gain_low - 3
 meas ac f3db when gdb = cut fall = 1
 let const.bandwidth_mhz = f3db / 1e6
+let const.droop_max_db = abs(gain_low - gain_if)
 
 * gain with calibrate high against low, with the vc source at 10 kOhm and at 0 Ohm
 ac lin 1 2e6 2e6
@@ -101,6 +105,7 @@ print gain_min_db
 print gain_max_db
 print gain_range_db
 print bandwidth_mhz
+print droop_max_db
 print g_run
 print g_run_stiff
 print g_cal
@@ -124,5 +129,9 @@ alter vcontrol dc = 0.3
 ac dec 20 100k 1g
 let response_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata response_min.dat response_db
+meas ac gain_low_min find response_db at=200k
+meas ac gain_if_min find response_db at=2e6
+let droop_min_db = abs(gain_low_min - gain_if_min)
+print droop_min_db
 .endc
 .end

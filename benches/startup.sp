@@ -16,6 +16,8 @@
 .csparam t_quiet={tone_start - 0.1u}
 .csparam t_tone={tone_start + 2u}
 .csparam t_stop={tone_start + 4u}
+.csparam t_low={tone_start + 6u}
+.csparam t_end={tone_start + 7u}
 
 * supply ramp, and the bandgap of the host reaching 0.6 V at 55 % of the ramp (iref_delay later)
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -31,8 +33,8 @@ vsign sn cm dc 0 sin(0 {-tone/2} 2e6 {tone_start})
 rsp sp inp 100
 rsn sn inn 100
 
-* maximum gain through 10 kOhm
-vcontrol vcs 0 0.8
+* maximum gain through 10 kOhm, then minimum gain for the supply current there
+vcontrol vcs 0 pwl(0 0.8 {tone_start + 4u} 0.8 {tone_start + 4.1u} 0.3)
 rvc vcs vc 10k
 
 * 2 MHz clock, 1 ns edges, through 50 Ohm
@@ -47,7 +49,7 @@ cready ready 0 10f
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
 * with steps of up to 20 ns two mismatch samples stopped with a time step too small at iref
-tran 5n $&t_stop
+tran 5n $&t_end
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 meas tran t_reset when v(xdut.rst_n) = 0.5 rise = last
@@ -63,6 +65,10 @@ let offset_after_mv = 1000 * abs(offset_avg)
 meas tran supply_avg avg i(vsupply) from = $&t_from to = $&t_quiet
 let supply_ma = -1000 * supply_avg
 
+* the same with vc at 0.3 V, after 2 us at minimum gain
+meas tran supply_low_avg avg i(vsupply) from = $&t_low to = $&t_end
+let supply_min_gain_ma = -1000 * supply_low_avg
+
 * tone gain over four whole periods, from the 2 MHz Fourier terms so that a drift does not count
 let phase = 2 * pi * 2e6 * time
 let out_sin = vout * sin(phase)
@@ -75,7 +81,7 @@ meas tran in_s integ in_sin from = $&t_tone to = $&t_stop
 meas tran in_c integ in_cos from = $&t_tone to = $&t_stop
 let signal_gain_db = 10 * log10((out_s^2 + out_c^2) / (in_s^2 + in_c^2))
 
-print t_reset t_ready calibration_cycles offset_after_mv supply_ma signal_gain_db
+print t_reset t_ready calibration_cycles offset_after_mv supply_ma supply_min_gain_ma signal_gain_db
 
 * waveforms every 50 ns for the datasheet plots
 let ready_v = v(ready)
