@@ -9,48 +9,81 @@ xq4 rb lb qs vss sg13_lv_nmos w=4.5u l=2u
 xqs1 qs q1 vss rppd w=4u l=5.2u b=0          $ 700 ohm, vga1's density per finger
 xqs2 q1 vss vss rppd w=4u l=5.2u b=0
 
-* drive, 67 mV as a unit current through 6.7k
-* the feeds' mismatch flows through xrd, so the drive current is kept at a full unit
+* drive, 67 mV as a unit current through two 3.35k halves, centred on vcm so the replica sits at vga1's own gate level
+* the feeds' mismatch flows through the halves, so the drive current is kept at a full unit
 xpr ua pb vdd vdd sg13_lv_pmos w=6u l=2u
-xrd ua ub vss rppd w=1u l=25.8u b=0
-xrbot ub vcm vss rppd w=1u l=3.9u b=0          $ ties the drive to vcm
+xrd1 ua dm vss rppd w=1u l=12.9u b=0
+xrd2 dm ub vss rppd w=1u l=12.9u b=0
+xrbot dm vcm vss rppd w=1u l=3.9u b=0          $ ties the drive centre to vcm
 xnd ub nb vss vss sg13_lv_nmos w=2u l=2u       $ returns the drive current, so vcm carries only the mismatch
 
-* level-shift strings, vga1's VBG at a quarter of its current
-xsna1 lb bgp sa1 vss sg13_lv_nmos w=2u l=2u     $ quarter sink, four stacked units over four 5k units
+* level-shift strings, vga1's VBG at an eighth of its current
+xsna1 lb bgp sa1 vss sg13_lv_nmos w=2u l=2u  $ eighth sink, eight stacked units over eight 5k units
 xsna2 sa1 bgp sa2 vss sg13_lv_nmos w=2u l=2u
 xsna3 sa2 bgp sa3 vss sg13_lv_nmos w=2u l=2u
-xsna4 sa3 bgp sna vss sg13_lv_nmos w=2u l=2u
+xsna4 sa3 bgp sa4 vss sg13_lv_nmos w=2u l=2u
+xsna5 sa4 bgp sa5 vss sg13_lv_nmos w=2u l=2u
+xsna6 sa5 bgp sa6 vss sg13_lv_nmos w=2u l=2u
+xsna7 sa6 bgp sa7 vss sg13_lv_nmos w=2u l=2u
+xsna8 sa7 bgp sna vss sg13_lv_nmos w=2u l=2u
 xdna1 sna dna1 vss rppd w=1u l=19.3u b=0
 xdna2 dna1 dna2 vss rppd w=1u l=19.3u b=0
 xdna3 dna2 dna3 vss rppd w=1u l=19.3u b=0
-xdna4 dna3 vss vss rppd w=1u l=19.3u b=0
+xdna4 dna3 dna4 vss rppd w=1u l=19.3u b=0
+xdna5 dna4 dna5 vss rppd w=1u l=19.3u b=0
+xdna6 dna5 dna6 vss rppd w=1u l=19.3u b=0
+xdna7 dna6 dna7 vss rppd w=1u l=19.3u b=0
+xdna8 dna7 vss vss rppd w=1u l=19.3u b=0
 xsnb1 la bgp sb1 vss sg13_lv_nmos w=2u l=2u
 xsnb2 sb1 bgp sb2 vss sg13_lv_nmos w=2u l=2u
 xsnb3 sb2 bgp sb3 vss sg13_lv_nmos w=2u l=2u
-xsnb4 sb3 bgp snb vss sg13_lv_nmos w=2u l=2u
+xsnb4 sb3 bgp sb4 vss sg13_lv_nmos w=2u l=2u
+xsnb5 sb4 bgp sb5 vss sg13_lv_nmos w=2u l=2u
+xsnb6 sb5 bgp sb6 vss sg13_lv_nmos w=2u l=2u
+xsnb7 sb6 bgp sb7 vss sg13_lv_nmos w=2u l=2u
+xsnb8 sb7 bgp snb vss sg13_lv_nmos w=2u l=2u
 xdnb1 snb dnb1 vss rppd w=1u l=19.3u b=0
 xdnb2 dnb1 dnb2 vss rppd w=1u l=19.3u b=0
 xdnb3 dnb2 dnb3 vss rppd w=1u l=19.3u b=0
-xdnb4 dnb3 vss vss rppd w=1u l=19.3u b=0
-xga1 ua ga1 vss rppd w=1u l=49.5u b=0          $ four of vga1's 12.8k units
+xdnb4 dnb3 dnb4 vss rppd w=1u l=19.3u b=0
+xdnb5 dnb4 dnb5 vss rppd w=1u l=19.3u b=0
+xdnb6 dnb5 dnb6 vss rppd w=1u l=19.3u b=0
+xdnb7 dnb6 dnb7 vss rppd w=1u l=19.3u b=0
+xdnb8 dnb7 vss vss rppd w=1u l=19.3u b=0
+xga1 ua ga1 vss rppd w=1u l=49.5u b=0          $ eight of vga1's 12.8k units
 xga2 ga1 ga2 vss rppd w=1u l=49.5u b=0
 xga3 ga2 ga3 vss rppd w=1u l=49.5u b=0
-xga4 ga3 lb vss rppd w=1u l=49.5u b=0
+xga4 ga3 ga4 vss rppd w=1u l=49.5u b=0
+xga5 ga4 ga5 vss rppd w=1u l=49.5u b=0
+xga6 ga5 ga6 vss rppd w=1u l=49.5u b=0
+xga7 ga6 ga7 vss rppd w=1u l=49.5u b=0
+xga8 ga7 lb vss rppd w=1u l=49.5u b=0
 xgb1 ub gb1 vss rppd w=1u l=49.5u b=0
 xgb2 gb1 gb2 vss rppd w=1u l=49.5u b=0
 xgb3 gb2 gb3 vss rppd w=1u l=49.5u b=0
-xgb4 gb3 la vss rppd w=1u l=49.5u b=0
+xgb4 gb3 gb4 vss rppd w=1u l=49.5u b=0
+xgb5 gb4 gb5 vss rppd w=1u l=49.5u b=0
+xgb6 gb5 gb6 vss rppd w=1u l=49.5u b=0
+xgb7 gb6 gb7 vss rppd w=1u l=49.5u b=0
+xgb8 gb7 la vss rppd w=1u l=49.5u b=0
 xsnr1 sp bgp sr1 vss sg13_lv_nmos w=2u l=2u
 xsnr2 sr1 bgp sr2 vss sg13_lv_nmos w=2u l=2u
 xsnr3 sr2 bgp sr3 vss sg13_lv_nmos w=2u l=2u
-xsnr4 sr3 bgp snr vss sg13_lv_nmos w=2u l=2u
+xsnr4 sr3 bgp sr4 vss sg13_lv_nmos w=2u l=2u
+xsnr5 sr4 bgp sr5 vss sg13_lv_nmos w=2u l=2u
+xsnr6 sr5 bgp sr6 vss sg13_lv_nmos w=2u l=2u
+xsnr7 sr6 bgp sr7 vss sg13_lv_nmos w=2u l=2u
+xsnr8 sr7 bgp snr vss sg13_lv_nmos w=2u l=2u
 xdnr1 snr dnr1 vss rppd w=1u l=19.3u b=0
 xdnr2 dnr1 dnr2 vss rppd w=1u l=19.3u b=0
 xdnr3 dnr2 dnr3 vss rppd w=1u l=19.3u b=0
-xdnr4 dnr3 vss vss rppd w=1u l=19.3u b=0
+xdnr4 dnr3 dnr4 vss rppd w=1u l=19.3u b=0
+xdnr5 dnr4 dnr5 vss rppd w=1u l=19.3u b=0
+xdnr6 dnr5 dnr6 vss rppd w=1u l=19.3u b=0
+xdnr7 dnr6 dnr7 vss rppd w=1u l=19.3u b=0
+xdnr8 dnr7 vss vss rppd w=1u l=19.3u b=0
 xspd sp sp vdd vdd sg13_lv_pmos w=2u l=2u
-xspa ua sp vdd vdd sg13_lv_pmos w=2u l=2u      $ feeds string a so xrd carries only the drive
+xspa ua sp vdd vdd sg13_lv_pmos w=2u l=2u      $ feeds string a so the drive halves carry only the drive
 xspb ub sp vdd vdd sg13_lv_pmos w=2u l=2u
 
 * difference current of the replica
@@ -59,8 +92,8 @@ xlm ra rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; copies the rb side current into
 xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 8 uA
 xlo dref ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; 1:1 into the dac reference diode
 
-* dac reference, 72 unit fingers
-xdr dref dref vss vss sg13_lv_nmos w=36u l=80u ng=72 $ 0.5u x 80u unit, centres the span window on the extracted vga1
+* dac reference, 68 unit fingers
+xdr dref dref vss vss sg13_lv_nmos w=34u l=80u ng=68 $ 0.5u x 80u unit, centres the span window
 cdref dref vss 20f                        ; gate line along the dac array
 
 * common-mode complement

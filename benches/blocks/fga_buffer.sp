@@ -69,9 +69,13 @@ let gfn = gf - fga_gain_db
 let gchn = gch - chain_gain_db
 meas ac fga_f3db_hz when gfn=-3
 meas ac fga_buffer_f3db_hz when gchn=-3
+let gbn = gb - buffer_gain_db
+meas ac buffer_f3db_hz when gbn=-3
 
 tran 2n 11.001u 1u
 let vd = v(outp)-v(outn)
+* sink drain at the negative peak
+meas tran sink_vds_min min v(outp)
 set specwindow=rectangular
 spec 1.9meg 2.2meg 100k vd
 let mag = mag(vd)
