@@ -10,7 +10,9 @@ xrcal iref vcal vss rppd w=1u l=3.9u b=0         $ carries no current, joins the
 * pb regulator, mid and reset taps
 * a loop sets the pb diode current so that its unit copy holds the replica network at the pin voltage, so vmid is 11/16 of vcal
 * the reset tap rides four units above the sensed node, so it costs no branch of its own and settles with the loop
-xr20 vpr r19 vss rppd w=1u l=9.43u b=0          $ twenty 2.5k units, vpr at 20 and rep at 16 of them
+xr20 vpt r19 vss rppd w=1u l=9.43u b=0          $ twenty 2.5k units, vpr at 20 and rep at 16 of them
+xrpf vpt vpr vss rppd w=1u l=155u b=0            $ 40k and 0.1 pF keep the reset comparator's switching kick off the regulator
+xcpr vpr vss cap_cmim w=8u l=8u
 xr19 r19 r18 vss rppd w=1u l=9.43u b=0
 xr18 r18 r17 vss rppd w=1u l=9.43u b=0
 xr17 r17 rep vss rppd w=1u l=9.43u b=0
@@ -30,7 +32,7 @@ xr4  r4  r3 vss rppd w=1u l=9.43u b=0
 xr3  r3  r2 vss rppd w=1u l=9.43u b=0
 xr2  r2  r1 vss rppd w=1u l=9.43u b=0
 xr1  r1  vss vss rppd w=1u l=9.43u b=0
-xmp  vpr  pb   vdd vdd sg13_lv_pmos w=6u l=2u
+xmp  vpt  pb   vdd vdd sg13_lv_pmos w=6u l=2u
 xat  at   vdd  vss rppd w=1u l=389u b=0          $ 100k tail feed, needs no bias to start
 xa1  ad   iref at  vdd sg13_lv_pmos w=16u l=4u
 xa2  ao   rep  at  vdd sg13_lv_pmos w=16u l=4u

@@ -372,6 +372,16 @@ Supply current above the plan
    gave 1.67 mA on one typical sample. The matched load costs about 80 uA at
    maximum gain against the first build, so the 1.6 mA limit is missed.
 
+Buffer at 80 uA
+   Each follower ran on four nb units into 2 pF, 81 uA for the block against
+   70 uA planned. The sinks now take three units each and the followers go
+   from 20/0.5 um to 40/0.3 um (eight fingers), which keeps the followers'
+   pole at 68 MHz against 62 MHz before and lifts the output by 28 mV, so
+   the sinks gain headroom. The block draws 61 uA at typical (block
+   testbench, schematic). The FGA and buffer together keep their -3 dB point
+   (48.2 against 48.5 MHz) and their IM3 (-56.5 dBc), and the lowest output
+   at slow rose from 0.284 to 0.315 V with the testbench's tones.
+
 Offset DAC, comparator and power-on reset
 -----------------------------------------
 
@@ -547,6 +557,61 @@ Power-on reset released at 0.6 V on a 100 us ramp
    1.03 V on the 10 us and 100 us ramps, 1.3 to 3.1 us after the supply
    trip, and 1.4 to 3.0 us after vpr settles when IREF arrives 20 us after
    the supply, at every corner (schematic). The check draws 6 to 13 uA.
+
+Bias and reset above their share
+   The bias block drew 71 uA at typical and the power-on reset 9.5 uA,
+   against 60 uA planned for both. The reset tap had its own pb unit into
+   50 kOhm, and the vcm buffer ran on a 20 uA tail because a 10 uA tail gave
+   12 mV under a 1 uA load. The reset tap now sits four 2.5 kOhm units above
+   the regulator's sensed node, so vpr is 20/16 of the pin voltage, costs no
+   branch and settles with the loop. The vcm buffer is a two-stage amplifier
+   with a quarter-unit tail and a quarter-unit output sink (four stacked
+   units each), a 2 pF Miller capacitor and a 40 kOhm zero resistor. Its
+   loop has 72 deg of phase margin or more with a 1 pF load on the pin at
+   every corner, and the vcm testbench gives 0.5 to 1.6 mV under 1 uA. The
+   bias block now draws 48 uA at typical.
+
+Reset comparator kick on the regulator's string
+   With vpr taken straight from the top of the regulator's string, the
+   power-on reset testbench stopped with a timestep too small at the
+   reset comparator's trip (cold, 9.4 us into the 10 us ramp), and with
+   0.1 pF on that node it stopped instead at the recovery from the supply
+   dip (typical, 156 us). The comparator's switching reached the regulator
+   through the string. The tap now reaches vpr through 40 kOhm with 0.1 pF
+   to vss, and the testbench completes at every corner. It trips at 1.010
+   to 1.020 V on the 10 us ramp, releases 1.5 to 3.2 us after the trip and
+   1.4 to 3.0 us after vpr settles when IREF arrives 20 us late, as before.
+
+vcm offset of the single-stage buffer
+   The old buffer's diode-loaded output sat away from the replica by +4 mV
+   at typical, -5.5 mV at cold and +7.7 mV at fast, because the mirror's
+   drains differed. The two-stage buffer holds vcm within 0.1 mV of the
+   replica at every corner, so vga1's current moves with it (about -26 uA
+   at typical, +37 uA at cold and -66 uA at fast, operating point of the
+   whole circuit).
+
+DAC supply at 93 uA
+   The replica ran with its upper gates at vcm + 67 mV and vcm, so its
+   common mode sat 33 mV above vga1's, and its strings took a quarter of
+   vga1's string current in three branches. The drive resistor is now split
+   in two 3.35 kOhm halves with vcm at the centre, and the strings take an
+   eighth of the current through eight stacked sinks over eight 5 kOhm
+   units and eight 12.8 kOhm units. The replica's VBG now sits 2.5 % above
+   the stand-in's at typical, against 4 % before. The span fell by 7 %, so
+   the reference went from 72 to 68 fingers. The block draws 75 uA at
+   typical (93 uA before), of which the replica quad alone takes about
+   46 uA. The plan's 50 uA cannot be met while the replica keeps one vga1
+   finger per device at vga1's density. The offset testbench gives the
+   following spans on five samples (schematic):
+
+   ================  ===================  =======================
+   Corner            dac_span_mv          dac_span_max_mv
+   ================  ===================  =======================
+   typ               22.22 to 23.48       22.38 to 23.68
+   slow              22.26 to 23.58       22.42 to 23.78
+   cold              21.24 to 22.44       21.40 to 22.63
+   fast              22.28 to 23.50       22.44 to 23.70
+   ================  ===================  =======================
 
 Offset search logic in ngspice
 ------------------------------
