@@ -63,8 +63,10 @@ Findings
      - At maximum gain the load conductance is small against the drains at the
        output, which costs about 2.4 dB per stage.
      - serious
-     - L of 2 um in quads and sources, and a cross-coupled pair that cancels
-       about half of the drain conductance.
+     - L of 2 um in quads and sources, and NMOS cascodes between each quad's
+       drains and the stage output, so that the drains' conductance stays off
+       the output node. No cross-coupled pair is used, because its strength
+       moves with mismatch and corner.
      - ac (gain_max_control, gain_range). Result: gain_max_control 40.83 dB at typ, missed at slow (38.70 dB); gain_range 42.9 dB at typ.
    * - 7
      - A pseudo-differential FGA gives 6 dB, and a fixed-current tailed pair
