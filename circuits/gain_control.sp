@@ -52,12 +52,12 @@ xccb gb  ob  cap_cmim w=26u l=26u
 
 * degenerated pair, the step vsel - vmid across 2 x 21.9k
 * the tail limits the split, so x stops at about 0.62 whatever vc does
-xrsa xa  ct vss rppd w=1u l=84.8u b=0              $ x = 0.57 at a 125 mV step
-xrsb ct  xb vss rppd w=1u l=84.8u b=0
-xtd  td  pb vdd vdd sg13_lv_pmos w=6u l=2u       $ unit into the tail diode
-xtq  td  gl tq  vss sg13_lv_nmos w=4u l=2u ng=4
-xtn  tq  td vss vss sg13_lv_nmos w=8u l=8u ng=8  $ long, so td stays above ct up to the clamp at vdd
-xtt  ct  td vss vss sg13_lv_nmos w=7u l=8u ng=7  $ 7 of 8 fingers, 8.75 uA less the 2.5 uA from xlu
+xrsa xa  ct vss rppd w=1u l=86.8u b=0              $ x = 0.555 at a 125 mV step
+xrsb ct  xb vss rppd w=1u l=86.8u b=0
+xtd  td  pb vdd vdd sg13_lv_pmos w=1.5u l=2.2u   $ a quarter unit, trimmed for a clamp near 0.62
+xtq  td  gl tq  vss sg13_lv_nmos w=1u l=2u
+xtn  tq  td vss vss sg13_lv_nmos w=2u l=8u ng=2  $ long, so td stays above ct up to the clamp at vdd
+xtt  ct  td vss vss sg13_lv_nmos w=7u l=8u ng=7  $ 7 fingers on 2, 8.75 uA less the 2.5 uA from xlu
 
 * tail diode drain held at ct
 * ct falls to about 0.14 V at the low clamp, where a copy at a fixed drain voltage runs 10 % low
