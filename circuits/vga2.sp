@@ -20,8 +20,12 @@ xsgp inps bgp sgp vss sg13_lv_nmos w=0.5u l=2u ; quarter sink, 0.5u on 20k keeps
 xsgn inns bgp sgn vss sg13_lv_nmos w=0.5u l=2u
 xrsgp sgp vss vss rppd w=1u l=77.58u b=0
 xrsgn sgn vss vss rppd w=1u l=77.58u b=0
-xbgp vdd pb inps vdd sg13_lv_pmos w=0.5u l=9.8u ; ib near 0.27 uA, the only range widening, sets both gain ends
-xbgn vdd pb inns vdd sg13_lv_pmos w=0.5u l=9.8u
+* ib widens the range and sets both gain ends
+* the part from vdd less vref grows with supply and the fast models, as the quads' gain does, and holds the slow ends
+xbgp vdd pb inps vdd sg13_lv_pmos w=0.5u l=11.2u ; near 0.19 uA at typical
+xbgn vdd pb inns vdd sg13_lv_pmos w=0.5u l=11.2u
+xbrp vdd vref inps vdd sg13_lv_pmos w=0.5u l=7.5u ; near 0.06 uA at typical, 0.19 uA at fast, 0.02 uA at slow
+xbrn vdd vref inns vdd sg13_lv_pmos w=0.5u l=7.5u
 xcgp inp inps cap_cmim w=58u l=58u ; 5 pF
 xcgn inn inns cap_cmim w=58u l=58u
 
