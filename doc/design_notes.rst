@@ -329,6 +329,71 @@ Chain gain 1.5 dB low at both ends
    and 38.59 dB, a law error of 1.53 dB and 11.2 MHz, so the slow corner is
    still outside both windows.
 
+Minimum gain 2.2 dB high at fast
+   With the landed vga1 extracted from its layout, the ac bench gave
+   +1.00 dB at vc = 0.3 V at fast against -1.16 dB at typical. The block
+   testbench (vga1 on its schematic, ideal bias, x = -0.555) gives the
+   stage gains below in dB. vga2 moves most, and x from gain_control at fast
+   (-0.5544) is within 0.001 of typical, so the remaining 0.46 dB at fast
+   comes with the extracted vga1.
+
+   ==================  =======  =======  =======  =======
+   Stage               typ      slow     cold     fast
+   ==================  =======  =======  =======  =======
+   vga1                -5.21    -5.44    -5.00    -4.74
+   vga2                -4.77    -5.58    -5.69    -4.00
+   FGA and buffer      8.91     8.36     8.85     9.28
+   chain               -1.07    -2.65    -1.84    +0.54
+   ==================  =======  =======  =======  =======
+
+   Of vga2's 0.77 dB rise, the fast models account for 0.64 dB (typical
+   models at -20 C and 1.32 V give -4.64 dB) and the supply for 0.24 dB
+   (fast models at 1.08 V give -4.24 dB). The ib subtraction does not cause
+   it, because without ib the rise is 0.75 dB (-2.99 to -2.24 dB), and ib
+   follows pb (0.215 uA at typical, 0.258 uA at fast). The lower load
+   devices' overdrive at minimum gain is 0.080 V at fast and 0.082 V at
+   typical, while the load quad's conductance grows by 36 % and the Gm quad
+   current by 55 %.
+
+Load quad at 1 um and a wider x
+   A 1 um load quad cut vga2's slow-to-fast spread at the top from 1.25 to
+   0.63 dB, but it took 0.38 dB from the slow top and 1.6 % from the slow
+   bandwidth, and 0.75 um took 0.27 dB from the slow top. A wider x in
+   gain_control raises the slow top only by lowering the load conductance,
+   which costs the slow bandwidth in the same proportion. Neither was kept.
+
+ib from vdd less the follower level
+   Taking all of ib from a 0.5u/30u PMOS with its gate on the follower
+   level fd gave 0.45 uA at fast and 0.18 uA at slow, and the ac bench gave
+   -0.94 dB at fast with the slow figures held. fd is lowest at cold, so ib
+   there stayed at 0.26 uA, and the law error reached 1.505 dB at cold and
+   1.44 dB at fast. The range, and with it the law error, must widen at
+   fast only.
+
+ib in two parts
+   ib is now a 0.5u/11.2u PMOS on pb (0.19 uA at typical) and a 0.5u/7.5u
+   PMOS with its gate on vref. The second part grows with supply and the
+   fast models as the quads' gain does, and is near 0.02 uA at slow and
+   cold. The ac bench gives, with the landed vga1 extracted:
+
+   ======================  =======  =======  =======  =======
+   Figure                  typ      slow     cold     fast
+   ======================  =======  =======  =======  =======
+   gain at vc = 0.3 V, dB  -0.84    -1.62    -0.97    -0.59
+   gain at vc = 0.8 V, dB  40.48    38.16    40.79    41.42
+   law error, dB           1.31     1.42     1.29     1.38
+   bandwidth, MHz          12.91    8.42     16.33    18.33
+   cm shift vga1, mV       4.55     0.43     17.66    15.56
+   cm shift vga2, mV       0.88     2.69     12.88    10.21
+   cal gain delta, dB      0.049    0.041    0.037    0.061
+   ======================  =======  =======  =======  =======
+
+   The IM3 at vc = 0.3 V is -45.4 dBc at typical and -30.1 dBc at cold,
+   and at vc = 0.8 V -61.9 and -54.1 dBc. The common-mode loop testbench
+   gives a phase margin of 56.6 deg at typical, 65.6 deg at slow, 64.6 deg
+   at cold and 51.9 deg at fast, and the start-up ends within 9 mV of the
+   reference at every corner.
+
 Gain control
 ------------
 
