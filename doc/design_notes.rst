@@ -394,7 +394,7 @@ ib in two parts
    at cold and 51.9 deg at fast, and the start-up ends within 9 mV of the
    reference at every corner. The loop testbench gives 49.8 deg at fast
    and 57.5 deg at slow, and the clamp testbench 43.9 dB at most at
-   typical, monotonic over vc. The block testbench puts vga2's gain at
+   typical and 45.7 dB at fast, monotonic over vc. The block testbench puts vga2's gain at
    x = -0.555 at -5.08, -5.52, -5.57 and -5.09 dB at typical, slow, cold
    and fast (a spread of 0.49 dB against 1.69 dB).
 
