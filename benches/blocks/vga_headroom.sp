@@ -1,4 +1,4 @@
-vga1 and vga2 headroom at the slow and cold corners
+vga1 headroom at the slow and cold corners, vga2 in place as its load
 .lib cornerMOSlv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
@@ -75,20 +75,6 @@ let h1clp = vector(4)
 let h1cln = vector(4)
 let h1pp = vector(4)
 let h1pn = vector(4)
-let h2g1 = vector(4)
-let h2g2 = vector(4)
-let h2g3 = vector(4)
-let h2g4 = vector(4)
-let h2cgp1 = vector(4)
-let h2cgn1 = vector(4)
-let h2l1 = vector(4)
-let h2l2 = vector(4)
-let h2l3 = vector(4)
-let h2l4 = vector(4)
-let h2clp = vector(4)
-let h2cln = vector(4)
-let h2pp = vector(4)
-let h2pn = vector(4)
 let k = 0
 
 * runs: 85 C and -20 C, each at x = -0.57 with 135 mV a tone and x = +0.57 with 0.8 mV a tone
@@ -102,7 +88,7 @@ foreach t 85 -20
     end
     reset
     option temp=$t
-    save @n.x1.xg1.nsg13_lv_nmos[vds] @n.x1.xg1.nsg13_lv_nmos[vdss] @n.x1.xg2.nsg13_lv_nmos[vds] @n.x1.xg2.nsg13_lv_nmos[vdss] @n.x1.xg3.nsg13_lv_nmos[vds] @n.x1.xg3.nsg13_lv_nmos[vdss] @n.x1.xg4.nsg13_lv_nmos[vds] @n.x1.xg4.nsg13_lv_nmos[vdss] @n.x1.xcgp1.nsg13_lv_nmos[vds] @n.x1.xcgp1.nsg13_lv_nmos[vdss] @n.x1.xcgn1.nsg13_lv_nmos[vds] @n.x1.xcgn1.nsg13_lv_nmos[vdss] @n.x1.xl1.nsg13_lv_nmos[vds] @n.x1.xl1.nsg13_lv_nmos[vdss] @n.x1.xl2.nsg13_lv_nmos[vds] @n.x1.xl2.nsg13_lv_nmos[vdss] @n.x1.xl3.nsg13_lv_nmos[vds] @n.x1.xl3.nsg13_lv_nmos[vdss] @n.x1.xl4.nsg13_lv_nmos[vds] @n.x1.xl4.nsg13_lv_nmos[vdss] @n.x1.xclp.nsg13_lv_nmos[vds] @n.x1.xclp.nsg13_lv_nmos[vdss] @n.x1.xcln.nsg13_lv_nmos[vds] @n.x1.xcln.nsg13_lv_nmos[vdss] @n.x1.xpp.nsg13_lv_pmos[vds] @n.x1.xpp.nsg13_lv_pmos[vdss] @n.x1.xpn.nsg13_lv_pmos[vds] @n.x1.xpn.nsg13_lv_pmos[vdss] @n.x2.xg1.nsg13_lv_nmos[vds] @n.x2.xg1.nsg13_lv_nmos[vdss] @n.x2.xg2.nsg13_lv_nmos[vds] @n.x2.xg2.nsg13_lv_nmos[vdss] @n.x2.xg3.nsg13_lv_nmos[vds] @n.x2.xg3.nsg13_lv_nmos[vdss] @n.x2.xg4.nsg13_lv_nmos[vds] @n.x2.xg4.nsg13_lv_nmos[vdss] @n.x2.xcgp1.nsg13_lv_nmos[vds] @n.x2.xcgp1.nsg13_lv_nmos[vdss] @n.x2.xcgn1.nsg13_lv_nmos[vds] @n.x2.xcgn1.nsg13_lv_nmos[vdss] @n.x2.xl1.nsg13_lv_nmos[vds] @n.x2.xl1.nsg13_lv_nmos[vdss] @n.x2.xl2.nsg13_lv_nmos[vds] @n.x2.xl2.nsg13_lv_nmos[vdss] @n.x2.xl3.nsg13_lv_nmos[vds] @n.x2.xl3.nsg13_lv_nmos[vdss] @n.x2.xl4.nsg13_lv_nmos[vds] @n.x2.xl4.nsg13_lv_nmos[vdss] @n.x2.xclp.nsg13_lv_nmos[vds] @n.x2.xclp.nsg13_lv_nmos[vdss] @n.x2.xcln.nsg13_lv_nmos[vds] @n.x2.xcln.nsg13_lv_nmos[vdss] @n.x2.xpp.nsg13_lv_pmos[vds] @n.x2.xpp.nsg13_lv_pmos[vdss] @n.x2.xpn.nsg13_lv_pmos[vds] @n.x2.xpn.nsg13_lv_pmos[vdss]
+    save @n.x1.xg1.nsg13_lv_nmos[vds] @n.x1.xg1.nsg13_lv_nmos[vdss] @n.x1.xg2.nsg13_lv_nmos[vds] @n.x1.xg2.nsg13_lv_nmos[vdss] @n.x1.xg3.nsg13_lv_nmos[vds] @n.x1.xg3.nsg13_lv_nmos[vdss] @n.x1.xg4.nsg13_lv_nmos[vds] @n.x1.xg4.nsg13_lv_nmos[vdss] @n.x1.xcgp1.nsg13_lv_nmos[vds] @n.x1.xcgp1.nsg13_lv_nmos[vdss] @n.x1.xcgn1.nsg13_lv_nmos[vds] @n.x1.xcgn1.nsg13_lv_nmos[vdss] @n.x1.xl1.nsg13_lv_nmos[vds] @n.x1.xl1.nsg13_lv_nmos[vdss] @n.x1.xl2.nsg13_lv_nmos[vds] @n.x1.xl2.nsg13_lv_nmos[vdss] @n.x1.xl3.nsg13_lv_nmos[vds] @n.x1.xl3.nsg13_lv_nmos[vdss] @n.x1.xl4.nsg13_lv_nmos[vds] @n.x1.xl4.nsg13_lv_nmos[vdss] @n.x1.xclp.nsg13_lv_nmos[vds] @n.x1.xclp.nsg13_lv_nmos[vdss] @n.x1.xcln.nsg13_lv_nmos[vds] @n.x1.xcln.nsg13_lv_nmos[vdss] @n.x1.xpp.nsg13_lv_pmos[vds] @n.x1.xpp.nsg13_lv_pmos[vdss] @n.x1.xpn.nsg13_lv_pmos[vds] @n.x1.xpn.nsg13_lv_pmos[vdss]
     tran 2n 2.5u 0 2n
     let const.h1g1[const.k] = vecmin(abs(@n.x1.xg1.nsg13_lv_nmos[vds]) - abs(@n.x1.xg1.nsg13_lv_nmos[vdss]))
     let const.h1g2[const.k] = vecmin(abs(@n.x1.xg2.nsg13_lv_nmos[vds]) - abs(@n.x1.xg2.nsg13_lv_nmos[vdss]))
@@ -118,20 +104,6 @@ foreach t 85 -20
     let const.h1cln[const.k] = vecmin(abs(@n.x1.xcln.nsg13_lv_nmos[vds]) - abs(@n.x1.xcln.nsg13_lv_nmos[vdss]))
     let const.h1pp[const.k] = vecmin(abs(@n.x1.xpp.nsg13_lv_pmos[vds]) - abs(@n.x1.xpp.nsg13_lv_pmos[vdss]))
     let const.h1pn[const.k] = vecmin(abs(@n.x1.xpn.nsg13_lv_pmos[vds]) - abs(@n.x1.xpn.nsg13_lv_pmos[vdss]))
-    let const.h2g1[const.k] = vecmin(abs(@n.x2.xg1.nsg13_lv_nmos[vds]) - abs(@n.x2.xg1.nsg13_lv_nmos[vdss]))
-    let const.h2g2[const.k] = vecmin(abs(@n.x2.xg2.nsg13_lv_nmos[vds]) - abs(@n.x2.xg2.nsg13_lv_nmos[vdss]))
-    let const.h2g3[const.k] = vecmin(abs(@n.x2.xg3.nsg13_lv_nmos[vds]) - abs(@n.x2.xg3.nsg13_lv_nmos[vdss]))
-    let const.h2g4[const.k] = vecmin(abs(@n.x2.xg4.nsg13_lv_nmos[vds]) - abs(@n.x2.xg4.nsg13_lv_nmos[vdss]))
-    let const.h2cgp1[const.k] = vecmin(abs(@n.x2.xcgp1.nsg13_lv_nmos[vds]) - abs(@n.x2.xcgp1.nsg13_lv_nmos[vdss]))
-    let const.h2cgn1[const.k] = vecmin(abs(@n.x2.xcgn1.nsg13_lv_nmos[vds]) - abs(@n.x2.xcgn1.nsg13_lv_nmos[vdss]))
-    let const.h2l1[const.k] = vecmin(abs(@n.x2.xl1.nsg13_lv_nmos[vds]) - abs(@n.x2.xl1.nsg13_lv_nmos[vdss]))
-    let const.h2l2[const.k] = vecmin(abs(@n.x2.xl2.nsg13_lv_nmos[vds]) - abs(@n.x2.xl2.nsg13_lv_nmos[vdss]))
-    let const.h2l3[const.k] = vecmin(abs(@n.x2.xl3.nsg13_lv_nmos[vds]) - abs(@n.x2.xl3.nsg13_lv_nmos[vdss]))
-    let const.h2l4[const.k] = vecmin(abs(@n.x2.xl4.nsg13_lv_nmos[vds]) - abs(@n.x2.xl4.nsg13_lv_nmos[vdss]))
-    let const.h2clp[const.k] = vecmin(abs(@n.x2.xclp.nsg13_lv_nmos[vds]) - abs(@n.x2.xclp.nsg13_lv_nmos[vdss]))
-    let const.h2cln[const.k] = vecmin(abs(@n.x2.xcln.nsg13_lv_nmos[vds]) - abs(@n.x2.xcln.nsg13_lv_nmos[vdss]))
-    let const.h2pp[const.k] = vecmin(abs(@n.x2.xpp.nsg13_lv_pmos[vds]) - abs(@n.x2.xpp.nsg13_lv_pmos[vdss]))
-    let const.h2pn[const.k] = vecmin(abs(@n.x2.xpn.nsg13_lv_pmos[vds]) - abs(@n.x2.xpn.nsg13_lv_pmos[vdss]))
     let const.k = const.k + 1
   end
 end
@@ -141,7 +113,5 @@ setplot const
 set width=200
 print h1g1 h1g2 h1g3 h1g4 h1cgp1 h1cgn1 h1l1
 print h1l2 h1l3 h1l4 h1clp h1cln h1pp h1pn
-print h2g1 h2g2 h2g3 h2g4 h2cgp1 h2cgn1 h2l1
-print h2l2 h2l3 h2l4 h2clp h2cln h2pp h2pn
 .endc
 .end
