@@ -398,6 +398,274 @@ ib in two parts
    x = -0.555 at -5.08, -5.52, -5.57 and -5.09 dB at typical, slow, cold
    and fast (a spread of 0.49 dB against 1.69 dB).
 
+Candidate vga1 at the revised operating point
+   A first stage with bled quads and a common-mode loop on its output
+   sources was built to the revised operating point (upper overdrive of
+   0.24 V at cold, bleeds that follow a replica of the quad, a loop that
+   holds the output mid-window) and run in block testbenches at the four
+   corners, with vga1 alone and vga2 as its load. It is kept as
+   ``circuits/vga1_bled.sp`` (subcircuit ``vga1_bled``, with the loop at
+   the ports cmo and cmg), with its stage map and loop testbenches
+   (``benches/blocks/vga1_map.sp``, ``benches/blocks/vga1_cm_loop.sp``),
+   but the released vga1 is still the corners build's. The candidate does
+   not beat it on the input noise at slow (16.8 against 15.4 nV/rtHz for
+   vga1 alone), its minimum-gain IM3 at fast is -27.8 dBc, and with both
+   reworked stages on their schematics the chain gave -36.3 dBc at maximum
+   gain at slow (ac and im3 benches with the signoff netlists), a row met
+   today. The entries below record its map and every attempt on it. The
+   attempts ran with the previous vga2 as load; the testbenches now load
+   the candidate with the released vga2.
+
+Candidate vga1 with bleeds and a common-mode loop
+   The candidate bleeds most of each quad's current into its drains below the
+   cascodes. The Gm bleed follows a replica of one Gm finger per device on
+   the live gates, less one pb unit, so each Gm cascode carries about
+   60 uA. The load bleed follows a replica of one load finger per device at
+   three quarters of the load current. Each bleed's PMOS diode has its gate
+   0.42 V below its drain (a pb unit through seven 6k units, bypassed by
+   1 pF), so that the replica cascode keeps its headroom. The cascode gate
+   is the input centre less the Vgs of ten quad fingers at 1 uA each, plus
+   20 uA through 10.24k and one cascode finger, so the Gm drains follow the
+   quad's Vt. A loop of a cross-connected NMOS pair and a 16 pF pole sets
+   the output sources so that the output common mode equals a reference,
+   the replica drain level plus 25.6k at 10 uA. The load's common source
+   is held by a flipped follower on the string ends, three units below the
+   lower load gates, so that the lower load devices run 0.6 of 2 VBL above
+   the follower's overdrive.
+
+   The stage map (``benches/blocks/vga1_map.sp``, 119 mV a side at
+   x = -0.555, gain at 2 MHz, gm as the current in a short across the
+   outputs over the differential input) gives the table below. a is the
+   upper overdrive at x = -0.555, and off is the shift above the vcm
+   replica's Vgs.
+
+   =====  =====  =====  ========  ========  ========  ========  =======  ========  =============
+   Temp   off    a      gm, mS    I+, uA    I-, uA    top, dB   bottom   IM3, dBc  worst Vds-Vdsat
+   =====  =====  =====  ========  ========  ========  ========  =======  ========  =============
+   85 C   0.20   0.191  0.371     560       1080      15.24     -5.97    -22.3     -0.230 (xl3)
+   85 C   0.24   0.224  0.412     688       1247      15.79     -5.81    -23.4     -0.204 (xl1)
+   85 C   0.28   0.256  0.443     841       1433      16.03     -6.04    -26.1     -0.212 (xcr)
+   85 C   0.32   0.287  0.467     1015      1632      15.99     -7.07    -27.1     -0.304 (xcr)
+   27 C   0.20   0.190  0.580     708       1475      15.61     -5.32    -10.5     -0.338 (xl1)
+   27 C   0.24   0.221  0.637     886       1704      16.04     -5.08    -15.6     -0.314 (xl1)
+   27 C   0.28   0.251  0.675     1101      1960      16.14     -4.96    -20.9     -0.275 (xl1)
+   27 C   0.32   0.280  0.700     1352      2239      16.05     -4.94    -22.2     -0.233 (xl1)
+   -20 C  0.20   0.181  0.784     732       1693      15.83     -8.50    -25.1     -0.148 (xl3)
+   -20 C  0.24   0.210  0.847     922       1952      16.32     -8.21    -33.0     -0.208 (xcr)
+   -20 C  0.28   0.238  0.893     1142      2219      16.58     -8.20    -38.3     -0.290 (xcr)
+   -20 C  0.32   0.266  0.938     1381      2447      16.67     -8.24    -26.0     -0.340 (xcr)
+   =====  =====  =====  ========  ========  ========  ========  =======  ========  =============
+
+   No point meets every row. The minimum-gain IM3 is set by the load quad,
+   not by the Gm quad: with the lower load devices held 0.16 V or more
+   above Vt at x = -0.555, the upper load devices run near 0.35 V of
+   overdrive and their drains, one cascode Vgs below the common cascode
+   gate, fall into triode at the signal peak (xl1 0.2 to 0.34 V short).
+   The Gm replica's cascode (xcr) also leaves saturation at cold because
+   the replica diode's gate cannot fall below about 0.1 V at 1.08 V. The
+   stage's own departure from a straight line in x is 0.79 dB at typical
+   (off 0.24).
+
+Bleed degeneration limited to about 0.1 V
+   With a triode PMOS of 0.4 V in each bleed source, the replica diode's
+   gate fell to 0.04 V at cold and minimum gain (PMOS Vsg near 0.77 V at
+   1.08 V), its sink left saturation and the replica cascode collapsed, so
+   the Gm cascodes took 152 uA a side. Shorter triode units (6u/1u) now
+   drop 0.10 to 0.17 V. The degeneration then adds noise instead of
+   cutting it: at slow and x = +0.555 vga1 gives 17.5 nV/rtHz with vga2 as
+   its load (12.5 at typical), and the largest shares at its output are
+   the Gm bleed's triode units (36 nV), the upper Gm devices (34 nV), the
+   output sources (26 nV), the bleed PMOS (22 nV) and the load bleed and
+   its triode units (20 and 21 nV).
+
+Common-mode loop margin
+   With 4 pF at the loop's output the phase margin was 53 deg at typical
+   and 3.5 deg at cold, since the load bleed and the flipped follower add
+   poles near 10 MHz. 16 pF and an amplifier pair of 1u/4u devices on one
+   nb unit give 77 deg at typical, 58 deg at fast and 14 deg at cold
+   (x = +0.555, loop gain 64 dB, unity gain at 5 MHz). The supply ramp
+   from zero reaches the operating point within 0.1 mV at every corner.
+
+Output of the first cut under two tones
+   With 119 mV a side at x = -0.555 the first cut's output common mode
+   swung between 0.45 and 1.0 V at typical whenever the two-tone envelope
+   was large, with the load common source sl moving between 0.03 and
+   0.40 V and the flipped follower's gate between 0.42 and 1.05 V. The
+   upper load devices were in triode at the operating point itself (drain
+   at 0.40 V, 0.33 V below their gate, with 0.28 V of Vdsat), and the loop
+   through sl recovered only when the envelope fell. The IM3 figures of
+   the first cut at typical and fast (-16.0 and -11.0 dBc) come from this,
+   not from the signal peak alone. The quick check used for every attempt
+   below runs vga1 with vga2, 20 uA and 100 fF a side as load, 119 mV a
+   side at x = -0.555 and off = 0.24 V.
+
+Load cascodes on their own gate
+   The load cascodes now have a gate of their own. A follower of ten load
+   fingers (five on opt, five on ont) runs at 1 uA a finger on two nb
+   units, so its source sits one load Vt below the upper load gates, and a
+   pb unit through four 2.56k units and one load cascode finger sets the
+   gate 102 mV above that. The load drains then sit at the upper load gate
+   less Vt plus that margin, and rise with 2 VBL. The Gm cascodes keep
+   their own gate. With three units instead of four the IM3 was -47.2 dBc
+   at typical but -39.3 at cold. Twelve cascode fingers instead of six gave
+   -41.8, -42.7 and -46.4 dBc (typical, slow, cold) with four units and
+   the top gain at slow fell to 15.02 dB, because the wider cascodes lift
+   the load drains toward the outputs. Six fingers and four units were
+   kept. At slow, 85 C and 1.08 V the upper load devices still end 42 mV
+   and the load cascodes 97 mV short of saturation at the signal peak. The
+   window between them is the load Vt (0.24 V at typical) less the
+   cascode's Vdsat (0.17 V at 95 uA) and the one string unit between the
+   output and the upper load gate (37 mV), which leaves no room for the
+   cascode's Vgs to move with the signal.
+
+Bleed degeneration against the bleed gate's headroom
+   The bleed PMOS runs at a Vsg of 0.75 to 0.79 V at cold and 1.08 V, so
+   the bleed gate sits at 1.08 V less that and less the triode drop. Four
+   versions were run at slow and x = +0.555 (vga1 input noise with vga2 as
+   load), with the cold corner at x = -0.555 as the check on the bias.
+
+   =========================================  ==============  ================================================================
+   Version                                    Noise, nV/rtHz  Cold, x = -0.555
+   =========================================  ==============  ================================================================
+   kept (6u/1u triode units, resistor shift)  16.3            drop 0.16 V, replica sink 60 mV short
+   bleed PMOS twice as wide, triode 6u/2u     16.8            sink 0.16 V and replica cascode 0.30 V short, Gm cascodes 145 uA
+   triode 6u/1.5u                             15.8            drop 0.22 V, sink 0.13 V short, Gm cascodes 96 uA
+   triode 6u/1.5u, bleed gate on a follower   15.8            drop 0.26 V, bleed gate at 7 mV, Gm cascodes 63 uA
+   =========================================  ==============  ================================================================
+
+   The follower version replaces the seven 6k units and the sink with an
+   NMOS follower from the replica drain to the bleed gates and a
+   compensation capacitor on the replica drain. It holds the Gm cascode
+   current at cold, but the bleed no longer follows the quad at twice the
+   tone frequency, and the IM3 at x = -0.555 fell to -39.1, -37.7 and
+   -42.6 dBc (typical, slow, cold). None of the three was kept. A bound was
+   run with the bleed gates on an ideal source and 6u/3u triode units,
+   which drop 0.27 to 0.34 V at slow: 14.9 nV/rtHz. So the bleed does not
+   bring vga1 below the landed 15.4 nV/rtHz at slow unless its drop reaches
+   about 0.3 V there, and 1.08 V at cold leaves about 0.25 V at x = -0.555
+   with the bleed gate at ground. The noise that remains is shared by the
+   Gm bleed's triode units (34 nV at the output), the upper Gm devices
+   (32 nV), the output sources (25 nV), the load bleed and its triode units
+   (19 and 20 nV) and the Gm bleed PMOS (20 nV).
+
+Zero in the common-mode loop
+   5.12k (two 2.56k units) in series with the loop's 16 pF puts a zero near
+   2 MHz. The margin, worst over x = +0.555 and -0.555 and read as
+   h / (1 - h) from the reference, went from 59, 70, 32 and 54 deg to 95,
+   103, 62 and 90 deg (typical, slow, cold, fast). The start-up from a 1 us
+   supply ramp lands within 0.1 mV of the operating point at every corner.
+
+Common-mode loop ports
+   The loop amplifier's output with its compensation is the port cmo and
+   the gate line of the output sources is the port cmg. Every testbench
+   joins them, and a level above would pass one net to both. The loop
+   testbench (``benches/blocks/vga1_cm_loop.sp``) opens the loop with a
+   0 V source from cmo to cmg. cmo is near 5k at the unity-gain frequency
+   against a few pF of gates on cmg, so the voltage ratio -v(cmo)/v(cmg)
+   alone reads 108 to 146 deg. The testbench also injects a current at
+   the same point and combines the two ratios (Middlebrook's method), which
+   gives the margins in the table at the end of this section. The reading
+   from the reference had put the cold corner at 62 deg, and a 16 mV step
+   of the reference at cold showed no overshoot.
+
+Bottom gain over corners
+   In the first cut the bottom gain was -3.6 dB at fast and -8.0 dB at
+   cold. The upper load devices were in triode at the operating point at
+   x = -0.555 to a depth that changed with the corner, which set the
+   load's conductance. With the load drains on their own gate (above) the
+   bottom gain sits between -8.57 and -8.73 dB at the four corners. The
+   level came from the Gm side's ib, which takes 1.4 uA of 4.45 uA from
+   the Gm strings at x = -0.555. Without it the bottom gain is -5.76 to
+   -5.99 dB, and the top gain rises to 15.9 to 17.0 dB. With half of it
+   (fourteen stacked pb units) the bottom is -7.0 to -7.2 dB. The larger
+   VBG at minimum gain costs IM3 at fast.
+
+   ==========  =====================  =====================  ====================
+   Gm ib       IM3 typ/slow/cold      IM3 fast, dBc          bottom, dB
+   ==========  =====================  =====================  ====================
+   1.4 uA      -42.8 / -43.7 / -42.3  -37.4                  -8.57 to -8.73
+   0.7 uA      -42.3 / -45.3 / -43.4  -33.6                  -7.04 to -7.23
+   none        -40.9 / -47.4 / -44.9  -28.9                  -5.76 to -5.99
+   ==========  =====================  =====================  ====================
+
+   The version without ib was kept at first, since the chain's bottom
+   needs the stage near -6.0 dB at every corner. The string sinks were
+   reworked after it (below), and ib came back at half its size.
+
+Minimum-gain IM3 at fast
+   The fast corner is set by the Gm quad. The short-circuit output current
+   of a second vga1 with the same input gives -28.4 dBc at fast, -36.8 at
+   typical and -39.1 at cold, close to the stage's own figures. The upper
+   overdrive a at x = -0.555 is 0.22 V at fast. With off raised from 0.24
+   to 0.28 V (a = 0.25 V at fast) the fast figure only moved to -31.6 dBc,
+   while slow and cold fell to -43.0 and -43.1 dBc and the supply at
+   typical rose to 1103 uA, so off stays at 0.24 V. A test clamp that
+   held the output common mode (an ideal common-mode feedback above
+   16 kHz, testbench only) changed the figures by less than 2 dB, so the
+   output common mode at twice the tone frequency (30 mV peak at fast) is
+   not the cause.
+
+Attempts not kept on the load and the window
+   Three further versions were run and not kept.
+
+   * A reference that rises with the supply (fourteen 2.56k units from vdd
+     and an nb sink on the reference node) moved the output common mode at
+     fast from 0.70 to 0.82 V. The load cascodes still ended 59 mV short at
+     fast, since their gate rides on the same strings, the IM3 at fast
+     stayed at -29.3 dBc and the top gain at fast fell to 14.8 dB.
+   * The load quad without cascodes, its drains and the load bleed on the
+     outputs, put every load device in saturation, but the top gain fell to
+     13.3 to 14.8 dB with the 0.5 um bleed PMOS on the outputs.
+   * A load cascode gate on each side, from its own upper load gate, gave
+     the load drains and cascodes room at every corner (3 mV and 40 mV at
+     cold), but the top gain fell to 14.96 dB at slow and the IM3 did not
+     change (-41.0, -47.1, -45.5 dBc).
+
+Gm string sinks in triode at maximum gain
+   The unit sink on bgp (2u/2u on 5k) needs about 0.38 V at 15.5 uA, but
+   the lower Gm gates sit near 0.29 V at x = +0.555. The sink was 57 mV
+   short of saturation at typical and 94 mV at slow, where it carried
+   12.5 uA instead of 15.5 uA. Its 40k of output resistance took the lower
+   gates down to 81 % of the input below 1 MHz, and the 20 pF bypass
+   restored the rest above, so vga1 alone drooped 0.67 dB from 200 kHz to
+   2 MHz at slow (0.71 dB in the first cut). The unit sink now feeds a
+   local PMOS mirror into a four-finger NMOS diode, and four-finger sinks
+   copy it onto both strings. Fourteen stacked nb units take about 0.7 uA
+   from the diode as the Gm side's ib. The droop of vga1 at slow with vga2
+   as load is 0.33 dB, of which about 0.1 dB is its own pole (-3 dB at
+   14.7 MHz). Without ib the bottom gain was -4.66 to -5.24 dB and the IM3
+   at typical and fast -38.3 and -25.3 dBc. With fourteen PMOS pb units
+   into the lower gates instead of the nb stack the noise at slow was
+   16.9 nV/rtHz. The kept version gives the last row of the table below.
+
+vga1 attempts at a glance
+   IM3 is vga1's own at x = -0.555 with 119 mV a side, the noise is at slow
+   and x = +0.555, gains are at 2 MHz (typical, slow, cold, fast), the
+   supply at typical is at x = +0.555 and -0.555, and every figure is with
+   vga2 as load. Margins marked (h) are read from the reference, the
+   others at the ports.
+
+   =================  =====================  =====  ================  =============================  =============================  ==========
+   Attempt            IM3 typ/slow/cold      Noise  Margin, deg       Top, dB                        Bottom, dB                     Supply, uA
+   =================  =====================  =====  ================  =============================  =============================  ==========
+   first cut          -16.0 / -23.6 / -32.8  17.5   77/81/14/58 (h)   16.12 / 15.88 / 16.40 / 16.07  -5.01 / -5.75 / -8.15 / -3.85  893 / 1706
+   load cascode gate  -45.4 / -41.6 / -42.1  17.7   59/70/32/54 (h)   15.62 / 15.30 / 16.34 / 15.56  -8.73 / -8.57 / -8.65 / -8.69  920 / 1783
+   bleed versions     -39.1 / -37.7 / -42.6  15.8   not run           16.17 / 15.84 / 16.96 / 16.14  -5.99 / -5.78 / -5.87 / -5.98  913 / 1747
+   loop zero          -42.8 / -43.7 / -42.3  17.7   95/103/62/90 (h)  15.62 / 15.30 / 16.34 / 15.56  -8.73 / -8.57 / -8.65 / -8.69  920 / 1783
+   no Gm ib           -40.9 / -47.4 / -44.9  16.3   97/110/48/92      16.24 / 15.92 / 16.98 / 16.18  -5.97 / -5.76 / -5.89 / -5.99  902 / 1737
+   saturated sinks    -41.0 / -46.7 / -44.3  16.8   97/109/49/92      16.17 / 15.75 / 16.53 / 16.22  -6.00 / -6.11 / -6.34 / -5.67  934 / 1747
+   =================  =====================  =====  ================  =============================  =============================  ==========
+
+   The bleed row is the follower version on top of the no-ib one. The
+   ports change nothing in the circuit, so the no-ib row already carries
+   their margins. The last row is the netlist in ``circuits/vga1_bled.sp``. With the no-ib version and
+   off = 0.24 V the stage map gives a = 0.225 V, a range of 21.66 dB and a
+   departure from a straight line in x of 0.57 dB at slow, and
+   a = 0.212 V, a range of 22.86 dB and a departure of 0.95 dB at cold.
+   a at cold reaches 0.24 V with off at 0.28 V, which costs IM3 at slow
+   and cold (above).
+
+
 Gain control
 ------------
 

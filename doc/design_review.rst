@@ -193,6 +193,78 @@ who had no part in it, and these cases were fixed in the plan.
      - x = +-0.57 and the gain table rebuilt with eps at both ends.
      - gain_min_control and gain_top_window at every corner. Result: gain_min_control met (-0.33 dB worst, fast, against the -1.0 dB planning bound, which fast misses); gain_top_window met (41.42 dB worst, fast); gain_max_control missed at slow (38.70 dB).
 
+Review of the revision after the corners build
+----------------------------------------------
+
+The corners build met 26 of 31 rows with vga1 extracted and missed the top
+gain, bandwidth and noise at slow and the minimum-gain IM3 at every corner.
+The plan moved to bled quads with a common-mode loop in each stage, an upper
+overdrive of 0.24 V or more in vga1 at cold, x near +-0.555 and a gain window
+at each end of vc. That revision was read by a reader who had no part in it,
+and these cases were fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 18
+     - The tones are set at the output, so the FGA and buffer carry the same
+       swing at minimum gain, and the -1.5 dB edge of the gain window puts
+       119 mV a side at vga1's input. With two more terms at -52 dBc the
+       in-phase sum is -39.5 dBc.
+     - serious
+     - IM3 budget at 119 mV with every term: vga1's quad -45 dBc, vga2 and
+       the load quads -55 dBc, the FGA and buffer -57 dBc, -41.1 dBc in all.
+     - im3_min_gain at every corner; the stage map in the design notes.
+       Result: RESULT18
+   * - 19
+     - eps widens the span of a stage, so the chain spans 43.9 dB at
+       x = 0.57, more than the two gain windows allow, and an error of 0.01
+       in the scale of x moves the span by 1 dB.
+     - moderate
+     - x near +-0.555 for a span of 42.3 dB, its scale held within 0.005,
+       windows of 40.5 to 42.5 dB and -1.5 to -0.3 dB.
+     - gain_min_control, gain_top_window and gain_min_floor at every corner.
+       Result: RESULT19
+   * - 20
+     - With a - VBG_max of 90 mV, vga1 needs about 15.5 fingers a device for
+       1.1 mS at slow, and the quad alone then draws about 1.15 mA at
+       vc = 0.3 V.
+     - serious
+     - An input common-mode tolerance of 25 mV (a - VBG_max of 65 mV), vga1's
+       Gm at 1.0 mS at slow, and the supply judged at vc = 0.8 V as locked,
+       with the current at vc = 0.3 V reported beside it.
+     - supply_current at typ, supply_min_gain (reported), input_cm_tolerance.
+       Result: RESULT20
+   * - 21
+     - A mobility-tracking degeneration keeps the output sources' drop at its
+       85 C value, so their noise at slow cannot fall, and holding their
+       current at the minimum-gain level makes it worse (15.7 nV/rtHz in
+       all).
+     - serious
+     - Most of each quad's current bled into its drains below the cascodes by
+       sources with about 0.65 V of headroom, 0.4 V of it degeneration, that
+       follow a replica of the quad. The output sources carry only the
+       load's current and a margin.
+     - input_noise at every corner, with the noise bench's shares.
+       Result: RESULT21
+   * - 22
+     - At 85 C the Gm drains sit near 0.41 V and the output window is still
+       about 20 mV wide, so the node table's 0.58 V lower edge left the
+       cascodes 59 mV short.
+     - moderate
+     - With the bleed the cascodes' current is small, so the window is about
+       0.61 to 0.77 V at 85 C and 0.62 to 0.76 V at -20 C, and each stage's
+       common-mode loop takes its reference from a replica of the lower edge
+       plus half the window.
+     - headroom tables in the design notes at slow and cold with the tones;
+       im3_min_gain; the common-mode loops' phase margins. Result: RESULT22
+
 Cases found while building the model, the logic bench and the flow
 ------------------------------------------------------------------
 

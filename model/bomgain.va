@@ -27,51 +27,51 @@ module bomgain_chain(vdd, vss, inp, inn, vcm, outp, outn, vc, cal, b7, b6, b5, b
 
   // gain control
   parameter real divider = 0.5 from (0:1];
-  parameter real vmid = 0.274531;
-  parameter real vstep = 0.219162 from (0:inf);
-  parameter real x_low = 0.611201 from (0:1);
-  parameter real x_high = 0.624018 from (0:1);
+  parameter real vmid = 0.274528;
+  parameter real vstep = 0.224986 from (0:inf);
+  parameter real x_low = 0.606236 from (0:1);
+  parameter real x_high = 0.620403 from (0:1);
   parameter real x_sharp = 48 from [2:inf);
-  parameter real vtap = 0.400283;
+  parameter real vtap = 0.400259;
 
   // stages
-  parameter real k1 = 1.95464 from (0:inf);
-  parameter real eps1_x = 0.0896668;
-  parameter real eps1_xx = -0.00266906;
-  parameter real k2 = 1.77269 from (0:inf);
-  parameter real eps2_x = 0.128925;
-  parameter real eps2_xx = 0.125636;
-  parameter real a_fga = 3.18881 from (0:inf);
-  parameter real a_buf = 0.869991 from (0:inf);
+  parameter real k1 = 1.95206 from (0:inf);
+  parameter real eps1_x = 0.0927249;
+  parameter real eps1_xx = 0.00126876;
+  parameter real k2 = 1.98369 from (0:inf);
+  parameter real eps2_x = 0.135092;
+  parameter real eps2_xx = 0.353822;
+  parameter real a_fga = 3.19545 from (0:inf);
+  parameter real a_buf = 0.873087 from (0:inf);
 
   // poles, ln of Hz
-  parameter real lfp1_0 = 18.0523;
-  parameter real lfp1_x = -1.94101;
-  parameter real lfp1_xx = -1.32635;
-  parameter real lfp2_0 = 18.4853;
-  parameter real lfp2_x = -1.51485;
-  parameter real lfp2_xx = -0.976404;
-  parameter real fp_fga = 6.43237e+07 from (0:inf);
-  parameter real fp_buf = 4.84705e+07 from (0:inf);
+  parameter real lfp1_0 = 18.1324;
+  parameter real lfp1_x = -1.97581;
+  parameter real lfp1_xx = -1.4182;
+  parameter real lfp2_0 = 17.7851;
+  parameter real lfp2_x = -0.99126;
+  parameter real lfp2_xx = -0.436646;
+  parameter real fp_fga = 6.18138e+07 from (0:inf);
+  parameter real fp_buf = 5.28932e+07 from (0:inf);
 
   // cubic terms, 1/V^2
-  parameter real h31_0 = 1.28147;
-  parameter real h31_x = 3.56818;
-  parameter real h31_l = 3.70216;
-  parameter real h32_0 = 0.620722;
-  parameter real h32_x = 9.95152;
-  parameter real h32_l = 9.63773;
-  parameter real h3_fga = -2.57406;
-  parameter real h3_buf = -0.00427568;
+  parameter real h31_0 = 1.60121;
+  parameter real h31_x = 3.99533;
+  parameter real h31_l = 3.20573;
+  parameter real h32_0 = 0.0866425;
+  parameter real h32_x = 0.782577;
+  parameter real h32_l = 4.8356;
+  parameter real h3_fga = -2.69273;
+  parameter real h3_buf = -0.00664489;
 
   // noise, offset, DAC and levels
-  parameter real en1 = 1.0934e-08 from [0:inf);
-  parameter real en2 = 1.8115e-08 from [0:inf);
-  parameter real en3 = 1.83086e-08 from [0:inf);
-  parameter real vos = 1.33613e-07;
-  parameter real dac_lsb = 0.000182738;
-  parameter real vcm_in = 0.47579;
-  parameter real out_cm = 0.503637;
+  parameter real en1 = 1.09864e-08 from [0:inf);
+  parameter real en2 = 3.60003e-08 from [0:inf);
+  parameter real en3 = 1.82467e-08 from [0:inf);
+  parameter real vos = 1.2327e-07;
+  parameter real dac_lsb = 0.000180307;
+  parameter real vcm_in = 0.472692;
+  parameter real out_cm = 0.526511;
   parameter real logic_width = 0.02 from (0:inf);
 
   real half, calibrate, code, round, correction;

@@ -17,7 +17,7 @@ add() {
 
 crossings=benches/crossings/crossings.toml
 for corner in slow_cold fast_hot_low ss_bcs ff_wcs; do
-  for bench in ac loop clamp vcm gm_bias offset comparator por vga1_stage; do
+  for bench in ac loop cm_loop clamp vcm gm_bias offset comparator por vga1_stage; do
     add "$bench-$corner" "$crossings" "$bench" --corner "$corner" --samples 0
   done
 done
