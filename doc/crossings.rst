@@ -20,14 +20,14 @@ ss_bcs        ss       1.08   85 C         bcs
 ff_wcs        ff       1.32   -20 C        wcs
 ============  =======  =====  ===========  ========
 
-The block runs came from ``JOBS=4 make crossings`` on the circuits of the
-commit that sets the DAC reference to 72 fingers, but with the earlier
-70-finger reference. The offset deck was then run again at each crossing
-with 72 fingers (``signoff sim benches/crossings/crossings.toml offset
---corner CORNER --samples 0 -j 1 --out build/crossings/offset-CORNER``), and
-the table gives those spans. The gm_bias ramps and the two whole-circuit runs
-were run again by their own commands below, the latter with the final
-offset_search and the startup deck's earlier 5 ns step limit.
+The block runs of this build (ac, loop, cm_loop, clamp, vcm, offset, por and
+vga1_stage) were run after vga2's rework, gain_control's new x scale and the
+trims of bias, buffer and offset_dac, each by
+``signoff sim benches/crossings/crossings.toml BENCH --corner CORNER
+--samples 0 -j 1``. The comparator and gm_bias rows and the four runs in the
+second table are from the earlier build (the corners build with its 72-finger
+DAC reference), since their blocks were not changed apart from the bias
+trim, and were not run again.
 
 Results
 -------
@@ -35,21 +35,24 @@ Results
 =============================  =================  =================  =================  =================
 Figure                         slow_cold          fast_hot_low       ss_bcs             ff_wcs
 =============================  =================  =================  =================  =================
-ac gain at vc 0.8 / 0.3 V      41.06 / -2.45 dB   36.67 / -2.19 dB   38.24 / -3.61 dB   41.16 / +0.54 dB
-ac bandwidth                   14.5 MHz           5.16 MHz           5.97 MHz           16.1 MHz
-ac cal_gain_delta_db           0.043 dB           0.067 dB           0.077 dB           0.042 dB
-ac cm_shift vga1 / vga2 / fga  15.4 / 16.8 / 1.4  6.3 / 12.0 / 1.0   2.8 / 22.7 / 2.1   26.8 / 3.0 / 0.2
-loop phase margin, loop gain   53.8 deg, 63.1 dB  51.5 deg, 36.3 dB  52.8 deg, 52.5 dB  51.0 deg, 61.2 dB
-clamp gain_top_db, steps       44.00 dB, 0        39.10 dB, 0        40.88 dB, 0        44.71 dB, 0
-vcm, shift under 1 uA          0.533 V, 4.4 mV    0.405 V, 5.1 mV    0.473 V, 5.5 mV    0.471 V, 4.2 mV
-gm_bias settle_us (1 us ramp)  0                  0                  0                  0
-offset dac_span / max          21.63 / 21.81 mV   24.41 / 24.60 mV   23.61 / 23.80 mV   22.87 / 23.05 mV
-comparator offset_mv           0.060              0.010              0.010              0.060
-por vdd_trip_a, vdd_trip_b     1.015 V, 1.002 V   1.002 V, 0.991 V   1.018 V, 0.998 V   1.008 V, 0.996 V
+ac gain at vc 0.8 / 0.3 V      40.79 / -0.97 dB   33.94 / -2.56 dB   36.81 / -1.93 dB   42.20 / +0.10 dB
+ac bandwidth                   16.3 MHz           7.17 MHz           9.02 MHz           17.6 MHz
+ac droop at vc 0.8 V           0.57 dB            0.62 dB            0.11 dB            0.30 dB
+ac cal_gain_delta_db           0.037 dB           0.057 dB           0.064 dB           0.038 dB
+ac cm_shift vga1 / vga2 / fga  17.7 / 12.9 / 1.1  9.4 / 2.4 / 0.2    3.0 / 1.4 / 0.1    22.7 / 16.3 / 1.1
+loop phase margin, loop gain   55.0 deg, 63.8 dB  55.1 deg, 41.7 dB  55.9 deg, 51.7 dB  52.7 deg, 63.7 dB
+cm_loop (vga2) margin, gain    64.7 deg, 42.2 dB  72.1 deg, 33.3 dB  69.7 deg, 40.0 dB  51.1 deg, 62.6 dB
+clamp gain_top_db, steps       43.66 dB, 0        36.68 dB, 0        39.06 dB, 0        46.91 dB, 0
+vcm, shift under 1 uA          0.539 V, 0.9 mV    0.400 V, 1.2 mV    0.476 V, 1.4 mV    0.463 V, 0.6 mV
+offset dac_span / max          21.83 / 22.01 mV   22.96 / 23.14 mV   23.06 / 23.24 mV   22.76 / 22.94 mV
+por vdd_trip_a, vdd_trip_b     1.018 V, 1.003 V   1.006 V, 0.994 V   1.022 V, 1.001 V   1.011 V, 0.998 V
 vga1_stage stage_gain_db       16.82 dB           14.97 dB           15.75 dB           17.17 dB
+gm_bias settle_us (earlier)    0                  0                  0                  0
+comparator offset_mv (earlier) 0.060              0.010              0.010              0.060
 =============================  =================  =================  =================  =================
 
-The common-mode shifts are in mV over vc = 0.3 to 0.8 V.
+The common-mode shifts are in mV over vc = 0.3 to 0.8 V. vga1_stage runs
+vga1 alone at x = +0.57, its bias before the new x scale.
 
 =============================================  ==========================================================================================  =========================================================================
 Run                                            Command                                                                                     Result
@@ -71,15 +74,20 @@ slow_cold is the cold sign-off corner again and agrees with it, and every
 block's supply trip, start-up, loop and comparator hold at every crossing.
 The misses met here are:
 
-- fast_hot_low: the chain's top gain falls to 36.7 dB and its bandwidth to
-  5.2 MHz. Fast devices at 85 C and 1.08 V leave vga1's output common mode
-  near 0.56 V, where its cascodes leave saturation, and the extracted output
-  wiring adds to the pole. The V-to-I loop keeps 51.5 deg but only 36.3 dB of
-  loop gain.
-- ss_bcs: the top gain is 38.2 dB and the bandwidth 6.0 MHz, the same
-  causes as at the slow sign-off corner, and vga2's output common mode moves
-  22.7 mV over vc.
-- ff_wcs: the gain at vc = 0.3 V is +0.54 dB, above 0 dB, and vga1's output
-  common mode moves 26.8 mV over vc.
+- fast_hot_low: the chain's top gain falls to 33.9 dB (36.7 dB in the
+  earlier build) and its bandwidth to 7.2 MHz (5.2 MHz). vga1's output
+  common mode sits near 0.56 V, where its cascodes leave saturation, and
+  the FGA loses 2.2 dB because vga2's output now sits at 0.76 V there
+  (design notes, FGA gain at fast devices, 85 C and 1.08 V). vga1 alone
+  gives 14.97 dB at x = +0.57, under the 15 dB of its sign-off row, which
+  is held at the four sign-off corners only.
+- ss_bcs: the top gain is 36.8 dB and the bandwidth 9.0 MHz, the causes of
+  the slow sign-off corner.
+- ff_wcs: the gain at vc = 0.3 V is +0.10 dB, above 0 dB (+0.54 dB in the
+  earlier build), vga1's output common mode moves 22.7 mV over vc, and the
+  largest gain for vc up to vdd is 46.9 dB, above the 46 dB of the clamp row
+  (44.7 dB in the earlier build). vga2's range now widens at fast through
+  the part of its ib that follows vdd, and ff_wcs has both the fast models
+  and the high passives' drops.
 
 None of these is mended yet. Each stands in the open items.

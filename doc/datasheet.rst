@@ -15,7 +15,7 @@ resistor-loaded fixed-gain stage (fga) adds gain, and NMOS source followers
 (buffer) drive the outputs. Each VGA stage has a gain of K (1+x)/(1-x)/(1+eps),
 where x is set by the gain controller (gain_control) from vc as a resistor
 ratio, so the law does not depend on temperature. Over vc = 0.3 to 0.8 V, x
-runs from about -0.57 to +0.57. Outside that range x is clamped near +-0.62,
+runs from about -0.555 to +0.555. Outside that range x is clamped near +-0.62,
 so the gain stays monotonic and bounded for vc from 0 V to vdd.
 
 The offset is corrected by an 8-bit binary NMOS current DAC (offset_dac) that
@@ -53,7 +53,9 @@ Pins
    * - inp, inn
      - input
      - DC-coupled at vcm. Each draws its Gm string current, Ib(1+x), 17 uA
-       or less, equal on both pins. The driver must hold inp - inn at zero,
+       or less, equal on both pins. With the common mode 25 mV above or
+       below vcm the gain at vc = 0.8 V moves by 0.57 dB or less (input_cm
+       bench, worst at slow). The driver must hold inp - inn at zero,
        at its normal common mode, from power-up until ready is high,
        including after a supply dip that restarts calibration.
    * - vcm
@@ -134,6 +136,12 @@ from the sign-off run of its own configuration on the extracted layout, which
 also passes DRC and LVS.
 
 .. include:: datasheet_table.rst
+
+The supply current row (supply_current) is judged at typ after calibration
+with vc at 0.8 V: 1.489 mA. With vc at 0.3 V the same run draws 1.684 mA,
+because vga1's Gm quad runs at a larger overdrive at minimum gain. The
+supply_min_gain row reports that figure and gates nothing. Both come from the
+startup bench.
 
 Calibration
 -----------

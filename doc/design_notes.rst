@@ -832,6 +832,18 @@ Buffer at 80 uA
    (48.2 against 48.5 MHz) and their IM3 (-56.5 dBc), and the lowest output
    at slow rose from 0.284 to 0.315 V with the testbench's tones.
 
+FGA gain at fast devices, 85 C and 1.08 V
+   With the reworked vga2 the chain's top gain at the fast_hot_low crossing
+   fell from 36.7 to 33.9 dB. Stage gains at 2 MHz from the ac deck of that
+   run are vga1 13.6, vga2 13.8, FGA 7.9 and buffer -1.3 dB, against 16.2,
+   15.4, 10.1 and -1.2 dB at typical. vga2's loop holds its output at 0.76 V
+   there (0.73 V at typical, about 70 mV above the previous vga2's level),
+   and with the FGA's output at 0.66 V its pair and cascodes are left about
+   0.25 V, so the FGA loses 2.2 dB. At the slow sign-off corner the FGA
+   gives 9.6 dB. vga2's reference also sets the part of its ib that comes
+   from vdd less vref, so lowering it moves vga2's bottom gain at fast, and
+   it was not changed in this build.
+
 Offset DAC, comparator and power-on reset
 -----------------------------------------
 

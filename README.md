@@ -25,11 +25,17 @@ Each VGA stage has a Gm quad and a load quad of four matched NMOS each, built
 from the same finger at the same density, and each quad reaches the output
 through NMOS cascodes. The lower gates of each quad take the signal shifted by
 an rppd string that carries Ib(1+x) or Ib(1-x), so the stage gain follows
-(1+x)/(1-x), and the load string is tapped at the output node. The gain
-controller forces vc/2 less a reference tap across a degenerated pair inside a
-local feedback loop, so x is a resistor ratio, and the pair's tail clamps x
-near +-0.62 outside the control range. vga1 is drawn in Magic (`layout/`) and
-every bench simulates it extracted.
+(1+x)/(1-x), and the load string is tapped at the output node. vga2 bleeds
+three quarters of its Gm quad's current into the quad's drains below the
+cascodes, from PMOS sources on triode degeneration that follow a replica of the
+quad, and a common-mode loop sets its output PMOS sources so that its output
+sits at a reference that follows the input level. The gain controller forces
+vc/2 less a reference tap across a degenerated pair inside a local feedback
+loop, so x is a resistor ratio (+-0.555 at the ends of the control range), and
+the pair's tail clamps x near +-0.62 outside it. vga1 is drawn in Magic
+(`layout/`) and every bench simulates it extracted. A candidate vga1 with the
+same bleed and loop (`circuits/vga1_bled.sp`) is kept with its testbenches but
+is not part of the circuit (design notes, Gain stages).
 
 ## Calibration
 
@@ -152,10 +158,10 @@ vga1 extracted, take most of it.
 
 | Folder | Contents |
 |---|---|
-| circuits | one hand-written SPICE subcircuit a block, and the two top levels `bomgain_core` (analog blocks, DAC code as ports) and `bomgain` (with the logic) |
+| circuits | one hand-written SPICE subcircuit a block, the two top levels `bomgain_core` (analog blocks, DAC code as ports) and `bomgain` (with the logic), and the candidate first stage `vga1_bled` |
 | logic | `offset_search.sv`, run inside ngspice through d_cosim and Icarus, its self-checking bench and reset test in `tb`, and their runner |
 | layout | `vga1.tcl`, the Magic script that draws vga1 from the kit's generators, and the scripts that add the EXTBlock layer and draw doc/vga1_layout.png |
-| benches | the sign-off decks (ac, im3, noise, offset, loop, gm_bias, clamp, vcm, startup, vga1_stage) with the shared fixture of the bomgain_core decks, the block testbenches in `blocks`, the measurement scripts in `post`, and the crossings configuration and runner in `crossings` |
+| benches | the sign-off decks (ac, input_cm, im3, noise, offset, loop, cm_loop, gm_bias, clamp, vcm, startup, vga1_stage) with the shared fixture of the bomgain_core decks, the block testbenches in `blocks`, the measurement scripts in `post`, and the crossings configuration and runner in `crossings` |
 | signoff | the two configurations (bomgain, of kind models, and vga1, of kind analog), the copied limits and the list of open items |
 | tests | tests of the measurement scripts, their inputs in `cases`, and the planted faults in `faults` |
 | model | the Verilog-A model, its block decks, the parameter extraction and the records script |
@@ -167,7 +173,7 @@ vga1 extracted, take most of it.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
+| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.57 dB or less (input_cm bench, 0.38 dB at typ, worst at slow). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
 | vcm | output | input common mode for the preceding stage's common-mode loop, buffered, moves 10 mV or less under a 1 uA load |
 | outp, outn | output | each drives 2 pF |
 | vc | input | gain control, 0.3 V (minimum) to 0.8 V (maximum), source 10 kOhm or less; the gain stays monotonic and bounded from 0 V to vdd |
