@@ -844,6 +844,18 @@ FGA gain at fast devices, 85 C and 1.08 V
    from vdd less vref, so lowering it moves vga2's bottom gain at fast, and
    it was not changed in this build.
 
+Chain gain over mismatch samples
+   The ac bench run on five mismatch samples at typ (``signoff sim
+   signoff/bomgain.toml ac --corner typ --samples 5``, outside the sign-off
+   rows, which run ac without samples) gives a gain at vc = 0.8 V of 38.03
+   to 41.28 dB and at vc = 0.3 V of -2.12 to +0.42 dB with the reworked
+   vga2, against 39.21 to 41.55 dB and -3.40 to -1.59 dB with the previous
+   vga2 on the same run. The spread grew by about 1 dB with vga2's short
+   0.6u/0.5u quad fingers, and one sample's bottom is above 0 dB. The whole
+   circuit's tone gain on the startup samples at typ reads 38.05 to
+   41.36 dB. The gain plan holds both windows on every sample, which
+   neither vga2 does yet.
+
 Offset DAC, comparator and power-on reset
 -----------------------------------------
 

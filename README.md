@@ -53,64 +53,71 @@ returns.
 ## Results
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
-one that `.ci/run` made on a fresh clone with an empty HOME (commit 2fea866;
-later commits changed documents and the reasons in the pending list, joined
-the two logic testbenches' port lists, reordered the crossings runner and let
-the ac bench write its 0.8 V response from its bandwidth sweep, and the logic
-bench, the tests and the ac bench at typ gave the same results after them),
-with vga1 extracted
-from its drawn layout and every other block on its schematic, except where a
-row names another run. Typical is tt, 1.20 V, 27 C. The worst corner is taken
-over typ, slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff,
-1.32 V, -20 C), and over five mismatch samples where the row has them. Rows
-not met stand in `signoff/pending` with their cause. vga1's own
-configuration, `signoff/vga1.toml`, ends SIGNOFF PASS in the same run: zero
-DRC errors, LVS match, the stage gain row met extracted (15.95 dB worst, slow,
-limit 15 dB) and its planted layout fault caught. The datasheet
-(doc/datasheet.rst) gives the pins, the operating conditions, every row with
-its typical and worst-corner figures, the calibration sequence and the main
-curves, and `make datasheet` regenerates its table and plots from the last
-sign-off run.
+one that `.ci/run` made on a fresh clone with an empty HOME (commit 7d99ce5;
+later commits changed documents and the open items' texts only), with vga1
+extracted from its drawn layout and every other block on its schematic.
+Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
+1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), and
+over five mismatch samples where the row has them. Rows not met stand in
+`signoff/pending` with their cause. vga1's own configuration,
+`signoff/vga1.toml`, ends SIGNOFF PASS in the same run: zero DRC errors, LVS
+match, the stage gain row met extracted and its planted layout fault caught.
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
+every row with its typical and worst-corner figures, the calibration sequence
+and the main curves, and `make datasheet` regenerates its table and plots
+from the last sign-off run.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -2.08 dB | -0.33 dB, fast | met |
-| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 40.83 dB | 38.70 dB, slow | open at slow |
-| gain law error (gain_law_error) | at most 1.5 dB | 1.17 dB | 1.41 dB, slow | met |
-| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 10.2 MHz | 6.34 MHz, slow | open at slow |
-| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -33.9 dBc | -26.5 dBc, cold | open |
-| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -59.7 dBc | -57.4 dBc, cold | met |
-| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 11.45 nV/rtHz | 16.30 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | 10.4 mV (worst of 5 samples) | 10.4 mV, typ sample 2 | met |
-| calibration cycles (calibration_cycles) | at most 128 | 99 (worst of 5 samples) | 99 | met |
-| offset before calibration (offset_uncalibrated) | reported | 141 mV (worst of 5 samples) | 155 mV, fast sample 2 | reported |
-| supply current after calibration (supply_current) | at most 1.6 mA | 1.574 mA | typical only | met |
-| tone gain through the whole circuit (function_typical) | at least 40 dB | 40.84 dB | typical only | met |
-| tone gain through the whole circuit (function) | at least 40 dB | 40.84 dB | 38.70 dB, slow | open at slow |
-| phase margin of the control loop (control_loop_stability) | at least 45 deg | 51.5 deg | 46.9 deg, fast | met |
+| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -0.84 dB | -0.59 dB, fast | met |
+| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 40.48 dB | 38.16 dB, slow | open at slow |
+| gain law error (gain_law_error) | at most 1.5 dB | 1.31 dB | 1.42 dB, slow | met |
+| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 12.9 MHz | 8.42 MHz, slow | open at slow |
+| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -45.4 dBc | -30.1 dBc, cold | open at slow and cold |
+| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -61.9 dBc | -50.0 dBc, slow | met |
+| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.52 nV/rtHz | 17.78 nV/rtHz, slow | open at slow |
+| offset after calibration (offset_calibrated) | at most 25 mV | 6.7 mV (worst of 5 samples) | 8.5 mV, cold sample 2 | met |
+| calibration cycles (calibration_cycles) | at most 128 | 99 | 99 | met |
+| offset before calibration (offset_uncalibrated) | reported | 374 mV (worst of 5 samples) | 411 mV, fast sample 5 | reported |
+| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.490 mA | typical only | met |
+| supply current after calibration, vc = 0.3 V (supply_min_gain, stretch) | at most 1.6 mA | 1.684 mA | typical only | reported |
+| tone gain through the whole circuit (function_typical) | at least 40 dB | 40.48 dB | typical only | met |
+| tone gain through the whole circuit (function) | at least 40 dB | 40.48 dB | 38.16 dB, slow | open at slow |
+| phase margin of the control loop (control_loop_stability) | at least 45 deg | 54.2 deg | 49.8 deg, fast | met |
 | constant-gm bias start-up, 1 us ramp (gm_bias_startup) | at most 2 us | 0 us | 0 us | met |
-| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.018 dB | 0.040 dB, slow | met |
+| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.050 dB | 0.074 dB, fast | met |
 | failed checks of the logic bench and reset test (logic_bench) | 0 | 0 | no corners | met |
 | setup and hold slack, slow and fast, 5 % derate (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | at least 0 ns | 150.0, 0.63, 149.9, 0.20 ns | no corners | met |
 | violations after detailed routing (logic_routing) | 0 | 0 | no corners | met |
-| gain range (gain_range, stretch) | at least 50 dB | 42.9 dB | 41.8 dB, fast | reported |
-| calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.057 dB | 0.070 dB, fast | met |
-| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.83 dB | 41.42 dB, fast | met |
-| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.14 mV (worst of 5 samples) | 20.54 mV, cold sample 2 | met |
-| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.34 mV (worst of 5 samples) | 24.74 mV, slow sample 4 | met |
-| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.13 dB | 44.75 dB, fast | met |
+| gain range (gain_range, stretch) | at least 50 dB | 41.3 dB | 39.8 dB, slow | reported |
+| calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.049 dB | 0.061 dB, fast | met |
+| gain at vc = 0.3 V, lower bound (gain_min_floor, project) | at least -1.5 dB | -0.84 dB | -1.62 dB, slow | open at slow |
+| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.48 dB | 41.42 dB, fast | met |
+| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.13 mV (worst of 5 samples) | 21.31 mV, cold sample 4 | met |
+| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.16 mV (worst of 5 samples) | 24.22 mV, fast sample 3 | met |
+| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 43.88 dB | 45.68 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
-| vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 4.7 mV | 6.2 mV, slow | met |
-| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 3.5 mV | 15.7 mV, cold | met |
-| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 4.7 mV | 19.85 mV, slow | met |
-| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.40 mV | 1.85 mV, slow | met |
+| vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 0.91 mV | 1.64 mV, slow | met |
+| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 4.6 mV | 17.7 mV, cold | met |
+| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 0.9 mV | 12.9 mV, cold | met |
+| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.07 mV | 1.06 mV, cold | met |
+| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 60.2 deg | 51.6 deg, fast | met |
 
 The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
 Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
 mismatch runs and the four plain runs calibrates within 99 cycles, to
-10.4 mV or less on the samples and 9.3 to 11.6 mV on the plain runs. The
-supply current after ready is 1.574 mA at typ.
+8.5 mV or less on the samples and 7.4 to 10.4 mV on the plain runs. The
+supply current after ready is 1.490 mA at typ with vc at 0.8 V, which the
+supply_current row judges, and 1.684 mA with vc at 0.3 V, where vga1's Gm
+quad runs at a larger overdrive. The tone gain on the mismatch samples spans
+35.9 to 42.3 dB over the corners (38.05 to 41.36 dB at typ), since no row
+holds the gain windows on samples yet (open items).
+
+Separate `signoff sim` runs of the same commit give, on the input_cm bench
+(gain at vc = 0.8 V with the input common mode 25 mV either side of vcm), 0.38 dB at typ and 0.57 dB at slow, and the ac
+bench prints the droop of the gain from 200 kHz to 2 MHz (0.31 dB at typ,
+0.57 dB at cold at vc = 0.8 V). Neither has a row yet.
 
 The noise bench also prints the rms noise at the comparator's latch input
 while calibrating, from .noise (the transient devices are silent, so this is
@@ -150,9 +157,10 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 56 minutes on 8 cores on a fresh clone with an empty HOME
-(the run above), against the 30 minutes aimed at. The 24 startup runs, each more than ten CPU minutes with
-vga1 extracted, take most of it.
+`.ci/run` took 79 minutes on 8 cores on a fresh clone with an empty HOME
+(the run above, with other simulations sharing the machine for part of it),
+against the 30 minutes aimed at. The 24 startup runs with vga1 extracted
+take most of it.
 
 ## Layout of the repository
 
