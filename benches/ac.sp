@@ -131,7 +131,7 @@ let response_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata response_min.dat response_db
 meas ac gain_low_min find response_db at=200k
 meas ac gain_if_min find response_db at=2e6
-let droop_min_db = abs(gain_low_min - gain_if_min)
+let const.droop_min_db = abs(gain_low_min - gain_if_min)
 print droop_min_db
 .endc
 .end
