@@ -55,7 +55,8 @@ Pins
      - DC-coupled at vcm. Each draws its Gm string current, Ib(1+x), 17 uA
        or less, equal on both pins. With the common mode 25 mV above or
        below vcm the gain at vc = 0.8 V moves by 0.57 dB or less (input_cm
-       bench, worst at slow). The driver must hold inp - inn at zero,
+       bench through ``signoff sim`` at the four corners, vga1 extracted and the
+       other blocks on the schematic, worst at slow). The driver must hold inp - inn at zero,
        at its normal common mode, from power-up until ready is high,
        including after a supply dip that restarts calibration.
    * - vcm
@@ -138,7 +139,9 @@ also passes DRC and LVS.
 .. include:: datasheet_table.rst
 
 The supply current row (supply_current) is judged at typ after calibration
-with vc at 0.8 V: 1.489 mA. With vc at 0.3 V the same run draws 1.684 mA,
+with vc at 0.8 V: 1.490 mA in the sign-off run (startup bench, vga1
+extracted, other blocks on the schematic). With vc at 0.3 V the same run
+draws 1.684 mA,
 because vga1's Gm quad runs at a larger overdrive at minimum gain. The
 supply_min_gain row reports that figure and gates nothing. Both come from the
 startup bench.

@@ -240,7 +240,7 @@ and these cases were fixed in the plan.
        Gm at 1.0 mS at slow, and the supply judged at vc = 0.8 V as locked,
        with the current at vc = 0.3 V reported beside it.
      - supply_current at typ, supply_min_gain (reported), input_cm_tolerance.
-       Result: supply_current met, 1.489 mA at typ; supply_min_gain reports 1.684 mA at vc = 0.3 V. vga1's overdrive is not changed in this build, so the input_cm bench gives 0.57 dB at slow and its row comes with the revised vga1.
+       Result: supply_current met, 1.490 mA at typ; supply_min_gain reports 1.684 mA at vc = 0.3 V. vga1's overdrive is not changed in this build, so the input_cm bench gives 0.57 dB at slow and its row comes with the revised vga1.
    * - 21
      - A mobility-tracking degeneration keeps the output sources' drop at its
        85 C value, so their noise at slow cannot fall, and holding their

@@ -114,7 +114,7 @@ quad runs at a larger overdrive. The tone gain on the mismatch samples spans
 35.9 to 42.3 dB over the corners (38.05 to 41.36 dB at typ), since no row
 holds the gain windows on samples yet (open items).
 
-Separate `signoff sim` runs of the same commit give, on the input_cm bench
+Separate `signoff sim` runs of the same circuits (vga1 extracted, other blocks on the schematic) give, on the input_cm bench
 (gain at vc = 0.8 V with the input common mode 25 mV either side of vcm), 0.38 dB at typ and 0.57 dB at slow, and the ac
 bench prints the droop of the gain from 200 kHz to 2 MHz (0.31 dB at typ,
 0.57 dB at cold at vc = 0.8 V). Neither has a row yet.
@@ -181,7 +181,7 @@ take most of it.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.57 dB or less (input_cm bench, 0.38 dB at typ, worst at slow). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
+| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.57 dB or less (input_cm bench through `signoff sim` at the four corners, vga1 extracted, other blocks on the schematic; 0.38 dB at typ, worst at slow). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
 | vcm | output | input common mode for the preceding stage's common-mode loop, buffered, moves 10 mV or less under a 1 uA load |
 | outp, outn | output | each drives 2 pF |
 | vc | input | gain control, 0.3 V (minimum) to 0.8 V (maximum), source 10 kOhm or less; the gain stays monotonic and bounded from 0 V to vdd |
