@@ -70,8 +70,8 @@ xbln3 bln2 pb bln3 vdd sg13_lv_pmos w=6u l=2u
 xbln4 bln3 pb bln4 vdd sg13_lv_pmos w=6u l=2u
 xbln5 bln4 pb bln5 vdd sg13_lv_pmos w=6u l=2u
 xbln6 bln5 pb onb vdd sg13_lv_pmos w=6u l=2u
-xclbp opt opb cap_cmim w=116u l=116u ; 20 pF, holds the load gates together at 2 MHz
-xclbn ont onb cap_cmim w=116u l=116u
+xclbp opb opt cap_cmim w=116u l=116u ; 20 pF, holds the load gates together at 2 MHz, its lower plate and that plate's stray capacitance on the upper gate
+xclbn onb ont cap_cmim w=116u l=116u
 
 * load quad, the gm quad's fingers at half the count
 xl1 dlp opt  sl vss sg13_lv_nmos w=27u l=2u ng=6

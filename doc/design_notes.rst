@@ -666,6 +666,52 @@ vga1 attempts at a glance
    and cold (above).
 
 
+Gain rise of vga2 from its follower low-pass
+   The two 272k rhigh units that feed the followers' low-pass from the
+   lower load gates loaded those gates against the three string units
+   (30.7k), so they carried about 0.90 of the output signal where the 1 pF
+   did not hold them. The load then conducted more below the low-pass, and
+   vga2's gain rose by 1.05 dB from 200 kHz to 2 MHz at typical (14.33 dB
+   below 50 kHz, 15.35 dB at 2 MHz, chain probe with each stage's gain,
+   schematic). That rise cancelled most of vga1's droop in the chain figure
+   and lifted the -3 dB point, which is taken from 200 kHz. The units are
+   now 1000 um long (2.7M) with 0.1 pF, which keeps the low-pass near
+   1.2 MHz and loads the gates a hundred times less. vga2 is flat within
+   0.07 dB from 200 kHz to 2 MHz at the four corners, and its gain at
+   2 MHz rose by 0.3 to 0.7 dB at vc = 0.8 V. With vga1 extracted the ac
+   bench gives a bandwidth of 9.83, 6.24, 12.99 and 14.06 MHz (typical,
+   slow, cold, fast) against 12.9, 8.42, 16.3 and 18.3 MHz before.
+
+Load bypass plates of vga1
+   With vga1 extracted, vga1 alone drooped 0.42 dB from 200 kHz to 2 MHz at
+   typical against 0.16 dB on its schematic. The lower load gates carried
+   0.988 of the output at 200 kHz and 0.976 at 2 MHz, because the lower
+   plate of each 20 pF bypass, with about 0.5 pF of stray capacitance, lay
+   on the lower gate, which the bypass holds to the upper gate only
+   capacitively. The lower plates are now on the upper gates, which one
+   string unit ties to the output. vga1 alone then droops 0.18 dB at
+   typical and 0.25 dB at slow, extracted, and gains 0.27 dB at 2 MHz.
+
+Gm string sinks copied onto four fingers, not kept
+   vga1's droop at vc = 0.8 V comes from its Gm string sinks, which leave
+   saturation there (above). Four-finger copies fed through a local PMOS
+   mirror, as in the candidate vga1, were run on the released stage. The
+   unit with its drain on the mirror's diode ran 8 to 10 % high with the
+   supply, so it needed a cascode finger on vgc, and the four-finger copy
+   ran 8 % high at vc = 0.3 V and 2.5 % low at vc = 0.8 V, since its drain
+   sits away from the diode's in weak inversion. With a 5k under each copy
+   and ib from five stacked nb units the ac bench gave, with vga1
+   extracted, a droop of 0.21, 0.33, 0.08 and 0.20 dB, a top gain of
+   41.13, 38.59, 40.83 and 42.12 dB and a bottom of -1.03, -1.82, -1.57
+   and -0.72 dB (typical, slow, cold, fast). The chain's noise at slow rose
+   from 17.7 to 18.9 nV/rtHz (schematic), the largest raw offset on five
+   samples from 148 to 390 mV, and the DAC span at slow to 23.9 to 27.0 mV
+   (schematic, five samples), past the 25 mV of dac_span_max, because the
+   DAC's replica still copies the unit sinks and does not follow the new
+   current or its mismatch. The input common-mode shift at slow fell from
+   0.57 to 0.44 dB. Not kept. The sinks can only change together with the
+   DAC's replica strings.
+
 Gain control
 ------------
 
@@ -769,6 +815,14 @@ x at +-0.57 and 87 uA
    typical, -0.5498 and +0.5540 at slow, -0.5526 and +0.5561 at cold and
    -0.5544 and +0.5659 at fast, and 79 uA at typical. The loop testbench
    gives 54.1 deg at typical, 57.4 deg at slow and 49.5 deg at fast.
+
+Clamp at 46.8 dB after the flat vga2
+   The flat vga2 and the turned load bypass raised the chain's gain at the
+   top clamp, and the clamp testbench gave 46.77 dB at fast (limit 46). The
+   tail's quarter-unit feed is now 2.3 um long instead of 2.2 um, which
+   lowers the clamp to x near 0.585 at typical (model parameters at typ)
+   and gives 44.89 dB at fast. The ac bench moved by less than 0.1 dB at
+   both ends of vc.
 
 Fixed-gain stage and buffer
 ---------------------------

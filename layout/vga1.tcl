@@ -44,8 +44,8 @@ set cap_units 2
 set caps {
     xcgp {inp inps left}
     xcgn {inn inns left}
-    xclbp {opt opb right}
-    xclbn {ont onb right}
+    xclbp {opb opt right}
+    xclbn {onb ont right}
 }
 
 # devices: kind, size and nets (drain gate source and a pmos body, or the two
