@@ -54,7 +54,7 @@ xccb gb  ob  cap_cmim w=26u l=26u
 * the tail limits the split, so x stops at about 0.62 whatever vc does
 xrsa xa  ct vss rppd w=1u l=86.8u b=0              $ x = 0.555 at a 125 mV step
 xrsb ct  xb vss rppd w=1u l=86.8u b=0
-xtd  td  pb vdd vdd sg13_lv_pmos w=1.5u l=2.3u   $ a quarter unit, trimmed for a clamp near 0.58
+xtd  td  pb vdd vdd sg13_lv_pmos w=1.5u l=2.25u  $ a quarter unit, trimmed for a clamp near 0.59
 xtq  td  gl tq  vss sg13_lv_nmos w=1u l=2u
 xtn  tq  td vss vss sg13_lv_nmos w=2u l=8u ng=2  $ long, so td stays above ct up to the clamp at vdd
 xtt  ct  td vss vss sg13_lv_nmos w=7u l=8u ng=7  $ 7 fingers on 2, 8.75 uA less the 2.5 uA from xlu

@@ -818,11 +818,15 @@ x at +-0.57 and 87 uA
 
 Clamp at 46.8 dB after the flat vga2
    The flat vga2 and the turned load bypass raised the chain's gain at the
-   top clamp, and the clamp testbench gave 46.77 dB at fast (limit 46). The
-   tail's quarter-unit feed is now 2.3 um long instead of 2.2 um, which
-   lowers the clamp to x near 0.585 at typical (model parameters at typ)
-   and gives 44.89 dB at fast. The ac bench moved by less than 0.1 dB at
-   both ends of vc.
+   top clamp, and the clamp testbench gave 46.77 dB at fast (limit 46). A
+   2.3 um quarter-unit tail feed (2.2 um before) gave 44.89 dB at fast,
+   but it put the low clamp at x = -0.565 at typical, and at slow the
+   clamp held x at vc = 0.3 V: loop a's gain there was -29 dB in the loop
+   testbench (-61 dB at ss_bcs) while the phase-margin row still passed.
+   The feed is 2.25 um long. The clamps sit at x = -0.585 and +0.603 at
+   typical (model parameters at typ), loop a keeps 48 dB at slow and
+   40.7 dB at ss_bcs with vc at 0.3 V, and the clamp testbench gives
+   45.80 dB at fast. The ac bench moved by less than 0.1 dB.
 
 Fixed-gain stage and buffer
 ---------------------------

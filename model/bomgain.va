@@ -27,49 +27,49 @@ module bomgain_chain(vdd, vss, inp, inn, vcm, outp, outn, vc, cal, b7, b6, b5, b
 
   // gain control
   parameter real divider = 0.5 from (0:1];
-  parameter real vmid = 0.274536;
-  parameter real vstep = 0.224611 from (0:inf);
-  parameter real x_low = 0.56507 from (0:1);
-  parameter real x_high = 0.585104 from (0:1);
+  parameter real vmid = 0.274532;
+  parameter real vstep = 0.2248 from (0:inf);
+  parameter real x_low = 0.584854 from (0:1);
+  parameter real x_high = 0.602687 from (0:1);
   parameter real x_sharp = 48 from [2:inf);
-  parameter real vtap = 0.400677;
+  parameter real vtap = 0.400356;
 
   // stages
-  parameter real k1 = 1.97226 from (0:inf);
-  parameter real eps1_x = 0.0696987;
-  parameter real eps1_xx = -0.029793;
-  parameter real k2 = 2.032 from (0:inf);
-  parameter real eps2_x = 0.0791604;
-  parameter real eps2_xx = 0.290086;
-  parameter real a_fga = 3.19546 from (0:inf);
+  parameter real k1 = 1.97249 from (0:inf);
+  parameter real eps1_x = 0.0698326;
+  parameter real eps1_xx = -0.0277988;
+  parameter real k2 = 2.03231 from (0:inf);
+  parameter real eps2_x = 0.0794197;
+  parameter real eps2_xx = 0.292691;
+  parameter real a_fga = 3.19545 from (0:inf);
   parameter real a_buf = 0.873087 from (0:inf);
 
   // poles, ln of Hz
-  parameter real lfp1_0 = 18.1064;
-  parameter real lfp1_x = -2.0135;
-  parameter real lfp1_xx = -1.41508;
-  parameter real lfp2_0 = 17.6337;
-  parameter real lfp2_x = -1.12865;
-  parameter real lfp2_xx = -0.466419;
-  parameter real fp_fga = 6.18137e+07 from (0:inf);
+  parameter real lfp1_0 = 18.1067;
+  parameter real lfp1_x = -2.01276;
+  parameter real lfp1_xx = -1.41752;
+  parameter real lfp2_0 = 17.6338;
+  parameter real lfp2_x = -1.12768;
+  parameter real lfp2_xx = -0.468093;
+  parameter real fp_fga = 6.18138e+07 from (0:inf);
   parameter real fp_buf = 5.28932e+07 from (0:inf);
 
   // cubic terms, 1/V^2
-  parameter real h31_0 = 1.60034;
-  parameter real h31_x = 3.98054;
-  parameter real h31_l = 3.19708;
-  parameter real h32_0 = -0.617877;
-  parameter real h32_x = -0.31536;
-  parameter real h32_l = 7.71933;
-  parameter real h3_fga = -2.69275;
+  parameter real h31_0 = 1.60689;
+  parameter real h31_x = 3.99869;
+  parameter real h31_l = 3.19325;
+  parameter real h32_0 = -0.611596;
+  parameter real h32_x = -0.303589;
+  parameter real h32_l = 7.71229;
+  parameter real h3_fga = -2.69274;
   parameter real h3_buf = -0.00664489;
 
   // noise, offset, DAC and levels
-  parameter real en1 = 1.09713e-08 from [0:inf);
-  parameter real en2 = 3.58845e-08 from [0:inf);
+  parameter real en1 = 1.09838e-08 from [0:inf);
+  parameter real en2 = 3.59328e-08 from [0:inf);
   parameter real en3 = 1.82467e-08 from [0:inf);
-  parameter real vos = 1.22704e-07;
-  parameter real dac_lsb = 0.000180132;
+  parameter real vos = 1.23028e-07;
+  parameter real dac_lsb = 0.000180229;
   parameter real vcm_in = 0.472692;
   parameter real out_cm = 0.526511;
   parameter real logic_width = 0.02 from (0:inf);
