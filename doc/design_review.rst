@@ -221,7 +221,7 @@ and these cases were fixed in the plan.
      - IM3 budget at 119 mV with every term: vga1's quad -45 dBc, vga2 and
        the load quads -55 dBc, the FGA and buffer -57 dBc, -41.1 dBc in all.
      - im3_min_gain at every corner; the stage map in the design notes.
-       Result: im3_min_gain met at typ (-45.4 dBc) and fast (-44.0 dBc) since vga2's rework, missed at slow (-31.0 dBc) and cold (-30.1 dBc), where the released vga1's cascodes leave saturation. The candidate vga1 reaches -44.3 dBc at cold alone but -27.8 dBc at fast (design notes).
+       Result: im3_min_gain met at typ (-45.8 dBc) and fast (-44.3 dBc) since vga2's rework, missed at slow (-31.9 dBc) and cold (-30.3 dBc), where the released vga1's cascodes leave saturation. The candidate vga1 reaches -44.3 dBc at cold alone but -27.8 dBc at fast (design notes).
    * - 19
      - eps widens the span of a stage, so the chain spans 43.9 dB at
        x = 0.57, more than the two gain windows allow, and an error of 0.01
@@ -230,7 +230,7 @@ and these cases were fixed in the plan.
      - x near +-0.555 for a span of 42.3 dB, its scale held within 0.005,
        windows of 40.5 to 42.5 dB and -1.5 to -0.3 dB.
      - gain_min_control, gain_top_window and gain_min_floor at every corner.
-       Result: x = +-0.555 in gain_control; gain_min_control met (-0.59 dB worst, fast); gain_top_window met (41.42 dB worst, fast); gain_min_floor missed at slow (-1.62 dB).
+       Result: x = +-0.555 in gain_control; gain_min_control met (-0.50 dB worst, fast); gain_top_window met (42.32 dB worst, fast); gain_min_floor met (-1.46 dB worst, slow) since vga2's gain no longer rises from 200 kHz to 2 MHz (design notes).
    * - 20
      - With a - VBG_max of 90 mV, vga1 needs about 15.5 fingers a device for
        1.1 mS at slow, and the quad alone then draws about 1.15 mA at
@@ -240,7 +240,7 @@ and these cases were fixed in the plan.
        Gm at 1.0 mS at slow, and the supply judged at vc = 0.8 V as locked,
        with the current at vc = 0.3 V reported beside it.
      - supply_current at typ, supply_min_gain (reported), input_cm_tolerance.
-       Result: supply_current met, 1.490 mA at typ; supply_min_gain reports 1.684 mA at vc = 0.3 V. vga1's overdrive is not changed in this build, so the input_cm bench gives 0.57 dB at slow and its row comes with the revised vga1.
+       Result: supply_current met, 1.490 mA at typ; supply_min_gain reports 1.684 mA at vc = 0.3 V. vga1's overdrive is not changed in this build; the input_cm_tolerance row is missed at slow (0.59 dB, 0.40 at typ) and stands in the open items.
    * - 21
      - A mobility-tracking degeneration keeps the output sources' drop at its
        85 C value, so their noise at slow cannot fall, and holding their
@@ -252,7 +252,7 @@ and these cases were fixed in the plan.
        follow a replica of the quad. The output sources carry only the
        load's current and a margin.
      - input_noise at every corner, with the noise bench's shares.
-       Result: built in vga2 only; input_noise missed at slow (17.78 nV/rtHz, vga2 8.14 of it). In the candidate vga1 the bleed's degeneration reaches only 0.16 to 0.26 V at cold and 1.08 V, and vga1 alone gives 15.8 to 17.7 nV/rtHz at slow against 15.4 for the released stage (design notes).
+       Result: built in vga2 only; input_noise missed at slow (17.66 nV/rtHz, vga1 15.47 and vga2 7.90 of it). In the candidate vga1 the bleed's degeneration reaches only 0.16 to 0.26 V at cold and 1.08 V, and vga1 alone gives 15.8 to 17.7 nV/rtHz at slow against 15.4 for the released stage (design notes).
    * - 22
      - At 85 C the Gm drains sit near 0.41 V and the output window is still
        about 20 mV wide, so the node table's 0.58 V lower edge left the

@@ -53,7 +53,7 @@ returns.
 ## Results
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
-one that `.ci/run` made on a fresh clone with an empty HOME (commit 7d99ce5;
+one that `.ci/run` made on a fresh clone with an empty HOME (commit 72dda01;
 later commits changed documents and the open items' texts only), with vga1
 extracted from its drawn layout and every other block on its schematic.
 Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
@@ -69,55 +69,58 @@ from the last sign-off run.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -0.84 dB | -0.59 dB, fast | met |
-| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 40.48 dB | 38.16 dB, slow | open at slow |
-| gain law error (gain_law_error) | at most 1.5 dB | 1.31 dB | 1.42 dB, slow | met |
-| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 12.9 MHz | 8.42 MHz, slow | open at slow |
-| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -45.4 dBc | -30.1 dBc, cold | open at slow and cold |
-| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -61.9 dBc | -50.0 dBc, slow | met |
-| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.52 nV/rtHz | 17.78 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | 6.7 mV (worst of 5 samples) | 8.5 mV, cold sample 2 | met |
+| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -0.74 dB | -0.50 dB, fast | met |
+| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 41.37 dB | 39.13 dB, slow | open at slow |
+| gain law error (gain_law_error) | at most 1.5 dB | 1.23 dB | 1.34 dB, slow | met |
+| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 9.85 MHz | 6.26 MHz, slow | open at typ and slow |
+| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -45.8 dBc | -30.3 dBc, cold | open at slow and cold |
+| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -64.2 dBc | -50.6 dBc, slow | met |
+| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.43 nV/rtHz | 17.66 nV/rtHz, slow | open at slow |
+| offset after calibration (offset_calibrated) | at most 25 mV | 8.2 mV (worst of 5 samples) | 8.5 mV, cold sample 5 | met |
 | calibration cycles (calibration_cycles) | at most 128 | 99 | 99 | met |
-| offset before calibration (offset_uncalibrated) | reported | 374 mV (worst of 5 samples) | 411 mV, fast sample 5 | reported |
-| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.490 mA | typical only | met |
-| supply current after calibration, vc = 0.3 V (supply_min_gain, stretch) | at most 1.6 mA | 1.684 mA | typical only | reported |
-| tone gain through the whole circuit (function_typical) | at least 40 dB | 40.48 dB | typical only | met |
-| tone gain through the whole circuit (function) | at least 40 dB | 40.48 dB | 38.16 dB, slow | open at slow |
-| phase margin of the control loop (control_loop_stability) | at least 45 deg | 54.2 deg | 49.8 deg, fast | met |
+| offset before calibration (offset_uncalibrated) | reported | 445 mV (worst of 5 samples) | 483 mV, fast sample 5 | reported |
+| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.489 mA | typical only | met |
+| supply current after calibration, vc = 0.3 V (supply_min_gain, stretch) | at most 1.6 mA | 1.683 mA | typical only | reported |
+| tone gain through the whole circuit (function_typical) | at least 40 dB | 41.37 dB | typical only | met |
+| tone gain through the whole circuit (function) | at least 40 dB | 41.37 dB | 39.13 dB, slow | open at slow |
+| phase margin of the control loop (control_loop_stability) | at least 45 deg | 53.7 deg | 49.3 deg, fast | met |
 | constant-gm bias start-up, 1 us ramp (gm_bias_startup) | at most 2 us | 0 us | 0 us | met |
-| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.050 dB | 0.074 dB, fast | met |
+| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.039 dB | 0.063 dB, fast | met |
 | failed checks of the logic bench and reset test (logic_bench) | 0 | 0 | no corners | met |
 | setup and hold slack, slow and fast, 5 % derate (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | at least 0 ns | 150.0, 0.63, 149.9, 0.20 ns | no corners | met |
 | violations after detailed routing (logic_routing) | 0 | 0 | no corners | met |
-| gain range (gain_range, stretch) | at least 50 dB | 41.3 dB | 39.8 dB, slow | reported |
-| calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.049 dB | 0.061 dB, fast | met |
-| gain at vc = 0.3 V, lower bound (gain_min_floor, project) | at least -1.5 dB | -0.84 dB | -1.62 dB, slow | open at slow |
-| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 40.48 dB | 41.42 dB, fast | met |
-| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.13 mV (worst of 5 samples) | 21.31 mV, cold sample 4 | met |
-| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.16 mV (worst of 5 samples) | 24.22 mV, fast sample 3 | met |
-| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 43.88 dB | 45.68 dB, fast | met |
+| gain range (gain_range, stretch) | at least 50 dB | 42.1 dB | 40.6 dB, slow | reported |
+| calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.052 dB | 0.064 dB, fast | met |
+| gain at vc = 0.3 V, lower bound (gain_min_floor, project) | at least -1.5 dB | -0.74 dB | -1.46 dB, slow | met |
+| droop from 200 kHz to 2 MHz at vc = 0.8 V (droop_max_gain, project) | at most 0.3 dB | 0.44 dB | 0.77 dB, slow | open at typ, slow and fast |
+| gain change for the input common mode 25 mV either side of vcm (input_cm_tolerance, project) | at most 0.5 dB | 0.40 dB | 0.59 dB, slow | open at slow |
+| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 41.37 dB | 42.32 dB, fast | met |
+| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.12 mV (worst of 5 samples) | 21.31 mV, cold sample 4 | met |
+| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.14 mV (worst of 5 samples) | 24.21 mV, fast sample 3 | met |
+| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.01 dB | 45.80 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 0.91 mV | 1.64 mV, slow | met |
 | vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 4.6 mV | 17.7 mV, cold | met |
 | vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 0.9 mV | 12.9 mV, cold | met |
 | FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.07 mV | 1.06 mV, cold | met |
-| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 60.2 deg | 51.6 deg, fast | met |
+| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 57.9 deg | 48.9 deg, fast | met |
 
 The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
 Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
 mismatch runs and the four plain runs calibrates within 99 cycles, to
-8.5 mV or less on the samples and 7.4 to 10.4 mV on the plain runs. The
-supply current after ready is 1.490 mA at typ with vc at 0.8 V, which the
-supply_current row judges, and 1.684 mA with vc at 0.3 V, where vga1's Gm
+8.5 mV or less on the samples and 9.2 to 12.4 mV on the plain runs. The
+supply current after ready is 1.489 mA at typ with vc at 0.8 V, which the
+supply_current row judges, and 1.683 mA with vc at 0.3 V, where vga1's Gm
 quad runs at a larger overdrive. The tone gain on the mismatch samples spans
-35.9 to 42.3 dB over the corners (38.05 to 41.36 dB at typ), since no row
+36.8 to 43.3 dB over the corners (38.80 to 42.31 dB at typ), since no row
 holds the gain windows on samples yet (open items).
 
-Separate `signoff sim` runs of the same circuits (vga1 extracted, other blocks on the schematic) give, on the input_cm bench
-(gain at vc = 0.8 V with the input common mode 25 mV either side of vcm), 0.38 dB at typ and 0.57 dB at slow, and the ac
-bench prints the droop of the gain from 200 kHz to 2 MHz (0.31 dB at typ,
-0.57 dB at cold at vc = 0.8 V). Neither has a row yet.
+The response at vc = 0.8 V is flat within 0.1 dB at cold but droops by 0.44 dB
+at typ and 0.77 dB at slow from 200 kHz to 2 MHz, because vga1's Gm string
+sinks leave saturation at maximum gain (design notes). The bandwidth figures
+are lower than those of the build before, whose vga2 gain rose by 1 dB over
+the same span and lifted the -3 dB point.
 
 The noise bench also prints the rms noise at the comparator's latch input
 while calibrating, from .noise (the transient devices are silent, so this is
@@ -157,8 +160,8 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 79 minutes on 8 cores on a fresh clone with an empty HOME
-(the run above, with other simulations sharing the machine for part of it),
+`.ci/run` took 78 minutes on 8 cores on a fresh clone with an empty HOME
+(the run above, with one crossing run sharing the machine for part of it),
 against the 30 minutes aimed at. The 24 startup runs with vga1 extracted
 take most of it.
 
@@ -181,7 +184,7 @@ take most of it.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.57 dB or less (input_cm bench through `signoff sim` at the four corners, vga1 extracted, other blocks on the schematic; 0.38 dB at typ, worst at slow). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
+| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.59 dB or less (input_cm bench in the sign-off run, vga1 extracted; 0.40 dB at typ, worst at slow, where the 0.5 dB of the input_cm_tolerance row is missed). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
 | vcm | output | input common mode for the preceding stage's common-mode loop, buffered, moves 10 mV or less under a 1 uA load |
 | outp, outn | output | each drives 2 pF |
 | vc | input | gain control, 0.3 V (minimum) to 0.8 V (maximum), source 10 kOhm or less; the gain stays monotonic and bounded from 0 V to vdd |
