@@ -51,7 +51,7 @@ xmb  db  gb xb vss sg13_lv_nmos w=16u l=1u ng=2
 xccb gb  ob  cap_cmim w=26u l=26u
 
 * degenerated pair, the step vsel - vmid across 2 x 22.4k
-* the tail limits the split, so x stops at about 0.62 whatever vc does
+* the tail limits the split, so x stops at about 0.59 whatever vc does
 xrsa xa  ct vss rppd w=1u l=86.8u b=0              $ x = 0.555 at a 125 mV step
 xrsb ct  xb vss rppd w=1u l=86.8u b=0
 xtd  td  pb vdd vdd sg13_lv_pmos w=1.5u l=2.25u  $ a quarter unit, trimmed for a clamp near 0.59

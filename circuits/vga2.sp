@@ -90,7 +90,7 @@ xcln outn vgc dln vss sg13_lv_nmos w=20u l=0.5u ng=10
 * the gates take the lower gates' average through a low-pass, so that above it the load holds the output common mode
 xfa vdd fg sl vss sg13_lv_nmos w=1.2u l=0.5u ng=2
 xfb vdd fg sl vss sg13_lv_nmos w=1.2u l=0.5u ng=2
-xrfa opb fg vss rhigh w=0.5u l=1000u b=0 ; 2.7M, a hundred times the three string units, so the lower gates keep the signal below the low-pass
+xrfa opb fg vss rhigh w=0.5u l=1000u b=0 ; 2.7M, nearly ninety times the three string units, so the lower gates keep the signal below the low-pass
 xrfb onb fg vss rhigh w=0.5u l=1000u b=0
 xcf fg vss cap_cmim w=8.2u l=8.2u ; 0.1 pF, the low-pass near 1.2 MHz as with 272k and 1 pF
 xsk sl nb vss vss sg13_lv_nmos w=6u l=2u ng=3 ; three nb units

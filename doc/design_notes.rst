@@ -676,11 +676,12 @@ Gain rise of vga2 from its follower low-pass
    schematic). That rise cancelled most of vga1's droop in the chain figure
    and lifted the -3 dB point, which is taken from 200 kHz. The units are
    now 1000 um long (2.7M) with 0.1 pF, which keeps the low-pass near
-   1.2 MHz and loads the gates a hundred times less. vga2 is flat within
+   1.2 MHz and loads the gates nearly ninety times less. vga2 is flat within
    0.07 dB from 200 kHz to 2 MHz at the four corners, and its gain at
    2 MHz rose by 0.3 to 0.7 dB at vc = 0.8 V. With vga1 extracted the ac
-   bench gives a bandwidth of 9.83, 6.24, 12.99 and 14.06 MHz (typical,
-   slow, cold, fast) against 12.9, 8.42, 16.3 and 18.3 MHz before.
+   bench in the sign-off run gives a bandwidth of 9.85, 6.26, 13.0 and
+   14.1 MHz (typical, slow, cold, fast) against 12.9, 8.42, 16.3 and
+   18.3 MHz before.
 
 Load bypass plates of vga1
    With vga1 extracted, vga1 alone drooped 0.42 dB from 200 kHz to 2 MHz at

@@ -240,7 +240,7 @@ and these cases were fixed in the plan.
        Gm at 1.0 mS at slow, and the supply judged at vc = 0.8 V as locked,
        with the current at vc = 0.3 V reported beside it.
      - supply_current at typ, supply_min_gain (reported), input_cm_tolerance.
-       Result: supply_current met, 1.490 mA at typ; supply_min_gain reports 1.684 mA at vc = 0.3 V. vga1's overdrive is not changed in this build; the input_cm_tolerance row is missed at slow (0.59 dB, 0.40 at typ) and stands in the open items.
+       Result: supply_current met, 1.489 mA at typ; supply_min_gain reports 1.683 mA at vc = 0.3 V. vga1's overdrive is not changed in this build; the input_cm_tolerance row is missed at slow (0.59 dB, 0.40 at typ) and stands in the open items.
    * - 21
      - A mobility-tracking degeneration keeps the output sources' drop at its
        85 C value, so their noise at slow cannot fall, and holding their
