@@ -35,37 +35,37 @@ were not changed apart from the bias trim, and they were not run again.
 Results
 -------
 
-=============================  =================  =================  =================  =================
-Figure                         slow_cold          fast_hot_low       ss_bcs             ff_wcs
-=============================  =================  =================  =================  =================
-ac gain at vc 0.8 / 0.3 V      41.39 / -0.94 dB   35.31 / -2.23 dB   38.41 / -1.57 dB   42.74 / +0.11 dB
-ac bandwidth                   13.0 MHz           4.79 MHz           6.21 MHz           14.4 MHz
-ac droop at vc 0.8 V           0.09 dB            1.53 dB            0.87 dB            0.24 dB
-ac cal_gain_delta_db           0.038 dB           0.061 dB           0.069 dB           0.039 dB
-ac cm_shift vga1 / vga2 / fga  17.7 / 12.9 / 1.1  9.4 / 2.4 / 0.2    3.0 / 1.4 / 0.1    22.8 / 16.3 / 1.1
-loop phase margin, loop gain   54.5 deg, 60.6 dB  54.6 deg, 34.1 dB  55.3 deg, 40.7 dB  52.3 deg, 62.1 dB
-cm_loop (vga2) margin, gain    64.2 deg, 42.2 dB  74.3 deg, 33.3 dB  71.0 deg, 40.0 dB  48.2 deg, 62.6 dB
-clamp gain_top_db, steps       43.66 dB, 0 (*)    36.68 dB, 0 (*)    39.06 dB, 0 (*)    46.57 dB, 0
-vcm, shift under 1 uA          0.539 V, 0.9 mV    0.400 V, 1.2 mV    0.476 V, 1.4 mV    0.463 V, 0.6 mV
-offset dac_span / max          21.83 / 22.01 mV   22.96 / 23.14 mV   23.06 / 23.24 mV   22.76 / 22.94 mV
-por vdd_trip_a, vdd_trip_b     1.018 V, 1.003 V   1.006 V, 0.994 V   1.022 V, 1.001 V   1.011 V, 0.998 V
-vga1_stage stage_gain_db       17.05 dB           15.28 dB           16.06 dB           17.42 dB
-gm_bias settle_us (earlier)    0                  0                  0                  0
-comparator offset_mv (earlier) 0.060              0.010              0.010              0.060
-=============================  =================  =================  =================  =================
+==============================  =================  =================  =================  =================
+Figure                          slow_cold          fast_hot_low       ss_bcs             ff_wcs
+==============================  =================  =================  =================  =================
+ac gain at vc 0.8 / 0.3 V       41.39 / -0.94 dB   35.31 / -2.23 dB   38.41 / -1.57 dB   42.74 / +0.11 dB
+ac bandwidth                    13.0 MHz           4.79 MHz           6.21 MHz           14.4 MHz
+ac droop at vc 0.8 V            0.09 dB            1.53 dB            0.87 dB            0.24 dB
+ac cal_gain_delta_db            0.038 dB           0.061 dB           0.069 dB           0.039 dB
+ac cm_shift vga1 / vga2 / fga   17.7 / 12.9 / 1.1  9.4 / 2.4 / 0.2    3.0 / 1.4 / 0.1    22.8 / 16.3 / 1.1
+loop phase margin, loop gain    54.5 deg, 60.6 dB  54.6 deg, 34.1 dB  55.3 deg, 40.7 dB  52.3 deg, 62.1 dB
+cm_loop (vga2) margin, gain     64.2 deg, 42.2 dB  74.3 deg, 33.3 dB  71.0 deg, 40.0 dB  48.2 deg, 62.6 dB
+clamp gain_top_db, steps        43.66 dB, 0 (*)    36.68 dB, 0 (*)    39.06 dB, 0 (*)    46.57 dB, 0
+vcm, shift under 1 uA           0.539 V, 0.9 mV    0.400 V, 1.2 mV    0.476 V, 1.4 mV    0.463 V, 0.6 mV
+offset dac_span / max           21.83 / 22.01 mV   22.96 / 23.14 mV   23.06 / 23.24 mV   22.76 / 22.94 mV
+por vdd_trip_a, vdd_trip_b      1.018 V, 1.003 V   1.006 V, 0.994 V   1.022 V, 1.001 V   1.011 V, 0.998 V
+vga1_stage stage_gain_db        17.05 dB           15.28 dB           16.06 dB           17.42 dB
+gm_bias settle_us (earlier)     0                  0                  0                  0
+comparator offset_mv (earlier)  0.060              0.010              0.010              0.060
+==============================  =================  =================  =================  =================
 
 The common-mode shifts are in mV over vc = 0.3 to 0.8 V. Figures marked (*)
 are from the build before. vga1_stage runs
 vga1 alone at x = +0.57, its bias before the new x scale.
 
-=============================================  ==========================================================================================  =========================================================================
-Run                                            Command                                                                                     Result
-=============================================  ==========================================================================================  =========================================================================
-gm_bias, 10 us supply ramp                     ``signoff sim signoff/bomgain.toml gm_bias --corner typ --at tramp=10e-6 -j 1``             settle_us 0, 18.05 uA
-gm_bias, 100 us supply ramp                    ``signoff sim signoff/bomgain.toml gm_bias --corner typ --at tramp=100e-6 -j 1``            settle_us 0, 18.05 uA
-whole circuit, 100 us supply ramp              ``signoff sim signoff/bomgain.toml startup --corner typ --samples 0 --at ramp=100e-6 -j 1``  reset released at 85.0 us, ready at 149.0 us, offset 11.4 mV, 40.84 dB, 1.574 mA
-whole circuit, IREF 20 us after the supply     ``signoff sim signoff/bomgain.toml startup --corner typ --samples 0 --at iref_delay=25e-6 -j 1``  reset released at 29.4 us, ready at 78.5 us, 98 cycles, offset 11.5 mV, 40.84 dB
-=============================================  ==========================================================================================  =========================================================================
+==========================================  ================================================================================================  ================================================================================
+Run                                         Command                                                                                           Result
+==========================================  ================================================================================================  ================================================================================
+gm_bias, 10 us supply ramp                  ``signoff sim signoff/bomgain.toml gm_bias --corner typ --at tramp=10e-6 -j 1``                   settle_us 0, 18.05 uA
+gm_bias, 100 us supply ramp                 ``signoff sim signoff/bomgain.toml gm_bias --corner typ --at tramp=100e-6 -j 1``                  settle_us 0, 18.05 uA
+whole circuit, 100 us supply ramp           ``signoff sim signoff/bomgain.toml startup --corner typ --samples 0 --at ramp=100e-6 -j 1``       reset released at 85.0 us, ready at 149.0 us, offset 11.4 mV, 40.84 dB, 1.574 mA
+whole circuit, IREF 20 us after the supply  ``signoff sim signoff/bomgain.toml startup --corner typ --samples 0 --at iref_delay=25e-6 -j 1``  reset released at 29.4 us, ready at 78.5 us, 98 cycles, offset 11.5 mV, 40.84 dB
+==========================================  ================================================================================================  ================================================================================
 
 On the 100 us ramp the reset releases at 85 us, before the bench's clock
 starts at the end of the ramp (100 us), so the startup bench's cycle count,

@@ -204,10 +204,10 @@ vga2's load quad is a diode pair at minimum gain
    Change                            vga2 IM3 typ  vga2 IM3 cold  Side effect
    ================================  ============  =============  ===============
    none                              -34.0 dBc     -27.4 dBc
-   bpm boost into the load           -32.4 dBc     -25.1 dBc     cm +42 mV
-   both quads at half the fingers    -36.8 dBc                   slow top 36.7 dB
-   Gm quad at half the fingers       -36.0 dBc                   stage gain -5 dB
-   load quad at half the fingers     -34.1 dBc                   stage gain +4 dB
+   bpm boost into the load           -32.4 dBc     -25.1 dBc      cm +42 mV
+   both quads at half the fingers    -36.8 dBc                    slow top 36.7 dB
+   Gm quad at half the fingers       -36.0 dBc                    stage gain -5 dB
+   load quad at half the fingers     -34.1 dBc                    stage gain +4 dB
    ================================  ============  =============  ===============
 
    The bpm boost added two bpm units into each output and six bgm units out
@@ -712,6 +712,62 @@ Gm string sinks copied onto four fingers, not kept
    current or its mismatch. The input common-mode shift at slow fell from
    0.57 to 0.44 dB. Not kept. The sinks can only change together with the
    DAC's replica strings.
+
+Droop at maximum gain: the lower-gate shelf against range and noise
+   A chain probe that prints each stage's gain at 200 kHz and 2 MHz
+   (bomgain_core, schematic, deck outside the repository) puts the droop
+   at vc = 0.8 V in vga1: 0.32, 0.55, 0.03 and 0.23 dB of the chain's
+   0.35, 0.63, 0.03 and 0.26 dB (typical, slow, cold, fast), with vga2
+   0.02 to 0.07 dB and the fga and buffer 0.01 dB. At slow the lower Gm
+   gates carry 0.852 of the input at 200 kHz and 0.962 at 2 MHz (0.886
+   and 0.960 at typical), since the 20 pF bypass and the string's 12.8k
+   corner near 0.8 MHz, against the triode sink's 40k. The quad's output
+   goes as gm_u - ag gm_l, where ag is that fraction, so at x = +0.555
+   a change of 0.04 in ag moves vga1's gain by about 0.5 dB, and at
+   x = -0.555, where the two terms nearly cancel, by much more. The same
+   shelf lifts the gain at vc = 0.3 V by 0.5 to 0.8 dB at 2 MHz. Three
+   further attempts, with vga1 on its schematic (ac, noise and input_cm
+   benches at slow through signoff sim --schematic, droop at four corners
+   from the probe):
+
+   ===========================  ============  =========  ==========  =========  ========  ==========
+   Attempt                      Droop, dB     Top, dB    Bottom, dB  BW, MHz    Noise     CM shift
+   ===========================  ============  =========  ==========  =========  ========  ==========
+   released vga1                0.35/0.63/    39.28      -2.12       8.10       17.71     0.57
+                                0.03/0.26
+   twice the Gm bypass, 40 pF   0.36/0.59     39.19      -2.69       8.22       17.58     0.57
+   saturated copies on 10k      0.11/0.20/    38.69      -2.68       8.93       18.97     0.41
+                                0.00/0.11
+   10k copies and 40 pF         0.15/0.23/    38.62      -3.31       8.87       18.76     0.40
+                                0.03/0.15
+   10k copies and a flat        0.11/0.22/    not run    not run     not run    not run   not run
+   divider, ag = 0.96           0.02/0.09
+   ===========================  ============  =========  ==========  =========  ========  ==========
+
+   Droop is typical/slow/cold/fast where four figures stand, typical/slow
+   otherwise; top, bottom, bandwidth, input noise (nV/rtHz) and the input
+   common-mode shift (dB) are at slow. The copies are those of the earlier
+   attempt above with 10k under each copy and under the diode. The flat
+   divider is 614k and 0.42 pF between the two lower gates, compensated
+   against the 12.8k strings and their 20 pF (ideal elements, probe only):
+   it moves vga1's gain at 2 MHz at slow by -0.40 dB at the top and
+   +0.61 dB at the bottom, so the chain's range falls by 1.0 dB. Twice the bypass moves the
+   shelf's corner down but leaves 200 kHz and 2 MHz on either side of it,
+   so the droop at vc = 0.8 V stays, while the bottom gain falls by
+   0.57 dB. Saturated sinks take ag to 1 at every frequency: the droop
+   meets 0.3 dB at every corner and the input common-mode shift meets
+   0.5 dB at slow, but the top gain falls 0.59 dB and the bottom 0.56 dB.
+   Their range is the released one (41.37 against 41.40 dB at slow), so a
+   later stage's gain could restore both ends, but the output noise is
+   unchanged (1.608 against 1.605 uV/rtHz), and the input noise rises by
+   the gain that vga1 lost, 17.71 to 18.97 nV/rtHz, past a limit already
+   missed. The DAC span, which follows vga1's Gm, would move past
+   dac_span_max unless the DAC's replica strings follow the new sinks (the
+   five-finger attempt above). A flat attenuation of the lower gates
+   restores part of the top gain but compresses the range. No sink and
+   bypass of this stage meets droop_max_gain without giving up input
+   noise or range at slow; the bleed and the revised operating point of
+   the stage plan are the route to both.
 
 Gain control
 ------------
