@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../circuits/bomgain.sp
+.option reltol=1e-3 klu  $ looser than the project options for this long run only, see the transient below
 .param vdd=1.2
 .param ramp=5u
 .param iref_delay=0
@@ -25,6 +26,7 @@ vbandgap bg 0 pwl(0 0 {iref_delay} 0 {iref_delay + 0.55*ramp} 0.6)
 vsense bg bgr 0
 xrref bgr 0 0 rppd w=1u l=233.2u
 fref 0 iref vsense 1
+ciref iref 0 1p                        $ the host's pad and wiring on iref; without it one fast mismatch run stopped at iref with a time step too small on the power-up
 
 * input held at zero difference until the tone starts
 ecm cm 0 vcm 0 1
@@ -48,8 +50,19 @@ cready ready 0 10f
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
-* with steps of up to 20 ns two mismatch samples stopped with a time step too small at iref
+* reltol 1e-3 and the KLU solver took a run from about 13 to about 7 CPU minutes, with the offset after
+* calibration within 0.002 mV and the tone gain within 0.0002 dB at typ; ngspice holds trtol at 1 for the logic's
+* A devices, and with trtol at 7 (set xtrtol) 3 of 10 runs stopped with a time step too small after a clock edge
+* the steps stay at 5 ns or less: at 50 ns the run stopped at iref with a time step too small, and at 25 ns
+* the gear integration took 0.03 dB off the 2 MHz tone
 tran 5n $&t_end
+
+* a run that stopped early prints no figure, so the check that reads them fails
+let t_last = time[length(time) - 1]
+if t_last < t_end
+  echo "startup: the transient stopped at $&t_last s, before $&t_end s"
+  quit 1
+end
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 meas tran t_reset when v(xdut.rst_n) = 0.5 rise = last

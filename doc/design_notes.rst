@@ -1286,6 +1286,32 @@ Startup runs stopped on a 20 ns step limit
    4.17 mV, 98 cycles, run from their sign-off decks), so the limit is 5 ns
    again.
 
+Startup runs of 13 CPU minutes
+   Each startup run took about 13 CPU minutes with vga1 extracted (12.8 at
+   typ, signoff sim), so the 24 runs set most of CI's time. The step limit
+   was not the cause: 50 ns in place of 5 ns saved 8 %. The project's
+   reltol of 1e-4 and ngspice's trtol, which it lowers from 7 to 1 for the
+   whole circuit when the logic's A devices are present, set the steps.
+   With reltol 1e-3 and the KLU solver in the startup deck alone the typical
+   run gives the same offset after calibration (11.339 against 11.338 mV)
+   and tone gain (41.368 dB), and the 24 runs of every corner with five
+   samples took 168 CPU minutes, 24 minutes on 8 cores (signoff sim, vga1
+   extracted), about 7 CPU minutes a run against the 5 aimed at. In the
+   first such run fast sample 4 stopped at iref with a time step too small
+   at 3.8 us on the power-up; the deck now carries 1 pF on iref for the
+   host's pad and wiring, and all 24 runs finish, with the worst offset
+   after calibration at 8.50 mV as before. Keeping trtol at 7 as
+   well (set xtrtol) brought the typical run to 4.8 CPU minutes, but in a
+   run of every corner with five samples 3 of the first 10 runs (typ samples
+   1 and 5, fast sample 1) stopped with a time step too small just after a
+   clock edge, so trtol stays at 1. A step limit of 50 ns stopped at iref on
+   the power-up at typ, and 25 ns took 0.03 dB off the tone, since the gear
+   integration damps a 2 MHz sine at 60 points a period; the limit stays at
+   5 ns. The 50 ns run also showed that a transient that stops early still
+   printed a figure: the supply current at minimum gain read 0 mA from an
+   empty interval. The deck now quits with an error when the transient ends
+   before its stop time, so such a run gives no figure and its rows fail.
+
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V
    on its 10 us ramp. The supply comparison read good for a moment while vpr
