@@ -100,7 +100,7 @@ Findings
      - moderate
      - Faults aim at ac, noise, loop, logic and lvs; a startup run is budgeted
        at 4 CPU minutes.
-     - CI time in the README. Result: the planted faults aim at ac, logic and lvs. .ci/run took 56 minutes on a fresh clone, most of it in the 24 extracted startup runs.
+     - CI time in the README. Result: the planted faults aim at ac, logic and lvs. .ci/run took 45 minutes on a fresh clone (commit 877b8a6), with each of the 24 extracted startup runs at about 7 CPU minutes, above the 4 budgeted.
    * - 12
      - With coupled loads the stages' IM3 adds in phase to -39 dBc at minimum
        gain.

@@ -53,8 +53,9 @@ returns.
 ## Results
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
-one that `.ci/run` made on a fresh clone with an empty HOME (commit 72dda01;
-later commits changed documents and the open items' texts only), with vga1
+one that `.ci/run` made on a fresh clone with an empty HOME (commit 877b8a6;
+the commit after it changed documents and the datasheet's generated files
+only), with vga1
 extracted from its drawn layout and every other block on its schematic.
 Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), and
@@ -117,8 +118,11 @@ quad runs at a larger overdrive. The tone gain on the mismatch samples spans
 holds the gain windows on samples yet (open items).
 
 The response at vc = 0.8 V is flat within 0.1 dB at cold but droops by 0.44 dB
-at typ and 0.77 dB at slow from 200 kHz to 2 MHz, because vga1's Gm string
-sinks leave saturation at maximum gain (design notes). The bandwidth figures
+at typ and 0.77 dB at slow from 200 kHz to 2 MHz, because vga1's lower Gm
+gates follow the input less at 200 kHz than at 2 MHz: its string sinks run in
+triode at maximum gain and meet the 20 pF bypass near 0.8 MHz. Saturated
+sinks flatten it but lower vga1's gain and so raise the input noise at slow
+(design notes, droop at maximum gain). The bandwidth figures
 are lower than those of the build before, whose vga2 gain rose by 1 dB over
 the same span and lifted the -3 dB point.
 
@@ -160,10 +164,11 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 78 minutes on 8 cores on a fresh clone with an empty HOME
-(the run above, with one crossing run sharing the machine for part of it),
-against the 30 minutes aimed at. The 24 startup runs with vga1 extracted
-take most of it.
+`.ci/run` took 45 minutes on 8 cores on a fresh clone with an empty HOME
+(the run above; 274 CPU minutes), against the 30 minutes aimed at. The 24
+startup runs with vga1 extracted take about 7 CPU minutes each (about 13
+before the startup deck's reltol of 1e-3 and KLU solver, design notes), and
+the four clamp runs, which start after them, set the end of the run.
 
 ## Layout of the repository
 
