@@ -53,8 +53,8 @@ save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
 * reltol 1e-3 and the KLU solver took a run from about 13 to about 7 CPU minutes, with the offset after
 * calibration within 0.002 mV and the tone gain within 0.0002 dB at typ; ngspice holds trtol at 1 for the logic's
 * A devices, and with trtol at 7 (set xtrtol) 3 of 10 runs stopped with a time step too small after a clock edge
-* the steps stay at 5 ns or less: at 50 ns the run stopped at iref with a time step too small, and at 25 ns
-* the gear integration took 0.03 dB off the 2 MHz tone
+* the steps stay at 5 ns or less: with trtol at 7, a 50 ns limit stopped the run at iref with a time step
+* too small, and a 25 ns limit let the gear integration take 0.03 dB off the 2 MHz tone
 tran 5n $&t_end
 
 * a run that stopped early prints no figure, so the check that reads them fails
