@@ -1307,9 +1307,9 @@ Startup runs of 13 CPU minutes
    clock edge, so trtol stays at 1. With trtol at 7, a step limit of 50 ns
    stopped at iref on the power-up at typ, and 25 ns took 0.03 dB off the
    tone, since the gear integration damps a 2 MHz sine at 60 points a
-   period; the limit stays at 5 ns. The 50 ns run also showed that a transient that stops early still
-   printed a figure: the supply current at minimum gain read 0 mA from an
-   empty interval. The deck now quits with an error when the transient ends
+   period; the limit stays at 5 ns. The 50 ns run also showed that a
+   transient that stops early still printed a figure: the supply current at
+   minimum gain read 0 mA from an empty interval. The deck now quits with an error when the transient ends
    before its stop time, so such a run gives no figure and its rows fail.
 
 Supply trip of the power-on reset read at 0.756 V

@@ -56,8 +56,8 @@ The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
 one that `.ci/run` made on a fresh clone with an empty HOME (commit 877b8a6;
 the two commits after it changed documents, the datasheet's generated files
 and comments of the startup bench only, and `.ci/run` on a fresh clone of
-70a2910 printed the same figures), with vga1
-extracted from its drawn layout and every other block on its schematic.
+70a2910 gave the same verdicts and the same figures for every missed row),
+with vga1 extracted from its drawn layout and every other block on its schematic.
 Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), and
 over five mismatch samples where the row has them. Rows not met stand in
@@ -167,10 +167,10 @@ every miss stands in `signoff/pending`, which CI prints.
 
 `.ci/run` took 45 minutes on 8 cores on a fresh clone with an empty HOME
 (the run above; 274 CPU minutes), and 56 minutes on 70a2910, against the 30
-minutes aimed at. The 24
-startup runs with vga1 extracted take about 7 CPU minutes each (about 13
-before the startup deck's reltol of 1e-3 and KLU solver, design notes), and
-the four clamp runs, which start after them, set the end of the run.
+minutes aimed at. The 24 startup runs with vga1 extracted take about 7 CPU
+minutes each (about 13 before the startup deck's reltol of 1e-3 and KLU
+solver, design notes), and the four clamp runs, which start after them, set
+the end of the run.
 
 ## Layout of the repository
 
