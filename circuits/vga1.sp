@@ -38,8 +38,8 @@ xg2 dgp inn  sg vss sg13_lv_nmos w=54u l=2u ng=12
 xg3 dgp inps sg vss sg13_lv_nmos w=54u l=2u ng=12
 xg4 dgn inns sg vss sg13_lv_nmos w=54u l=2u ng=12
 xrg sg vss vss rppd w=12u l=1.6u b=0 ; 40 ohm, the replica's over 6
-xcgp1 outp vgc dgp vss sg13_lv_nmos w=180u l=1u ng=40 ; wide, for a small vdsat
-xcgn1 outn vgc dgn vss sg13_lv_nmos w=180u l=1u ng=40
+xcgp1 outp vgc dgp vss sg13_lv_nmos w=180u l=0.5u ng=40 ; wide and short, so vdsat stays within the window above the drains at 85 C
+xcgn1 outn vgc dgn vss sg13_lv_nmos w=180u l=0.5u ng=40
 
 * load strings, 2 vbl = (10u(1-x) - 0.8 ib) * 12.8k, tapped one unit below the top
 xslp opt bpm vdd vdd sg13_lv_pmos w=6u l=2u ; bpm unit feeds the string
@@ -78,8 +78,8 @@ xl1 dlp opt  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xl2 dlp onb  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xl3 dln ont  sl vss sg13_lv_nmos w=27u l=2u ng=6
 xl4 dln opb  sl vss sg13_lv_nmos w=27u l=2u ng=6
-xclp outp vgc dlp vss sg13_lv_nmos w=90u l=1u ng=20 ; the gm cascodes' density at the load current
-xcln outn vgc dln vss sg13_lv_nmos w=90u l=1u ng=20
+xclp outp vgc dlp vss sg13_lv_nmos w=90u l=0.5u ng=20 ; the gm cascodes' density at the load current
+xcln outn vgc dln vss sg13_lv_nmos w=90u l=0.5u ng=20
 
 * load common source, follower on a sink at the load current
 xfl vdd vcr sl vss sg13_lv_nmos w=4.5u l=2u ; one load finger at the upper devices' density
@@ -107,7 +107,7 @@ xsa va nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two nb units, 10 uA in each 12.8
 
 * cascode gates, a pb unit through a cascode finger on an rppd
 xbc vgc pb vdd vdd sg13_lv_pmos w=6u l=2u
-xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=1u ; cascode finger, quad drains near 10u * 46k
+xdc vgc vgc sc vss sg13_lv_nmos w=4.5u l=0.5u ; cascode finger, quad drains near 10u * 46k
 xrgc sc vss vss rppd w=1u l=178.79u b=0
 
 * gm replica, 1/12, on the live inputs, and a 1/24 replica at x = 0 for the load
@@ -120,7 +120,7 @@ xrr sr vss vss rppd w=1u l=1.6u b=0 ; 480 ohm, the gm quad's over 12
 xq1 dr vb sq vss sg13_lv_nmos w=4.5u l=2u ; one finger on each x = 0 level
 xq3 dr va sq vss sg13_lv_nmos w=4.5u l=2u
 xrq sq vss vss rppd w=0.5u l=1.6u b=0
-xcr pr vgc dr vss sg13_lv_nmos w=36u l=1u ng=8 ; holds the replica drains at the quad's
+xcr pr vgc dr vss sg13_lv_nmos w=36u l=0.5u ng=8 ; holds the replica drains at the quad's
 
 * pmos sources, 6 x the diode a side
 xpd pr pr pd pd sg13_lv_pmos w=72u l=2u ng=6

@@ -769,6 +769,105 @@ Droop at maximum gain: the lower-gate shelf against range and noise
    noise or range at slow; the bleed and the revised operating point of
    the stage plan are the route to both.
 
+Range below 40 dB at 85 C
+   With typical or fast devices at 85 C the range fell short of 40 dB,
+   although the four sign-off corners kept 40.6 dB or more. The ac bench
+   at 85 C (rows gain_range_hot, gain_range_hot_fast and
+   gain_range_hot_fast_low, vga1 extracted) gave 39.21 dB with typical
+   devices at 1.08 V, 38.37 and 39.09 dB with fast devices at 1.2 and
+   1.32 V and 37.54 dB at 1.08 V. A chain probe that prints each stage's
+   gain at 2 MHz (a deck outside the repository, vga1 extracted) put the
+   loss at the maximum-gain end of both VGA stages: with typical devices at
+   1.08 V and 85 C vga1's range fell from 21.07 to 19.42 dB and vga2's
+   from 21.04 to 19.79 dB, while their gains at vc = 0.3 V moved by
+   0.4 dB or less and the FGA moved both ends together.
+
+   The operating points and each stage's output conductance at vc = 0.8 V
+   (same probe, vga1 on its schematic) show four causes, each of which
+   grows when hot:
+
+   ==========================================  ==========  ===============  ===============  =========
+   vc = 0.8 V                                  typ         tt, 85 C, 1.08   ff, 85 C, 1.2    fast
+   ==========================================  ==========  ===============  ===============  =========
+   vga1 output common mode, V                  0.614       0.566            0.576            0.629
+   vga1 Gm cascode Vds - Vdsat, V              +0.007      -0.061           -0.068           +0.041
+   vga1 VBG, V (string sink in triode)         0.168       0.154            0.146            0.171
+   vga1 load conductance / the rest, uS        180 / 28    123 / 44         128 / 48         257 / 31
+   vga2 load conductance / the rest, uS        28.0 / 6.0  20.7 / 7.3       22.1 / 8.6       39.0 / 6.8
+   ==========================================  ==========  ===============  ===============  =========
+
+   vga1's output level is the load's common source plus the upper load
+   devices' Vgs, so it falls with their threshold, while the quad drains
+   sit at a pb current times 46k, about 0.46 V at every corner, and the
+   cascodes' Vdsat rises with the lower mobility (0.143 V at typ,
+   0.165 V at 85 C). The cascodes leave saturation and pass the quads'
+   drain conductance to the output. The Gm string sinks need about 0.40 V,
+   but the lower Gm gates sit at 0.25 to 0.30 V at vc = 0.8 V, lowest
+   where the threshold, and vcm with it, is low, so VBG falls short. In
+   both stages the load conductance at maximum gain follows mobility at a
+   fixed VBL, while the conductance of the PMOS sources, the cascoded
+   quads and the next stage does not, so eps grows by half or more from
+   27 to 85 C. And vga2's short quads run at a larger overdrive when hot (its
+   upper overdrive is 0.294 V at ff, 85 C and 1.32 V against 0.258 V at
+   fast), and the ratio of its quads' conductances at vc = 0.3 V rises by
+   0.9 to 1.5 dB against fast.
+
+   vga1's cascodes (both quads', the bias finger and the replica's) are now
+   0.5 um long at the same width. Their Vdsat at 85 C falls by about
+   25 mV, and where they were already saturated the gain does not move.
+   The ac bench (signoff sim, vga1 extracted) gives 39.58, 40.52 and
+   41.48 dB with typical devices at 85 C and 1.08, 1.2 and 1.32 V,
+   40.77, 41.79 and 42.90 dB with slow devices, 38.80 and 39.47 dB with
+   fast devices at 1.2 and 1.32 V and 38.06 dB at 1.08 V. At the sign-off
+   corners the gain at both ends moved by 0.03 dB or less at typ, cold
+   and fast, the top at slow rose from 39.13 to 39.34 dB, the bandwidth
+   rose from 9.85 to 10.00 MHz at typ and from 6.26 to 6.55 MHz at slow,
+   and the input common-mode shift at slow fell from 0.59 to 0.39 dB.
+
+   The attempts below were run with the chain probe at the three hot
+   cases that miss, on vga1's schematic (sch) or extracted (ext). The
+   released build gives 40.05, 39.25 and 39.96 dB on the schematic.
+
+   ==============================================  ====  ======  ======  ======  ==========================================
+   Attempt                                         vga1  tt 85   ff 85   ff 85   Other rows
+                                                         1.08 V  1.2 V   1.32 V
+   ==============================================  ====  ======  ======  ======  ==========================================
+   released build                                  ext   39.21   38.37   39.09
+   cascodes at 0.5 um (kept)                       ext   39.58   38.80   39.47   none lost
+   the same at twice the width                     ext   39.66   38.95   39.59   bandwidth at typ 9.55 MHz
+   load follower at the load devices' density      ext   39.57   38.87   39.10   fast 42.67 / +0.39 dB, both windows lost
+   Gm cascodes on their own gate, 75 mV lower      sch   40.56   39.84   40.09   fast bottom +0.62 dB
+   every bgp unit at a quarter of its density      sch   38.47   37.73   38.29   both bottoms +1.0 to +1.7 dB
+   vga2's eps: FGA divider x4, sources at 4 um     sch   40.31   39.51   40.21   fast top +0.31 dB
+   bound: ideal sinks under vga1's strings         sch   41.13   40.71   41.35   fast top +0.21 dB
+   ==============================================  ====  ======  ======  ======  ==========================================
+
+   The follower at the load's density raised vga1's output level by about
+   22 mV at every temperature, because the follower's current is a
+   difference of larger currents and does not follow mobility as the
+   load's does, and vga2's input level with it, which took the part of
+   vga2's ib that follows vdd less its reference down at fast. A lower
+   gate for the Gm cascodes alone moved the Gm current into the load and
+   vga1's output level at fast in the same way. A quarter-density bgp unit
+   put the bgp line at 0.30 V at vc = 0.3 V, where the subtracting
+   cascode in gain_control leaves saturation. The ideal sinks are a bound,
+   not a circuit: an ideal copy of the bgp current under each string.
+
+   The windows bind every change that acts at all temperatures. The top at
+   fast is 42.28 dB against the 42.5 dB of gain_top_window, the bottom at
+   slow -1.43 dB against the -1.5 dB of gain_min_floor, and the law error
+   at slow 1.31 dB against 1.5 dB, so the chain's range can grow by about
+   0.3 dB where it is widest (fast) while the hot cases need 0.4 to
+   1.2 dB more. A wider x, a larger ib or a lower eps raise the fast top
+   with the hot ranges, and the extracted vga1's 0.8 dB less range than
+   its schematic (the Gm bypass plates' stray capacitance on the lower
+   gates) is what holds the slow bottom above the floor. What is left
+   needs the sinks saturated at vc = 0.8 V, which takes a bgp unit at
+   lower density together with a gain_control whose subtractor keeps its
+   headroom on a lower bgp line and DAC replica strings that follow, and
+   a vga2 whose eps and quad overdrive hold over temperature. The rows
+   stay open with these figures.
+
 Gain control
 ------------
 

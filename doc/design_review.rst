@@ -310,6 +310,24 @@ Cases found while building the model, the logic bench and the flow
      - The ac bench lists its three common-mode shifts as printed.
      - ac bench at every corner.
 
+Cases found at 85 C
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - H1
+     - Range 37.5 to 39.2 dB at 85 C with tt or ff devices.
+     - serious
+     - vga1's cascodes at 0.5 um; sinks and eps remain.
+     - gain_range_hot rows. Result: 38.06 to 39.58 dB, open.
+
 Results
 -------
 

@@ -4,18 +4,18 @@
 # transistor sizes of circuits/vga1.sp: kind, total width, length and fingers
 set mos_size [dict create \
     gm              {nmos 54 2 12} \
-    gm_cascode      {nmos 180 1 40} \
+    gm_cascode      {nmos 180 0.5 40} \
     load            {nmos 27 2 6} \
-    load_cascode    {nmos 90 1 20} \
+    load_cascode    {nmos 90 0.5 20} \
     sink            {nmos 2 2 1} \
     follower        {nmos 4.5 2 1} \
     load_sink       {nmos 54 2 12} \
     nb3             {nmos 6 2 3} \
     nb2             {nmos 4 2 2} \
-    cascode_diode   {nmos 4.5 1 1} \
+    cascode_diode   {nmos 4.5 0.5 1} \
     replica         {nmos 4.5 2 1} \
     replica_zero    {nmos 4.5 2 1} \
-    replica_cascode {nmos 36 1 8} \
+    replica_cascode {nmos 36 0.5 8} \
     unit            {pmos 6 2 1} \
     dac             {pmos 12 2 2} \
     pdiode          {pmos 72 2 6} \

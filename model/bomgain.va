@@ -35,43 +35,43 @@ module bomgain_chain(vdd, vss, inp, inn, vcm, outp, outn, vc, cal, b7, b6, b5, b
   parameter real vtap = 0.400356;
 
   // stages
-  parameter real k1 = 1.97249 from (0:inf);
-  parameter real eps1_x = 0.0698326;
-  parameter real eps1_xx = -0.0277988;
-  parameter real k2 = 2.03231 from (0:inf);
-  parameter real eps2_x = 0.0794197;
-  parameter real eps2_xx = 0.292691;
-  parameter real a_fga = 3.19545 from (0:inf);
-  parameter real a_buf = 0.873087 from (0:inf);
+  parameter real k1 = 1.96849 from (0:inf);
+  parameter real eps1_x = 0.0713819;
+  parameter real eps1_xx = -0.0251132;
+  parameter real k2 = 2.03569 from (0:inf);
+  parameter real eps2_x = 0.0812003;
+  parameter real eps2_xx = 0.28951;
+  parameter real a_fga = 3.19558 from (0:inf);
+  parameter real a_buf = 0.873092 from (0:inf);
 
   // poles, ln of Hz
-  parameter real lfp1_0 = 18.1067;
-  parameter real lfp1_x = -2.01276;
-  parameter real lfp1_xx = -1.41752;
-  parameter real lfp2_0 = 17.6338;
-  parameter real lfp2_x = -1.12768;
-  parameter real lfp2_xx = -0.468093;
-  parameter real fp_fga = 6.18138e+07 from (0:inf);
-  parameter real fp_buf = 5.28932e+07 from (0:inf);
+  parameter real lfp1_0 = 18.1382;
+  parameter real lfp1_x = -2.04898;
+  parameter real lfp1_xx = -1.37275;
+  parameter real lfp2_0 = 17.6351;
+  parameter real lfp2_x = -1.128;
+  parameter real lfp2_xx = -0.46716;
+  parameter real fp_fga = 6.18031e+07 from (0:inf);
+  parameter real fp_buf = 5.28925e+07 from (0:inf);
 
   // cubic terms, 1/V^2
-  parameter real h31_0 = 1.60689;
-  parameter real h31_x = 3.99869;
-  parameter real h31_l = 3.19325;
-  parameter real h32_0 = -0.611596;
-  parameter real h32_x = -0.303589;
-  parameter real h32_l = 7.71229;
-  parameter real h3_fga = -2.69274;
-  parameter real h3_buf = -0.00664489;
+  parameter real h31_0 = 0.261837;
+  parameter real h31_x = 1.70969;
+  parameter real h31_l = 5.69705;
+  parameter real h32_0 = -0.60409;
+  parameter real h32_x = -0.268766;
+  parameter real h32_l = 7.70824;
+  parameter real h3_fga = -2.70413;
+  parameter real h3_buf = -0.00664416;
 
   // noise, offset, DAC and levels
-  parameter real en1 = 1.09838e-08 from [0:inf);
-  parameter real en2 = 3.59328e-08 from [0:inf);
-  parameter real en3 = 1.82467e-08 from [0:inf);
-  parameter real vos = 1.23028e-07;
-  parameter real dac_lsb = 0.000180229;
+  parameter real en1 = 1.09832e-08 from [0:inf);
+  parameter real en2 = 3.60061e-08 from [0:inf);
+  parameter real en3 = 1.82477e-08 from [0:inf);
+  parameter real vos = 1.33351e-07;
+  parameter real dac_lsb = 0.000184053;
   parameter real vcm_in = 0.472692;
-  parameter real out_cm = 0.526511;
+  parameter real out_cm = 0.526318;
   parameter real logic_width = 0.02 from (0:inf);
 
   real half, calibrate, code, round, correction;
