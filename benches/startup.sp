@@ -39,8 +39,9 @@ rsn sn inn 100
 vcontrol vcs 0 pwl(0 0.8 {tone_start + 4u} 0.8 {tone_start + 4.1u} 0.3)
 rvc vcs vc 10k
 
-* 2 MHz clock, 1 ns edges, through 50 Ohm
-vclock clks 0 pulse(0 {vdd} {ramp} 1n 1n 249n 500n)
+* 2 MHz clock, 2 ns edges, through 50 Ohm; with 1 ns edges one fast mismatch run stopped 0.3 ns into a
+* clock edge, where a Newton iteration gave a singular matrix and a NaN at iref (design notes)
+vclock clks 0 pulse(0 {vdd} {ramp} 2n 2n 248n 500n)
 rclk clks clk 50
 
 xdut vdd 0 inp inn vcm outp outn vc iref clk ready bomgain

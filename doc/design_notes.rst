@@ -1411,6 +1411,26 @@ Startup runs of 13 CPU minutes
    minimum gain read 0 mA from an empty interval. The deck now quits with an error when the transient ends
    before its stop time, so such a run gives no figure and its rows fail.
 
+Startup run stopped inside a clock edge
+   After vga1's cascodes went to L = 0.5 um, fast sample 1 of the startup
+   bench stopped at 53.5 us, 0.3 ns into a rising edge of the bench clock
+   during the search, with a time step too small (fresh-clone sign-off run of
+   bc41e14). Its deck with ngspice's debug output (set ngdebug), run at
+   1.20 V where the same sample stops at 5.25 us, 0.3 ns into the first
+   falling edge, shows the cause: KLU found the matrix singular on
+   refactoring, the solution that followed held a NaN at iref, and every
+   shorter step failed from there. That run stopped at the same point with
+   the sparse solver, with rshunt = 1e12, abstol = 1e-13, vntol = 1e-7 or
+   itl4 = 50, and a 2 ns step limit moved the stop to 23.0 us, again 0.3 ns
+   into an edge, so the stop follows the sequence of steps through a clock
+   edge and no solver or tolerance removes it. A second transient in the
+   same deck cannot recover such a run, since Icarus's engine runs once in a
+   process. With the bench clock's edges at 2 ns in place of 1 ns, fast
+   sample 1 at the fast corner finishes with 99 cycles, 6.27 mV after
+   calibration and 43.63 dB, the figures that the sparse solver gives (its
+   deck from the sign-off run, run alone); a 4 ns step limit with 1 ns edges
+   gives the same. The clock keeps 2 ns edges.
+
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V
    on its 10 us ramp. The supply comparison read good for a moment while vpr
