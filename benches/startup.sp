@@ -39,9 +39,10 @@ rsn sn inn 100
 vcontrol vcs 0 pwl(0 0.8 {tone_start + 4u} 0.8 {tone_start + 4.1u} 0.3)
 rvc vcs vc 10k
 
-* 2 MHz clock, 2 ns edges, through 50 Ohm; with 1 ns edges one fast mismatch run stopped 0.3 ns into a
-* clock edge, where a Newton iteration gave a singular matrix and a NaN at iref (design notes)
-vclock clks 0 pulse(0 {vdd} {ramp} 2n 2n 248n 500n)
+* 2 MHz clock, 200 ps edges, through 50 Ohm: with 1 ns and 2 ns edges a mismatch run stopped 30 % into a
+* clock edge, on the step that carried the clock input through its inverter's threshold, with a NaN at iref;
+* the short edge keeps the steps across the threshold at tens of ps (design notes)
+vclock clks 0 pulse(0 {vdd} {ramp} 200p 200p 250n 500n)
 rclk clks clk 50
 
 xdut vdd 0 inp inn vcm outp outn vc iref clk ready bomgain

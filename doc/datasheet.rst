@@ -54,8 +54,8 @@ Pins
      - input
      - DC-coupled at vcm. Each draws its Gm string current, Ib(1+x), 17 uA
        or less, equal on both pins. With the common mode 25 mV above or
-       below vcm the gain at vc = 0.8 V moves by 0.59 dB or less (input_cm
-       bench in the sign-off run, vga1 extracted, worst at slow, above the
+       below vcm the gain at vc = 0.8 V moves by 0.39 dB or less (input_cm
+       bench in the sign-off run, vga1 extracted, worst at slow, within the
        0.5 dB of its row). The driver must hold inp - inn at zero,
        at its normal common mode, from power-up until ready is high,
        including after a supply dip that restarts calibration.

@@ -1411,25 +1411,30 @@ Startup runs of 13 CPU minutes
    minimum gain read 0 mA from an empty interval. The deck now quits with an error when the transient ends
    before its stop time, so such a run gives no figure and its rows fail.
 
-Startup run stopped inside a clock edge
+Startup runs stopped inside a clock edge
    After vga1's cascodes went to L = 0.5 um, fast sample 1 of the startup
-   bench stopped at 53.5 us, 0.3 ns into a rising edge of the bench clock
-   during the search, with a time step too small (fresh-clone sign-off run of
-   bc41e14). Its deck with ngspice's debug output (set ngdebug), run at
-   1.20 V where the same sample stops at 5.25 us, 0.3 ns into the first
-   falling edge, shows the cause: KLU found the matrix singular on
-   refactoring, the solution that followed held a NaN at iref, and every
-   shorter step failed from there. That run stopped at the same point with
-   the sparse solver, with rshunt = 1e12, abstol = 1e-13, vntol = 1e-7 or
-   itl4 = 50, and a 2 ns step limit moved the stop to 23.0 us, again 0.3 ns
-   into an edge, so the stop follows the sequence of steps through a clock
-   edge and no solver or tolerance removes it. A second transient in the
-   same deck cannot recover such a run, since Icarus's engine runs once in a
-   process. With the bench clock's edges at 2 ns in place of 1 ns, fast
-   sample 1 at the fast corner finishes with 99 cycles, 6.27 mV after
-   calibration and 43.63 dB, the figures that the sparse solver gives (its
-   deck from the sign-off run, run alone); a 4 ns step limit with 1 ns edges
-   gives the same. The clock keeps 2 ns edges.
+   bench stopped at 53.5 us, 0.3 ns into a 1 ns rising edge of the bench
+   clock during the search, with a time step too small (fresh-clone sign-off
+   run of bc41e14). With 2 ns edges that run finished, but cold sample 1
+   stopped at 12.5006 us, 0.6 ns into a 2 ns edge (fresh-clone run of
+   fd95036, stopped there). Both stops sit 30 % into an edge, on the step
+   after 0.1 or 0.2 ns and then twice that, which carries the clock input
+   through the threshold of its inverter in one step. The deck run with
+   ngspice's debug output (set ngdebug) shows a NaN at iref in that Newton
+   iteration, and every shorter step fails from there. The same fast sample
+   run at 1.20 V, outside the sign-off corners, stopped at its first falling
+   edge in the same way with KLU and with the sparse solver, and with rshunt
+   = 1e12, abstol = 1e-13, vntol = 1e-7 or itl4 = 50; a 2 ns step limit
+   moved the stop to 23.0 us, again 30 % into an edge. A second transient in
+   the same deck cannot recover a stopped run, since Icarus's engine runs
+   once in a process. With 200 ps edges the steps through an edge are tens
+   of ps, and both runs finish: fast sample 1 with 99 cycles, 6.27 mV after
+   calibration and 43.63 dB, as with 2 ns edges, a 4 ns step limit, chgtol
+   = 1e-16 or the sparse solver, and cold sample 1 with 99 cycles, 6.07 mV
+   and 43.00 dB (their decks from the sign-off runs, run alone). A host
+   buffer (sg13g2_buf_1 on its own supply) on the clock also let both
+   finish, but moved the tone gain by +1.2 and +1.4 dB and the supply by
+   +20 uA, and was not kept. The clock has 200 ps edges.
 
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V

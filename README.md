@@ -71,13 +71,13 @@ from the last sign-off run.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -0.74 dB | -0.50 dB, fast | met |
-| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 41.37 dB | 39.13 dB, slow | open at slow |
-| gain law error (gain_law_error) | at most 1.5 dB | 1.23 dB | 1.34 dB, slow | met |
-| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 9.85 MHz | 6.26 MHz, slow | open at typ and slow |
-| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -45.8 dBc | -30.3 dBc, cold | open at slow and cold |
-| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -64.2 dBc | -50.6 dBc, slow | met |
-| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.43 nV/rtHz | 17.66 nV/rtHz, slow | open at slow |
+| gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -0.72 dB | -0.49 dB, fast | met |
+| gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 41.36 dB | 39.34 dB, slow | open at slow |
+| gain law error (gain_law_error) | at most 1.5 dB | 1.23 dB | 1.31 dB, slow | met |
+| -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 10.00 MHz | 6.55 MHz, slow | open at slow |
+| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -48.8 dBc | -30.7 dBc, slow | open at slow and cold |
+| IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -64.3 dBc | -50.3 dBc, slow | met |
+| input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.44 nV/rtHz | 17.59 nV/rtHz, slow | open at slow |
 | offset after calibration (offset_calibrated) | at most 25 mV | 8.2 mV (worst of 5 samples) | 8.5 mV, cold sample 5 | met |
 | calibration cycles (calibration_cycles) | at most 128 | 99 | 99 | met |
 | offset before calibration (offset_uncalibrated) | reported | 445 mV (worst of 5 samples) | 483 mV, fast sample 5 | reported |
@@ -87,25 +87,28 @@ from the last sign-off run.
 | tone gain through the whole circuit (function) | at least 40 dB | 41.37 dB | 39.13 dB, slow | open at slow |
 | phase margin of the control loop (control_loop_stability) | at least 45 deg | 53.7 deg | 49.3 deg, fast | met |
 | constant-gm bias start-up, 1 us ramp (gm_bias_startup) | at most 2 us | 0 us | 0 us | met |
-| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.039 dB | 0.063 dB, fast | met |
+| model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.038 dB | 0.063 dB, fast | met |
 | failed checks of the logic bench and reset test (logic_bench) | 0 | 0 | no corners | met |
 | setup and hold slack, slow and fast, 5 % derate (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | at least 0 ns | 150.0, 0.63, 149.9, 0.20 ns | no corners | met |
 | violations after detailed routing (logic_routing) | 0 | 0 | no corners | met |
-| gain range (gain_range, stretch) | at least 50 dB | 42.1 dB | 40.6 dB, slow | reported |
+| gain range (gain_range, stretch) | at least 50 dB | 42.1 dB | 40.8 dB, slow | reported |
 | calibrate high against low at vc = 0.8 V, vc source 10 kOhm and 0 Ohm (cal_gain_match, project) | at most 0.1 dB | 0.052 dB | 0.064 dB, fast | met |
-| gain at vc = 0.3 V, lower bound (gain_min_floor, project) | at least -1.5 dB | -0.74 dB | -1.46 dB, slow | met |
-| droop from 200 kHz to 2 MHz at vc = 0.8 V (droop_max_gain, project) | at most 0.3 dB | 0.44 dB | 0.77 dB, slow | open at typ, slow and fast |
-| gain change for the input common mode 25 mV either side of vcm (input_cm_tolerance, project) | at most 0.5 dB | 0.40 dB | 0.59 dB, slow | open at slow |
-| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 41.37 dB | 42.32 dB, fast | met |
+| gain at vc = 0.3 V, lower bound (gain_min_floor, project) | at least -1.5 dB | -0.72 dB | -1.43 dB, slow | met |
+| droop from 200 kHz to 2 MHz at vc = 0.8 V (droop_max_gain, project) | at most 0.3 dB | 0.44 dB | 0.74 dB, slow | open at typ, slow and fast |
+| gain change for the input common mode 25 mV either side of vcm (input_cm_tolerance, project) | at most 0.5 dB | 0.33 dB | 0.39 dB, slow | met |
+| range at 85 C, tt and ss devices, vdd 1.08 to 1.32 V (gain_range_hot, project) | at least 40 dB | not run at 27 C | 39.58 dB, tt at 1.08 V (40.52 dB at 1.20 V) | open with tt at 1.08 V |
+| range at 85 C, ff devices, vdd 1.20 and 1.32 V (gain_range_hot_fast, project) | at least 40 dB | not run at 27 C | 38.80 dB, ff at 1.20 V (39.47 dB at 1.32 V) | open |
+| range at 85 C, ff devices, vdd 1.08 V (gain_range_hot_fast_low, project) | at least 40 dB | not run at 27 C | 38.06 dB | open |
+| gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 41.36 dB | 42.28 dB, fast | met |
 | DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.12 mV (worst of 5 samples) | 21.31 mV, cold sample 4 | met |
 | DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.14 mV (worst of 5 samples) | 24.21 mV, fast sample 3 | met |
-| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.01 dB | 45.80 dB, fast | met |
+| largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.00 dB | 45.75 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 0.91 mV | 1.64 mV, slow | met |
-| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 4.6 mV | 17.7 mV, cold | met |
-| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 0.9 mV | 12.9 mV, cold | met |
-| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.07 mV | 1.06 mV, cold | met |
-| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 57.9 deg | 48.9 deg, fast | met |
+| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 6.8 mV | 17.0 mV, cold | met |
+| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 2.6 mV | 12.6 mV, cold | met |
+| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.20 mV | 1.04 mV, cold | met |
+| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 57.7 deg | 48.8 deg, fast | met |
 
 The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
@@ -119,13 +122,21 @@ quad runs at a larger overdrive. The tone gain on the mismatch samples spans
 holds the gain windows on samples yet (open items).
 
 The response at vc = 0.8 V is flat within 0.1 dB at cold but droops by 0.44 dB
-at typ and 0.77 dB at slow from 200 kHz to 2 MHz, because vga1's lower Gm
+at typ and 0.74 dB at slow from 200 kHz to 2 MHz, because vga1's lower Gm
 gates follow the input less at 200 kHz than at 2 MHz: its string sinks run in
 triode at maximum gain and meet the 20 pF bypass near 0.8 MHz. Saturated
 sinks flatten it but lower vga1's gain and so raise the input noise at slow
 (design notes, droop at maximum gain). The bandwidth figures
 are lower than those of the build before, whose vga2 gain rose by 1 dB over
 the same span and lifted the -3 dB point.
+
+At 85 C the range is 40 dB or more with ss devices at every supply and with
+tt devices at 1.20 and 1.32 V, but 39.58 dB with tt devices at 1.08 V and
+38.06 to 39.47 dB with ff devices (ac bench at those points, vga1
+extracted): when hot, vga1's Gm string sinks leave saturation at vc = 0.8 V
+and both stages' load conductance follows the mobility while the rest of
+their output conductance does not. The map of the attempts and of the gain
+windows that bind them is in the design notes (range below 40 dB at 85 C).
 
 The noise bench also prints the rms noise at the comparator's latch input
 while calibrating, from .noise (the transient devices are silent, so this is
@@ -191,7 +202,7 @@ the end of the run.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.59 dB or less (input_cm bench in the sign-off run, vga1 extracted; 0.40 dB at typ, worst at slow, where the 0.5 dB of the input_cm_tolerance row is missed). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
+| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.39 dB or less (input_cm bench in the sign-off run, vga1 extracted; 0.33 dB at typ, worst at slow, within the 0.5 dB of the input_cm_tolerance row). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
 | vcm | output | input common mode for the preceding stage's common-mode loop, buffered, moves 10 mV or less under a 1 uA load |
 | outp, outn | output | each drives 2 pF |
 | vc | input | gain control, 0.3 V (minimum) to 0.8 V (maximum), source 10 kOhm or less; the gain stays monotonic and bounded from 0 V to vdd |
