@@ -11,6 +11,7 @@ the sign-off run lacks. Run it through `make datasheet`.
 
 import argparse
 import csv
+import itertools
 import json
 import math
 import sys
@@ -56,6 +57,7 @@ class Row:
     corners: tuple
     samples: int
     stretch: bool
+    points: tuple = ()
 
 
 @dataclass
@@ -109,11 +111,38 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from None
 
 
+def point_value(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DatasheetError(f"value {value!r} is not a number")
+    return f"{value:g}"
+
+
+def at_points(at, name, path):
+    """Names of a row's points beside each corner, as signoff writes them: 'temp=85 vdd=1.08', one a combination."""
+    if at is None:
+        return ()
+    if not isinstance(at, dict) or not at:
+        raise DatasheetError(f"{path}: row {name}: at is not a table of settings")
+    choices = []
+    for key, values in at.items():
+        values = values if isinstance(values, list) else [values]
+        if not values:
+            raise DatasheetError(f"{path}: row {name}: at.{key} has no value")
+        try:
+            choices.append([f"{key}={point_value(value)}" for value in values])
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}: row {name}: at.{key}: {error}") from None
+    return tuple(" ".join(combination) for combination in itertools.product(*choices))
+
+
 def make_row(spec, corners, path):
     try:
         name, figure = spec["name"], spec["figure"]
     except KeyError as error:
         raise DatasheetError(f"{path}: a [[spec]] row has no {error.args[0]}") from None
+    points = at_points(spec.get("at"), name, path)
+    if points and spec.get("samples"):
+        raise DatasheetError(f"{path}: row {name}: samples at the points of at are not read")
     return Row(
         name=name,
         figure=figure,
@@ -124,6 +153,7 @@ def make_row(spec, corners, path):
         corners=tuple(spec.get("corners", corners)),
         samples=int(spec.get("samples", 0)),
         stretch=bool(spec.get("stretch", False)),
+        points=points,
     )
 
 
@@ -205,6 +235,8 @@ def worst_entry(row, entries):
 
 
 def expected_places(row):
+    if row.points:
+        return [f"{corner} {point}" for corner in row.corners for point in row.points]
     if row.samples:
         return [f"{corner} sample {k}" for corner in row.corners for k in range(1, row.samples + 1)]
     return list(row.corners)
@@ -231,8 +263,11 @@ def summarize(row, entries, status, source, elsewhere=False):
 
     elsewhere marks figures taken from another run than the one whose report gives the status.
     """
-    typical = [entry for entry in entries if entry.corner == "typ"]
-    if not typical:
+    # a point beside the typ corner (another temperature or supply) is not the typical figure
+    typical = [entry for entry in entries if entry.corner == "typ" and "=" not in entry.where]
+    if not typical and row.points:
+        typical_text = "not run at the typical point"
+    elif not typical:
         typical_text = "not measured"
     elif len(typical) == 1:
         typical_text = number(typical[0].value, row.unit)
@@ -241,9 +276,9 @@ def summarize(row, entries, status, source, elsewhere=False):
 
     if not entries:
         worst_text = "not measured"
-    elif set(row.corners) == {"typ"}:
+    elif set(row.corners) == {"typ"} and not row.points:
         worst_text = "typical only"
-    elif {entry.corner for entry in entries} == {"typ"}:
+    elif {entry.corner for entry in entries} == {"typ"} and not row.points:
         worst_text = "not measured"
     else:
         worst = worst_entry(row, entries)

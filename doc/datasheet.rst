@@ -139,9 +139,9 @@ also passes DRC and LVS.
 .. include:: datasheet_table.rst
 
 The supply current row (supply_current) is judged at typ after calibration
-with vc at 0.8 V: 1.489 mA in the sign-off run (startup bench, vga1
+with vc at 0.8 V: 1.490 mA in the sign-off run (startup bench, vga1
 extracted, other blocks on the schematic). With vc at 0.3 V the same run
-draws 1.683 mA,
+draws 1.686 mA,
 because vga1's Gm quad runs at a larger overdrive at minimum gain. The
 supply_min_gain row reports that figure and gates nothing. Both come from the
 startup bench.

@@ -1434,7 +1434,9 @@ Startup runs stopped inside a clock edge
    and 43.00 dB (their decks from the sign-off runs, run alone). A host
    buffer (sg13g2_buf_1 on its own supply) on the clock also let both
    finish, but moved the tone gain by +1.2 and +1.4 dB and the supply by
-   +20 uA, and was not kept. The clock has 200 ps edges.
+   +20 uA, and was not kept. The clock has 200 ps edges, and in the
+   fresh-clone sign-off run of 612b8c5 all 24 startup runs finish within 99
+   cycles, at 12.3 mV or less after calibration.
 
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V

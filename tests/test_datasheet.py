@@ -70,6 +70,42 @@ def test_summary_of_samples_takes_the_worst_typical_and_counts_the_missing():
     assert cells[3] == "26 dB, slow sample 1 (1 of 4 runs gave no value)"
 
 
+def test_points_of_at_known_answer():
+    points = datasheet.at_points({"temp": 85, "vdd": [1.08, 1.2, 1.32]}, "hot", "c.toml")
+    assert points == ("temp=85 vdd=1.08", "temp=85 vdd=1.2", "temp=85 vdd=1.32")
+    assert datasheet.at_points({"vdd": 1.08, "temp": -20}, "cold", "c.toml") == ("vdd=1.08 temp=-20",)
+    assert datasheet.at_points(None, "plain", "c.toml") == ()
+
+
+@pytest.mark.parametrize("at", [{}, {"vdd": []}, {"vdd": "high"}, {"temp": [85, True]}, "temp=85"])
+def test_garbled_at_fails(at):
+    with pytest.raises(DatasheetError, match="row hot"):
+        datasheet.at_points(at, "hot", "c.toml")
+
+
+def test_points_with_samples_fail():
+    spec = {"name": "hot", "figure": "ac.range", "at": {"temp": 85}, "samples": 5}
+    with pytest.raises(DatasheetError, match="samples at the points"):
+        datasheet.make_row(spec, ["typ"], "c.toml")
+    assert datasheet.make_row({"name": "hot", "figure": "ac.range", "at": {"temp": 85}}, ["typ"], "c.toml").points == ("temp=85",)
+
+
+def test_summary_of_points_is_not_typical_and_counts_the_missing_in_both_orders():
+    hot = Row("hot", "ac.range", "", "dB", 40, None, ("typ", "slow"), 0, False, ("temp=85 vdd=1.08", "temp=85 vdd=1.2"))
+    low, high = entry("typ temp=85 vdd=1.08", 39.58), entry("slow temp=85 vdd=1.2", 41.79)
+    for entries in ([low, high], [high, low]):
+        cells = datasheet.summarize(hot, entries, "fail", "x")
+        assert cells[2] == "not run at the typical point"
+        assert cells[3] == "39.58 dB, typ temp=85 vdd=1.08 (2 of 4 runs gave no value)"
+        assert cells[5] == "open"
+
+
+def test_summary_of_points_at_one_corner_is_not_typical_only():
+    hot = Row("hot", "ac.range", "", "dB", 40, None, ("fast",), 0, False, ("temp=85 vdd=1.08",))
+    cells = datasheet.summarize(hot, [entry("fast temp=85 vdd=1.08", 38.06)], "fail", "x")
+    assert cells[2:4] == ["not run at the typical point", "38.06 dB, fast temp=85 vdd=1.08"]
+
+
 def test_summary_without_values_is_open_and_not_hidden():
     cells = datasheet.summarize(row("cycles", maximum=128, unit="cycles"), [], "error", "x")
     assert cells[1:] == ["at most 128 cycles", "not measured", "not measured", "no value from the bench bench", "open, not measured"]

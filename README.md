@@ -53,11 +53,10 @@ returns.
 ## Results
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
-one that `.ci/run` made on a fresh clone with an empty HOME (commit 877b8a6;
-the two commits after it changed documents, the datasheet's generated files
-and comments of the startup bench only, and `.ci/run` on a fresh clone of
-70a2910 gave the same verdicts and the same figures for every missed row),
-with vga1 extracted from its drawn layout and every other block on its schematic.
+one that `.ci/run` made on a fresh clone with an empty HOME (commit 612b8c5;
+the commit after it changed documents, the datasheet's generator, its tests
+and its generated files only), with vga1 extracted from its drawn layout and
+every other block on its schematic.
 Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), and
 over five mismatch samples where the row has them. Rows not met stand in
@@ -78,13 +77,14 @@ from the last sign-off run.
 | IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -48.8 dBc | -30.7 dBc, slow | open at slow and cold |
 | IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -64.3 dBc | -50.3 dBc, slow | met |
 | input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.44 nV/rtHz | 17.59 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | 8.2 mV (worst of 5 samples) | 8.5 mV, cold sample 5 | met |
+| offset after calibration (offset_calibrated) | at most 25 mV | 12.3 mV (worst of 5 samples) | 12.3 mV, typ sample 4 | met |
 | calibration cycles (calibration_cycles) | at most 128 | 99 | 99 | met |
-| offset before calibration (offset_uncalibrated) | reported | 445 mV (worst of 5 samples) | 483 mV, fast sample 5 | reported |
-| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.489 mA | typical only | met |
-| supply current after calibration, vc = 0.3 V (supply_min_gain, stretch) | at most 1.6 mA | 1.683 mA | typical only | reported |
-| tone gain through the whole circuit (function_typical) | at least 40 dB | 41.37 dB | typical only | met |
-| tone gain through the whole circuit (function) | at least 40 dB | 41.37 dB | 39.13 dB, slow | open at slow |
+| offset before calibration (offset_uncalibrated) | reported | 240 mV (worst of 5 samples) | 261 mV, fast sample 5 | reported |
+| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.490 mA | typical only | met |
+| supply current after calibration, vc = 0.3 V (supply_current_min_gain) | at most 1.6 mA | 1.686 mA, read 2 to 3 us after vc steps to 0.3 V | typical only | open at typ |
+| supply current after calibration, vc = 0.3 V (supply_min_gain, stretch) | at most 1.6 mA | 1.686 mA | typical only | reported |
+| tone gain through the whole circuit (function_typical) | at least 40 dB | 41.36 dB | typical only | met |
+| tone gain through the whole circuit (function) | at least 40 dB | 41.36 dB | 39.34 dB, slow | open at slow |
 | phase margin of the control loop (control_loop_stability) | at least 45 deg | 53.7 deg | 49.3 deg, fast | met |
 | constant-gm bias start-up, 1 us ramp (gm_bias_startup) | at most 2 us | 0 us | 0 us | met |
 | model against transistors at vc = 0.55 V (model_agreement) | at most 0.5 dB | 0.038 dB | 0.063 dB, fast | met |
@@ -100,8 +100,8 @@ from the last sign-off run.
 | range at 85 C, ff devices, vdd 1.20 and 1.32 V (gain_range_hot_fast, project) | at least 40 dB | not run at 27 C | 38.80 dB, ff at 1.20 V (39.47 dB at 1.32 V) | open |
 | range at 85 C, ff devices, vdd 1.08 V (gain_range_hot_fast_low, project) | at least 40 dB | not run at 27 C | 38.06 dB | open |
 | gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 41.36 dB | 42.28 dB, fast | met |
-| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.12 mV (worst of 5 samples) | 21.31 mV, cold sample 4 | met |
-| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.14 mV (worst of 5 samples) | 24.21 mV, fast sample 3 | met |
+| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.18 mV (worst of 5 samples) | 21.29 mV, cold sample 1 | met |
+| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.19 mV (worst of 5 samples) | 24.27 mV, fast sample 3 | met |
 | largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.00 dB | 45.75 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 0.91 mV | 1.64 mV, slow | met |
@@ -114,11 +114,11 @@ The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
 Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
 mismatch runs and the four plain runs calibrates within 99 cycles, to
-8.5 mV or less on the samples and 9.2 to 12.4 mV on the plain runs. The
-supply current after ready is 1.489 mA at typ with vc at 0.8 V, which the
-supply_current row judges, and 1.683 mA with vc at 0.3 V, where vga1's Gm
+12.3 mV or less on the samples and 9.4 to 12.3 mV on the plain runs. The
+supply current after ready is 1.490 mA at typ with vc at 0.8 V, which the
+supply_current row judges, and 1.686 mA with vc at 0.3 V, where vga1's Gm
 quad runs at a larger overdrive. The tone gain on the mismatch samples spans
-36.8 to 43.3 dB over the corners (38.80 to 42.31 dB at typ), since no row
+37.4 to 43.6 dB over the corners (39.18 to 42.70 dB at typ), since no row
 holds the gain windows on samples yet (open items).
 
 The response at vc = 0.8 V is flat within 0.1 dB at cold but droops by 0.44 dB
@@ -176,12 +176,11 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 45 minutes on 8 cores on a fresh clone with an empty HOME
-(the run above; 274 CPU minutes), and 56 minutes on 70a2910, against the 30
-minutes aimed at. The 24 startup runs with vga1 extracted take about 7 CPU
-minutes each (about 13 before the startup deck's reltol of 1e-3 and KLU
-solver, design notes), and the four clamp runs, which start after them, set
-the end of the run.
+`.ci/run` took 97 minutes on 8 cores on a fresh clone with an empty HOME
+(the run above; 613 CPU minutes), against the 30 minutes aimed at. The 24
+startup runs with vga1 extracted took 13 to 16 minutes each there, with the
+other benches sharing the cores, and the four clamp runs, which start after
+them, set the end of the run.
 
 ## Layout of the repository
 
