@@ -263,8 +263,8 @@ def summarize(row, entries, status, source, elsewhere=False):
 
     elsewhere marks figures taken from another run than the one whose report gives the status.
     """
-    # a point beside the typ corner (another temperature or supply) is not the typical figure
-    typical = [entry for entry in entries if entry.corner == "typ" and "=" not in entry.where]
+    # a row held at points of its own (another temperature or supply) has no typical figure
+    typical = [] if row.points else [entry for entry in entries if entry.corner == "typ"]
     if not typical and row.points:
         typical_text = "not run at the typical point"
     elif not typical:
