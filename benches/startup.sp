@@ -17,8 +17,8 @@
 .csparam t_quiet={tone_start - 0.1u}
 .csparam t_tone={tone_start + 2u}
 .csparam t_stop={tone_start + 4u}
-.csparam t_low={tone_start + 6u}
-.csparam t_end={tone_start + 7u}
+.csparam t_low={tone_start + 24.1u}
+.csparam t_end={tone_start + 26.1u}
 
 * supply ramp, and the bandgap of the host reaching 0.6 V at 55 % of the ramp (iref_delay later)
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -80,7 +80,8 @@ let offset_after_mv = 1000 * abs(offset_avg)
 meas tran supply_avg avg i(vsupply) from = $&t_from to = $&t_quiet
 let supply_ma = -1000 * supply_avg
 
-* the same with vc at 0.3 V, after 2 us at minimum gain
+* the same with vc at 0.3 V, from 20 us after the step; vc reaches the gain controller through a 4 MOhm divider
+* onto a large gate, and at typ the current was still 2.5 uA short of its settled value 8 us after the step
 meas tran supply_low_avg avg i(vsupply) from = $&t_low to = $&t_end
 let supply_min_gain_ma = -1000 * supply_low_avg
 
