@@ -1,13 +1,15 @@
 .subckt offset_dac vdd vss outp outn b7 b6 b5 b4 b3 b2 b1 b0 rnd bgp vcm nb pb
 
-* replica gm quad, one vga1 finger per device
+* replica gm quad, half a vga1 finger per device
 * it runs at vga1's own gate level and density, since a tail at a fixed current tracked vga1's gm only to 20 % at cold
-xq1 ra ua qs vss sg13_lv_nmos w=4.5u l=2u
-xq2 ra la qs vss sg13_lv_nmos w=4.5u l=2u
-xq3 rb ub qs vss sg13_lv_nmos w=4.5u l=2u
-xq4 rb lb qs vss sg13_lv_nmos w=4.5u l=2u
-xqs1 qs q1 vss rppd w=4u l=5.2u b=0          $ 700 ohm, vga1's density per finger
-xqs2 q1 vss vss rppd w=4u l=5.2u b=0
+xq1 ra ua qs vss sg13_lv_nmos w=2.25u l=2u
+xq2 ra la qs vss sg13_lv_nmos w=2.25u l=2u
+xq3 rb ub qs vss sg13_lv_nmos w=2.25u l=2u
+xq4 rb lb qs vss sg13_lv_nmos w=2.25u l=2u
+xqs1 qs q1 vss rppd w=4u l=5.2u b=0          $ 1.4k in four units, vga1's density for the half fingers
+xqs2 q1 q2 vss rppd w=4u l=5.2u b=0
+xqs3 q2 q3 vss rppd w=4u l=5.2u b=0
+xqs4 q3 vss vss rppd w=4u l=5.2u b=0
 
 * drive, 67 mV as a unit current through two 3.35k halves, centred on vcm so the replica sits at vga1's own gate level
 * the feeds' mismatch flows through the halves, so the drive current is kept at a full unit
@@ -89,8 +91,8 @@ xspb ub sp vdd vdd sg13_lv_pmos w=2u l=2u
 * difference current of the replica
 xlb rb rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; wide for headroom at 1.08 V
 xlm ra rb vdd vdd sg13_lv_pmos w=24u l=2u ng=3 ; copies the rb side current into ra
-xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 8 uA
-xlo dref ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; 1:1 into the dac reference diode
+xld ra ra vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ; carries ra minus rb, about 4 uA
+xlo dref ra vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ; 2:1 into the dac reference diode, restores the full-finger current
 
 * dac reference, 68 unit fingers
 xdr dref dref vss vss sg13_lv_nmos w=34u l=80u ng=68 $ 0.5u x 80u unit, centres the span window

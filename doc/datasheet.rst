@@ -138,13 +138,13 @@ also passes DRC and LVS.
 
 .. include:: datasheet_table.rst
 
-The supply current row (supply_current) is judged at typ after calibration
-with vc at 0.8 V: 1.490 mA in the sign-off run (startup bench, vga1
-extracted, other blocks on the schematic). With vc at 0.3 V the same run
-draws 1.686 mA,
-because vga1's Gm quad runs at a larger overdrive at minimum gain. The
-supply_min_gain row reports that figure and gates nothing. Both come from the
-startup bench.
+The supply current is judged at typ after calibration, with vc at 0.8 V
+(supply_current) and with vc at 0.3 V once the gain controller has settled,
+20 us after the step (supply_current_min_gain). The startup bench gives
+1.466 mA and 1.759 mA (vga1 extracted, other blocks on the schematic). The
+second misses the 1.6 mA limit, because vga1's Gm quad draws about 210 uA
+more at minimum gain, where all four of its devices run near the upper
+overdrive.
 
 Calibration
 -----------

@@ -868,6 +868,96 @@ Range below 40 dB at 85 C
    a vga2 whose eps and quad overdrive hold over temperature. The rows
    stay open with these figures.
 
+Supply current at minimum gain
+   The startup bench read the supply current with vc at 0.3 V from 2 to
+   3 us after vc stepped down from 0.8 V, and gave 1.686 mA at typ. vc
+   reaches the gain controller through its 4 MOhm divider onto the loop
+   amplifier's large input gate, so the current was still rising: a typ
+   run of the bench with windows after the step read 1.6865, 1.7592,
+   1.7878, 1.7902 and 1.7903 mA at 2, 4, 8, 12 and 16 us. The bench now
+   reads it from 20 us after the step, which gave 1.790 mA against the
+   1.6 mA of supply_current_min_gain.
+
+   Each block's current at typ (operating point of bomgain_core with a
+   source on each block's supply, schematic, code 128 with the half-LSB
+   cell, a deck outside the repository), in uA:
+
+   =============  =========  ==========  =========
+   Block          vc 0.8 V   vc 0.55 V   vc 0.3 V
+   =============  =========  ==========  =========
+   vga1           1000.4     1094.0      1241.7
+   vga2           169.8      196.8       217.8
+   gain_control   75.9       78.9        81.2
+   offset_dac     74.6       75.1        79.4
+   buffer         60.9       60.9        60.9
+   bias           47.8       48.0        48.0
+   fga            33.5       33.5        33.5
+   gm_bias        18.1       18.1        18.1
+   por            9.5        9.5         9.5
+   total          1490.5     1614.8      1790.0
+   =============  =========  ==========  =========
+
+   vga1's Gm quad carries 554 uA at vc = 0.8 V and 766 uA at 0.3 V, and
+   its output sources and the replica branch (69 and 85 uA) follow it.
+   The quad's devices run at the upper overdrive a and at a - VBG, so it
+   draws about 2K(a^2 + (a - VBG)^2): with VBG near 0.18 V at the top the
+   lower devices are nearly off, and with VBG near 0.04 V at the bottom
+   all four run near a. Its Gm at the top is 2K VBG_max, so the current
+   at the bottom is about 2 Gm a^2 / VBG_max. Gm is held by the noise and
+   the range at slow (both already short), a by the minimum-gain IM3 and
+   VBG_max by the input common-mode tolerance, which leaves the quad's
+   overdrive at minimum gain as the one free lever. vga2 rises by 48 uA
+   in the same way (quad 24 uA, load sink 18 to 20 uA). The attempts,
+   each with its blocks on the schematic (supply from the operating
+   point above, rows from signoff sim at four corners where given):
+
+   ==============================================  ==========  ================================================
+   Attempt                                         vc 0.3 V    Rows moved
+   ==============================================  ==========  ================================================
+   released build                                  1790.0      im3_min_gain -44.1 / -27.0 / -28.8 / -46.5 dBc
+   vga1 quad source at 45 ohm, replicas with it    1769.3      im3_min_gain at slow -26.5 dBc
+   the same at 50 ohm                              1747.1      im3_min_gain at slow -25.9 dBc, bottom at slow
+                                                               0.08 dB lower (floor)
+   the same at 60 ohm                              1709.2      im3_min_gain at slow -24.8 dBc, noise at slow
+                                                               18.24 nV/rtHz, bottom at slow and cold
+   the same at 80 ohm                              1645.0      cm_shift_vga1 at fast 21.97 mV, im3_min_gain
+                                                               at slow -23.0 dBc
+   vga1 replica at half, 12:1 mirror               1744.5      im3_min_gain -39.9 dBc at typ, -35.9 at fast
+   vga2 quad source x1.5, x2, x3, wider quads      1769.6,     im3_min_gain at cold -27.1 (x1.5), at typ
+                                                   1755.4,     -39.1 (x2) and -36.9 dBc (x3)
+                                                   1735.8
+   vga2 replica at half                            1780.2      im3_min_gain at cold -26.0 dBc
+   offset_dac replica at half a finger (kept)      1758.6      none; DAC span 20.86 to 23.48 mV over the
+                                                               20 samples
+   ==============================================  ==========  ================================================
+
+   The IM3 figures are typ / slow / cold / fast for the released build
+   and on the schematic, whose figures differ from the extracted ones.
+   The half replica halves the diode's transconductance at pr under the
+   same output gate load, so that node's pole falls to about 1.4 MHz (an
+   estimate) and the output sources stop following the quad's
+   common-mode current at 4 MHz, the second harmonic of the tones. With
+   15 pF added on pr the released build gave -24.7 dBc at typ, while the
+   replica at its full current in stacked fingers gave -45.2 dBc.
+   vga2's quads trade the same overdrive for current, and the
+   minimum-gain IM3 at typ and cold moves with it. The DAC's replica quad now uses half
+   a vga1 finger a device on twice the source resistance, mirrored 2:1
+   into the reference, and the DAC draws 48 to 51 uA.
+
+   With the DAC change the chain draws 1.759 mA at vc = 0.3 V, so
+   159 uA more must come out. Outside the stages only gain_control is
+   above its plan (81 against 60 uA), and its units are copied 1:1 by
+   vga1's sinks. The rest must come from the quads at minimum gain,
+   about a fifth of vga1's 766 uA with its replica, which cuts their
+   overdrive there by about a tenth. The degeneration map shows what that
+   costs: the quad's common-source drop lowers a at both ends, and at
+   80 ohm, which saves 145 uA, vga1's common mode moves past its row at
+   fast and the minimum-gain IM3 at slow falls by 4 dB. What is left
+   needs a quad whose overdrive falls at minimum gain alone, for example
+   a common source held by a loop on the replica's current rather than by
+   a resistor, with the minimum-gain IM3 met at slow and cold first. The
+   row stays open at 1.759 mA.
+
 Gain control
 ------------
 
@@ -1288,9 +1378,11 @@ DAC supply at 93 uA
    the stand-in's at typical, against 4 % before. The span fell by 7 %, so
    the reference went from 72 to 68 fingers. The block draws 75 uA at
    typical (93 uA before), of which the replica quad alone takes about
-   46 uA. The plan's 50 uA cannot be met while the replica keeps one vga1
-   finger per device at vga1's density. The offset testbench gives the
-   following spans on five samples (schematic):
+   46 uA. The plan's 50 uA could not be met while the replica kept one
+   vga1 finger per device at vga1's density; it now uses half a finger a
+   device at the same density with a 2:1 mirror into the reference (entry
+   on the supply current at minimum gain). The offset testbench gave the
+   following spans on five samples with the full fingers (schematic):
 
    ================  ===================  =======================
    Corner            dac_span_mv          dac_span_max_mv

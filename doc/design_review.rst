@@ -239,8 +239,8 @@ and these cases were fixed in the plan.
      - An input common-mode tolerance of 25 mV (a - VBG_max of 65 mV), vga1's
        Gm at 1.0 mS at slow, and the supply judged at vc = 0.8 V as locked,
        with the current at vc = 0.3 V reported beside it.
-     - supply_current at typ, supply_min_gain (reported), input_cm_tolerance.
-       Result: supply_current met, 1.489 mA at typ; supply_min_gain reports 1.683 mA at vc = 0.3 V. vga1's overdrive is not changed in this build; the input_cm_tolerance row is missed at slow (0.59 dB, 0.40 at typ) and stands in the open items.
+     - supply_current and supply_current_min_gain at typ, input_cm_tolerance.
+       Result: supply_current met, 1.466 mA at typ; supply_current_min_gain missed, 1.759 mA at vc = 0.3 V once settled, open; input_cm_tolerance met (0.39 dB at slow).
    * - 21
      - A mobility-tracking degeneration keeps the output sources' drop at its
        85 C value, so their noise at slow cannot fall, and holding their
@@ -327,6 +327,25 @@ Cases found at 85 C
      - serious
      - vga1's cascodes at 0.5 um; sinks and eps remain.
      - gain_range_hot rows. Result: 38.06 to 39.58 dB, open.
+
+Cases found after release
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - The supply at vc = 0.3 V was read before the gain controller settled
+       (1.686 against 1.790 mA).
+     - serious
+     - Read 20 us after the step; DAC replica at half a finger.
+     - supply_current_min_gain. Result: 1.759 mA, open.
 
 Results
 -------

@@ -35,43 +35,43 @@ module bomgain_chain(vdd, vss, inp, inn, vcm, outp, outn, vc, cal, b7, b6, b5, b
   parameter real vtap = 0.400356;
 
   // stages
-  parameter real k1 = 1.96849 from (0:inf);
-  parameter real eps1_x = 0.0713819;
-  parameter real eps1_xx = -0.0251132;
-  parameter real k2 = 2.03569 from (0:inf);
-  parameter real eps2_x = 0.0812003;
-  parameter real eps2_xx = 0.28951;
+  parameter real k1 = 1.96853 from (0:inf);
+  parameter real eps1_x = 0.071371;
+  parameter real eps1_xx = -0.025173;
+  parameter real k2 = 2.03567 from (0:inf);
+  parameter real eps2_x = 0.0811689;
+  parameter real eps2_xx = 0.289547;
   parameter real a_fga = 3.19558 from (0:inf);
   parameter real a_buf = 0.873092 from (0:inf);
 
   // poles, ln of Hz
-  parameter real lfp1_0 = 18.1382;
-  parameter real lfp1_x = -2.04898;
-  parameter real lfp1_xx = -1.37275;
+  parameter real lfp1_0 = 18.1381;
+  parameter real lfp1_x = -2.04915;
+  parameter real lfp1_xx = -1.37269;
   parameter real lfp2_0 = 17.6351;
-  parameter real lfp2_x = -1.128;
-  parameter real lfp2_xx = -0.46716;
+  parameter real lfp2_x = -1.12799;
+  parameter real lfp2_xx = -0.467168;
   parameter real fp_fga = 6.18031e+07 from (0:inf);
   parameter real fp_buf = 5.28925e+07 from (0:inf);
 
   // cubic terms, 1/V^2
-  parameter real h31_0 = 0.261837;
-  parameter real h31_x = 1.70969;
-  parameter real h31_l = 5.69705;
-  parameter real h32_0 = -0.60409;
-  parameter real h32_x = -0.268766;
-  parameter real h32_l = 7.70824;
-  parameter real h3_fga = -2.70413;
+  parameter real h31_0 = 0.26003;
+  parameter real h31_x = 1.70634;
+  parameter real h31_l = 5.69984;
+  parameter real h32_0 = -0.604245;
+  parameter real h32_x = -0.26931;
+  parameter real h32_l = 7.70831;
+  parameter real h3_fga = -2.70404;
   parameter real h3_buf = -0.00664416;
 
   // noise, offset, DAC and levels
-  parameter real en1 = 1.09832e-08 from [0:inf);
+  parameter real en1 = 1.09851e-08 from [0:inf);
   parameter real en2 = 3.60061e-08 from [0:inf);
   parameter real en3 = 1.82477e-08 from [0:inf);
-  parameter real vos = 1.33351e-07;
-  parameter real dac_lsb = 0.000184053;
+  parameter real vos = 1.29906e-07;
+  parameter real dac_lsb = 0.000178895;
   parameter real vcm_in = 0.472692;
-  parameter real out_cm = 0.526318;
+  parameter real out_cm = 0.52632;
   parameter real logic_width = 0.02 from (0:inf);
 
   real half, calibrate, code, round, correction;

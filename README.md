@@ -80,9 +80,8 @@ from the last sign-off run.
 | offset after calibration (offset_calibrated) | at most 25 mV | 12.3 mV (worst of 5 samples) | 12.3 mV, typ sample 4 | met |
 | calibration cycles (calibration_cycles) | at most 128 | 99 | 99 | met |
 | offset before calibration (offset_uncalibrated) | reported | 240 mV (worst of 5 samples) | 261 mV, fast sample 5 | reported |
-| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.490 mA | typical only | met |
-| supply current after calibration, vc = 0.3 V (supply_current_min_gain) | at most 1.6 mA | 1.686 mA, read 2 to 3 us after vc steps to 0.3 V | typical only | open at typ |
-| supply current after calibration, vc = 0.3 V (supply_min_gain, stretch) | at most 1.6 mA | 1.686 mA | typical only | reported |
+| supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.466 mA | typical only | met |
+| supply current after calibration, vc = 0.3 V, settled (supply_current_min_gain) | at most 1.6 mA | 1.759 mA | typical only | open at typ |
 | tone gain through the whole circuit (function_typical) | at least 40 dB | 41.36 dB | typical only | met |
 | tone gain through the whole circuit (function) | at least 40 dB | 41.36 dB | 39.34 dB, slow | open at slow |
 | phase margin of the control loop (control_loop_stability) | at least 45 deg | 53.7 deg | 49.3 deg, fast | met |
@@ -115,9 +114,11 @@ power-on reset releases at about 6.6 us, the search runs with the logic in
 Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
 mismatch runs and the four plain runs calibrates within 99 cycles, to
 12.3 mV or less on the samples and 9.4 to 12.3 mV on the plain runs. The
-supply current after ready is 1.490 mA at typ with vc at 0.8 V, which the
-supply_current row judges, and 1.686 mA with vc at 0.3 V, where vga1's Gm
-quad runs at a larger overdrive. The tone gain on the mismatch samples spans
+supply current after ready is 1.466 mA at typ with vc at 0.8 V, which the
+supply_current row judges, and 1.759 mA with vc at 0.3 V, read 20 us after vc
+steps down, once the gain controller has settled, which misses the 1.6 mA of
+supply_current_min_gain. vga1's Gm quad draws about 210 uA more at minimum
+gain, where all four of its devices run near the upper overdrive. The tone gain on the mismatch samples spans
 37.4 to 43.6 dB over the corners (39.18 to 42.70 dB at typ), since no row
 holds the gain windows on samples yet (open items).
 
