@@ -22,8 +22,8 @@ rvc vcs vc 10k
 set wr_singlescale
 set wr_vecnames
 * results live in the constant plot, which every analysis can reach
-let vc = vector(11)
-let gain_db = vector(11)
+let vc = vector(41)
+let gain_db = vector(41)
 let k = 0
 let vcval = 0
 let supply_v = 0
@@ -45,8 +45,9 @@ let cm2_high = 0
 let cm3_high = 0
 op
 let const.supply_v = v(vdd)
-while const.k < 11
-  let const.vcval = 0.3 + 0.05 * const.k
+* the law on 12.5 mV steps: on 50 mV steps the steep ends carried two points and hid about 0.4 dB of the error
+while const.k < 41
+  let const.vcval = 0.3 + 0.0125 * const.k
   alter vcontrol dc = $&vcval
   ac lin 1 2e6 2e6
   let const.vc[const.k] = const.vcval
@@ -54,7 +55,7 @@ while const.k < 11
   let const.k = const.k + 1
 end
 let const.gain_min_db = const.gain_db[0]
-let const.gain_max_db = const.gain_db[10]
+let const.gain_max_db = const.gain_db[40]
 let const.gain_range_db = const.gain_max_db - const.gain_min_db
 
 * bandwidth at maximum gain

@@ -958,6 +958,81 @@ Supply current at minimum gain
    a resistor, with the minimum-gain IM3 met at slow and cold first. The
    row stays open at 1.759 mA.
 
+Gain law error hidden by the 50 mV grid
+   The ac bench sampled the law every 50 mV and fitted the line to the
+   eleven points with equal weights, which gave 1.23 to 1.31 dB. The
+   law is steepest at both ends, so the end points carried too little
+   weight, and each halving of the step raised the figure by about half
+   of the rise before. The bench now samples every 12.5 mV, and the law
+   script fits the least-squares line over the range, each point weighted
+   by the stretch of vc it stands for (the end points by half). On the
+   same 41 points of the ac bench (signoff sim, vga1 extracted) the
+   figure on 50, 25 and 12.5 mV steps is:
+
+   ======  ====================  ======================
+   Corner  Range-weighted, dB    Equal weights, dB
+   ======  ====================  ======================
+   typ     1.507, 1.576, 1.594   1.228, 1.410, 1.504
+   slow    1.581, 1.646, 1.663   1.306, 1.484, 1.575
+   cold    1.527, 1.600, 1.619   1.235, 1.426, 1.525
+   fast    1.595, 1.669, 1.688   1.296, 1.491, 1.592
+   ======  ====================  ======================
+
+   The last halving moves the range-weighted figure by 0.019 dB or less,
+   and on the ideal law of two (1+x)/(1-x) stages the next one moves it by
+   0.004 dB (a case in the law script's tests). The row now misses at
+   every corner.
+
+   Two ideal (1+x)/(1-x) stages with x at +-0.555 leave 1.07 dB. The
+   chain is asymmetric on top of that: at typ (schematic) its slope is
+   119 dB/V over the first 12.5 mV, 75 dB/V near vc = 0.575 V and
+   103 dB/V over the last 12.5 mV, and the line misses by -1.74 dB at
+   vc = 0.3 V against +0.64 dB at 0.8 V. The Gm strings' ib takes a fixed
+   share off VBG, (1 + x - ib/Ib), which steepens the bottom, while the
+   stages' output conductance flattens the top. Moving x = 0 lower in vc
+   centres the law. A sweep of the same chain from 0.3 to 0.875 V (typ,
+   schematic) with the 0.5 V window slid up gives:
+
+   ========  ========  ==========  =======  ========
+   Slide     Law, dB   Bottom, dB  Top, dB  Range
+   ========  ========  ==========  =======  ========
+   0         1.743     -1.36       41.46    42.82
+   12.5 mV   1.381     +0.12       42.82    42.69
+   25 mV     1.063     +1.54       43.35    41.81
+   37.5 mV   1.010     +2.88       43.36    40.47
+   ========  ========  ==========  =======  ========
+
+   Both ends rise by about 1.4 dB per 12.5 mV, and by 25 mV the top sits
+   on the controller's clamp near x = 0.59. The attempts
+   below move vmid (x = 0) down by part of a ladder unit (a unit is
+   25 mV of vc) and take the rise back in the FGA with five load units
+   in place of six (-1.58 dB), with vga1 extracted (ac bench, signoff
+   sim, 41 points; law / bottom / top in dB, bandwidth in MHz):
+
+   ============================  =============================  =============================  =========================================
+   vmid lower by                 slow                           fast                           Rows moved
+   ============================  =============================  =============================  =========================================
+   released build                1.663 / -1.43 / 39.34, 6.55    1.688 / -0.49 / 42.28, 14.17
+   a quarter unit (12.5 mV)      1.349 / -1.56 / 39.06, 6.10    1.318 / -0.58 / 42.08, 13.10   gain_min_floor lost at slow
+   a third of a unit (16.7 mV)   1.254 / -1.10 / 39.30, 6.01    1.214 / -0.10 / 42.56, 12.70   gain_top_window lost at fast
+   0.3 unit (15 mV)              1.291 / -1.29 / 39.29, 6.02    1.248 / -0.30 / 42.39, 12.83   bandwidth at typ 9.12 MHz, droop at slow
+                                                                                               0.834 dB (0.745 before)
+   ============================  =============================  =============================  =========================================
+
+   The 0.3 unit meets the law at every corner (1.191, 1.291, 1.239 and
+   1.248 dB) and the minimum-gain IM3 holds (-48.8 dBc at typ, -43.1 at
+   fast), but with the FGA lower vga1 runs at a larger x at vc = 0.8 V,
+   where its output pole and the lower-gate shelf set the bandwidth and
+   the droop, so the bandwidth at typ falls below 10 MHz and the droop at
+   slow rises by 12 %. The ends leave 0.07 dB (bottom at slow) and
+   0.22 dB (top at fast) in their windows, so the slide and the gain
+   taken back must match to a few hundredths of a dB at every corner.
+   A slide that holds the bandwidth needs the gain taken back in vga1's
+   x rather than after it, for example a narrower x span with the ib
+   shares of both stages balanced against their output conductance, and
+   that returns to the range at 85 C (entry above). The row stays open
+   at 1.688 dB (fast).
+
 Gain control
 ------------
 

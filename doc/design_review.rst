@@ -346,6 +346,11 @@ Cases found after release
      - serious
      - Read 20 us after the step; DAC replica at half a finger.
      - supply_current_min_gain. Result: 1.759 mA, open.
+   * - L1
+     - A 50 mV grid hid the law's steep ends (1.31 against 1.69 dB).
+     - minor
+     - 12.5 mV steps, line fitted over the range.
+     - gain_law_error. Result: 1.59 to 1.69 dB, open.
 
 Results
 -------

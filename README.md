@@ -72,7 +72,7 @@ from the last sign-off run.
 |---|---|---|---|---|
 | gain at vc = 0.3 V (gain_min_control) | at most 0 dB | -0.72 dB | -0.49 dB, fast | met |
 | gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 41.36 dB | 39.34 dB, slow | open at slow |
-| gain law error (gain_law_error) | at most 1.5 dB | 1.23 dB | 1.31 dB, slow | met |
+| gain law error on 12.5 mV steps (gain_law_error) | at most 1.5 dB | 1.59 dB | 1.69 dB, fast | open at every corner |
 | -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 10.00 MHz | 6.55 MHz, slow | open at slow |
 | IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -48.8 dBc | -30.7 dBc, slow | open at slow and cold |
 | IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -64.3 dBc | -50.3 dBc, slow | met |
