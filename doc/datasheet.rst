@@ -52,12 +52,12 @@ Pins
      - 1.08 to 1.32 V
    * - inp, inn
      - input
-     - DC-coupled at vcm. Each draws its Gm string current, Ib(1+x), 17 uA
-       or less, equal on both pins. With the common mode 25 mV above or
-       below vcm the gain at vc = 0.8 V moves by 0.39 dB or less (input_cm
-       bench in the sign-off run, vga1 extracted, worst at slow, within the
-       0.5 dB of its row). The driver must hold inp - inn at zero,
-       at its normal common mode, from power-up until ready is high,
+     - DC-coupled at vcm. Each draws its Gm string current, Ib(1+x), and the
+       10 uA of vga1's x = 0 level string, equal on both pins. With the common
+       mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.39 dB
+       or less (input_cm bench in the sign-off run, vga1 extracted, worst at
+       slow, within the 0.5 dB of its row). The driver must hold inp - inn at
+       zero, at its normal common mode, from power-up until ready is high,
        including after a supply dip that restarts calibration.
    * - vcm
      - output
@@ -72,8 +72,9 @@ Pins
        less. The gain stays monotonic and bounded from 0 V to vdd.
    * - iref
      - input
-     - 10 uA into the pin, a bandgap voltage over an rppd of the host. The
-       pin sits near 0.4 V.
+     - 10 uA into the pin, a bandgap voltage over an rppd on the same die,
+       so that it follows the chip's rppd. A fixed or trimmed current moves
+       the gain at both ends of vc. The pin sits near 0.4 V.
    * - clk
      - input
      - 2 MHz, CMOS levels
@@ -95,7 +96,7 @@ Operating conditions
    * - junction temperature
      - -20 to 85 C
    * - reference current (iref)
-     - 10 uA into the pin
+     - 10 uA into the pin, a bandgap voltage over an rppd on the same die
    * - clock (clk)
      - 2 MHz, CMOS levels
    * - load
@@ -151,10 +152,13 @@ Calibration
 
 The power-on reset holds the search until vdd is above about 1.0 V and the
 reference tap has settled, in whichever order the supply and IREF arrive, and
-then for 2 us more. After the reset releases, offset_search runs the sequence
-below on the rising edges of clk. The comparator evaluates on the rising edge
-and the logic samples its decision on the falling edge. A high comparator
-output means that the trial code overcorrects, so that bit is cleared.
+then for 2 us more. On slow supply ramps the reset can also release for a
+while well below 1.0 V and assert again, so ready can rise and fall before vdd
+reaches its range. The calibration after the last release is the one that
+holds. After the reset releases, offset_search runs the sequence below on the
+rising edges of clk. The comparator evaluates on the rising edge and the logic
+samples its decision on the falling edge. A high comparator output means that
+the trial code overcorrects, so that bit is cleared.
 
 .. list-table::
    :header-rows: 1

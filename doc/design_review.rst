@@ -351,6 +351,13 @@ Cases found after release
      - minor
      - 12.5 mV steps, line fitted over the range.
      - gain_law_error. Result: 1.59 to 1.69 dB, open.
+   * - D1
+     - Pin tables gave 17 uA per input, hid early reset releases on slow
+       ramps and allowed a fixed iref.
+     - minor
+     - Pin tables add the level string's 10 uA, the early releases and an
+       iref from the die's rppd.
+     - Documents only.
 
 Results
 -------

@@ -42,13 +42,15 @@ is not part of the circuit (design notes, Gain stages).
 After power-up, and again after any supply dip that trips the power-on reset,
 the block calibrates before it raises ready. The reset holds until vdd is
 above about 1.0 V and the reference tap has settled, in whichever order the
-supply and IREF arrive, then 2 us more. offset_search then forces the gain to
-its maximum through the calibration tap, waits 17 cycles, and decides each of
-the eight DAC bits by a majority of nine comparisons after one settling cycle,
-then switches on the half-LSB cell, releases the tap and raises ready (99
-cycles in all). The driver must hold inp - inn at zero at its normal common
-mode from power-up until ready is high, and again from a dip until ready
-returns.
+supply and IREF arrive, then 2 us more. On slow supply ramps the reset can
+also release for a while well below 1.0 V and assert again, so ready can rise
+and fall before vdd reaches its range. The calibration after the last release
+is the one that holds. offset_search then forces the gain to its maximum
+through the calibration tap, waits 17 cycles, and decides each of the eight
+DAC bits by a majority of nine comparisons after one settling cycle, then
+switches on the half-LSB cell, releases the tap and raises ready (99 cycles in
+all). The driver must hold inp - inn at zero at its normal common mode from
+power-up until ready is high, and again from a dip until ready returns.
 
 ## Results
 
@@ -202,10 +204,10 @@ them, set the end of the run.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), 17 uA or less, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.39 dB or less (input_cm bench in the sign-off run, vga1 extracted; 0.33 dB at typ, worst at slow, within the 0.5 dB of the input_cm_tolerance row). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
+| inp, inn | input | DC-coupled at vcm; each draws its Gm string current, Ib(1+x), and the 10 uA of vga1's x = 0 level string, equal on both pins. With the common mode 25 mV above or below vcm the gain at vc = 0.8 V moves by 0.39 dB or less (input_cm bench in the sign-off run, vga1 extracted; 0.33 dB at typ, worst at slow, within the 0.5 dB of the input_cm_tolerance row). The driver must hold inp - inn at zero, at its normal common mode, from power-up until ready is high, including after a supply dip that restarts calibration |
 | vcm | output | input common mode for the preceding stage's common-mode loop, buffered, moves 10 mV or less under a 1 uA load |
 | outp, outn | output | each drives 2 pF |
 | vc | input | gain control, 0.3 V (minimum) to 0.8 V (maximum), source 10 kOhm or less; the gain stays monotonic and bounded from 0 V to vdd |
-| iref | input | 10 uA into the pin, a bandgap voltage over an rppd of the host; the pin sits near 0.4 V |
+| iref | input | 10 uA into the pin, a bandgap voltage over an rppd on the same die, so that it follows the chip's rppd. A fixed or trimmed current moves the gain at both ends of vc. The pin sits near 0.4 V |
 | clk | input | 2 MHz, CMOS levels |
 | ready | output | high once calibration has finished |
