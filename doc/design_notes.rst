@@ -981,7 +981,9 @@ Gain law error hidden by the 50 mV grid
    The last halving moves the range-weighted figure by 0.019 dB or less,
    and on the ideal law of two (1+x)/(1-x) stages the next one moves it by
    0.004 dB (a case in the law script's tests). The row now misses at
-   every corner.
+   every corner, so the planted fault that swaps the digits of a control
+   resistor, which this row must catch, is listed as open until the law
+   is met.
 
    Two ideal (1+x)/(1-x) stages with x at +-0.555 leave 1.07 dB. The
    chain is asymmetric on top of that: at typ (schematic) its slope is

@@ -58,7 +58,12 @@ The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
 one that `.ci/run` made on a fresh clone with an empty HOME (commit 612b8c5;
 the commit after it changed documents, the datasheet's generator, its tests
 and its generated files only), with vga1 extracted from its drawn layout and
-every other block on its schematic.
+every other block on its schematic. The gain law error and the supply current
+at vc = 0.3 V come instead from the fresh-clone run of commit eeda4ee, which
+changed the law's grid, the supply reading at vc = 0.3 V and the DAC's
+replica, and the supply current at vc = 0.8 V from a `signoff sim` run of the
+startup bench at typ on the same circuit. The other figures of that run were
+not compared row by row with this table.
 Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), and
 over five mismatch samples where the row has them. Rows not met stand in
@@ -114,15 +119,16 @@ from the last sign-off run.
 The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
 Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
-mismatch runs and the four plain runs calibrates within 99 cycles, to
-12.3 mV or less on the samples and 9.4 to 12.3 mV on the plain runs. The
-supply current after ready is 1.466 mA at typ with vc at 0.8 V, which the
+mismatch runs and the four plain runs calibrates within 99 cycles, to 12.3 mV
+or less on the samples and 9.4 to 12.3 mV on the plain runs. The supply
+current after ready is 1.466 mA at typ with vc at 0.8 V, which the
 supply_current row judges, and 1.759 mA with vc at 0.3 V, read 20 us after vc
 steps down, once the gain controller has settled, which misses the 1.6 mA of
 supply_current_min_gain. vga1's Gm quad draws about 210 uA more at minimum
-gain, where all four of its devices run near the upper overdrive. The tone gain on the mismatch samples spans
-37.4 to 43.6 dB over the corners (39.18 to 42.70 dB at typ), since no row
-holds the gain windows on samples yet (open items).
+gain, where all four of its devices run near the upper overdrive. The tone
+gain on the mismatch samples spans 37.4 to 43.6 dB over the corners (39.18 to
+42.70 dB at typ), since no row holds the gain windows on samples yet (open
+items).
 
 The response at vc = 0.8 V is flat within 0.1 dB at cold but droops by 0.44 dB
 at typ and 0.74 dB at slow from 200 kHz to 2 MHz, because vga1's lower Gm
@@ -179,11 +185,11 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 97 minutes on 8 cores on a fresh clone with an empty HOME
-(the run above; 613 CPU minutes), against the 30 minutes aimed at. The 24
-startup runs with vga1 extracted took 13 to 16 minutes each there, with the
-other benches sharing the cores, and the four clamp runs, which start after
-them, set the end of the run.
+`.ci/run` took 135 minutes on 8 cores on a fresh clone with an empty HOME
+(commit eeda4ee; 831 CPU minutes), against the 30 minutes aimed at. The 24
+startup runs now go on for 20 us after vc steps down, the ac bench takes 41
+points, and the four clamp runs, which start after the startup runs, and the
+faults' ac runs set the end of the run.
 
 ## Layout of the repository
 
