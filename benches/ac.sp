@@ -6,6 +6,11 @@
 .include ../circuits/bomgain_core.sp
 .include core_fixture.sp
 .param vdd=1.2
+* each ac analysis solves its own operating point, and plain Newton from the initial guess never converges
+* here before gmin stepping does, so that first attempt is skipped (two operating points at typ in 7.7 s
+* against 12.8 s, the same figures); with KLU as well, gmin stepping failed at two points at cold, and source
+* stepping gave them 0.38 and 0.34 dB more gain, so the solver stays the default one
+.option noopiter
 
 * 2 x 100 Ohm differential source, common mode copied from vcm
 ecm cm 0 vcm 0 1

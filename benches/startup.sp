@@ -17,8 +17,9 @@
 .csparam t_quiet={tone_start - 0.1u}
 .csparam t_tone={tone_start + 2u}
 .csparam t_stop={tone_start + 4u}
-.csparam t_low={tone_start + 24.1u}
-.csparam t_end={tone_start + 26.1u}
+.csparam t_low={tone_start + 16.1u}
+.csparam t_end={tone_start + 18.1u}
+.csparam t_sim={tone_start + 18.2u}
 
 * supply ramp, and the bandgap of the host reaching 0.6 V at 55 % of the ramp (iref_delay later)
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -34,6 +35,12 @@ vsigp sp cm dc 0 sin(0 {tone/2} 2e6 {tone_start})
 vsign sn cm dc 0 sin(0 {-tone/2} 2e6 {tone_start})
 rsp sp inp 100
 rsn sn inn 100
+
+* step pilot: a sine on 1 pF whose truncation error holds the steps short where the 50 ns limit of the rest of
+* the run would not do (see the transient below): 32 MHz over the power-up, to 2 us after the supply and the
+* reference are up, and 16 MHz, steps near 5 ns, from the tone's start to the end of its window
+bpilot pilot 0 v = u(t_up + 2u - time) * sin(2*pi*32e6*time) + u(time - tone_start) * u(tone_start + 4u - time) * sin(2*pi*16e6*time)
+cpilot pilot 0 1p
 
 * maximum gain through 10 kOhm, then minimum gain for the supply current there
 vcontrol vcs 0 pwl(0 0.8 {tone_start + 4u} 0.8 {tone_start + 4.1u} 0.3)
@@ -53,13 +60,18 @@ cready ready 0 10f
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.rst_n) i(vsupply)
 * reltol 1e-3 and the KLU solver took a run from about 13 to about 7 CPU minutes, with the offset after
-* calibration within 0.002 mV and the tone gain within 0.0002 dB at typ; ngspice holds trtol at 1 for the logic's
-* A devices, and with trtol at 7 (set xtrtol) 3 of 10 runs stopped with a time step too small after a clock edge
-* the steps stay at 5 ns or less: with trtol at 7, a 50 ns limit stopped the run at iref with a time step
-* too small, and a 25 ns limit let the gear integration take 0.03 dB off the 2 MHz tone
-tran 5n $&t_end
+* calibration within 0.002 mV and the tone gain within 0.0002 dB at typ
+* ngspice lowers trtol from 7 to 1 for the whole circuit when the logic's A devices are present, and xtrtol
+* keeps it at 7; the step limit is 50 ns but for the pilot's windows: a 25 ns limit let the gear integration
+* take 0.03 dB off the 2 MHz tone, and on the power-up two cold samples stopped at iref with a time step too
+* small with 50 ns there, and the fast run with the 16 MHz pilot there; at typ the tone gain was 41.3583 dB
+* with a 5 ns limit throughout and trtol at 1, and 41.3580 dB with trtol at 7, 50 ns and the pilot over the
+* tone, in 400 s of CPU time against 850 s
+set xtrtol=7
+tran 5n $&t_sim 0 50n
 
-* a run that stopped early prints no figure, so the check that reads them fails
+* a run that stopped early prints no figure, so the check that reads them fails; the transient goes 0.1 us past
+* the last window, since with steps of up to 50 ns its last point can fall a rounding short of its stop time
 let t_last = time[length(time) - 1]
 if t_last < t_end
   echo "startup: the transient stopped at $&t_last s, before $&t_end s"
@@ -80,8 +92,9 @@ let offset_after_mv = 1000 * abs(offset_avg)
 meas tran supply_avg avg i(vsupply) from = $&t_from to = $&t_quiet
 let supply_ma = -1000 * supply_avg
 
-* the same with vc at 0.3 V, from 20 us after the step; vc reaches the gain controller through a 4 MOhm divider
-* onto a large gate, and at typ the current was still 2.5 uA short of its settled value 8 us after the step
+* the same with vc at 0.3 V, from 12 us after the step; vc reaches the gain controller through a 4 MOhm divider
+* onto a large gate; at typ, before the DAC's replica went to half a vga1 finger, the current read 1.7878,
+* 1.7902 and 1.7903 mA at 8, 12 and 16 us after the step
 meas tran supply_low_avg avg i(vsupply) from = $&t_low to = $&t_end
 let supply_min_gain_ma = -1000 * supply_low_avg
 

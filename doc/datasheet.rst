@@ -150,7 +150,7 @@ regenerates the table from the next sign-off run.
 
 The supply current is judged at typ after calibration, with vc at 0.8 V
 (supply_current) and with vc at 0.3 V once the gain controller has settled,
-20 us after the step (supply_current_min_gain). The startup bench gives
+12 us after the step (supply_current_min_gain). The startup bench gives
 1.466 mA and 1.759 mA (vga1 extracted, other blocks on the schematic). The
 second misses the 1.6 mA limit, because vga1's Gm quad draws about 210 uA
 more at minimum gain, where all four of its devices run near the upper

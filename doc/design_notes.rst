@@ -874,9 +874,10 @@ Supply current at minimum gain
    reaches the gain controller through its 4 MOhm divider onto the loop
    amplifier's large input gate, so the current was still rising: a typ
    run of the bench with windows after the step read 1.6865, 1.7592,
-   1.7878, 1.7902 and 1.7903 mA at 2, 4, 8, 12 and 16 us. The bench now
-   reads it from 20 us after the step, which gave 1.790 mA against the
-   1.6 mA of supply_current_min_gain.
+   1.7878, 1.7902 and 1.7903 mA at 2, 4, 8, 12 and 16 us. The bench then
+   read it from 20 us after the step, which gave 1.790 mA against the
+   1.6 mA of supply_current_min_gain; it now reads it from 12 us after the
+   step (sign-off run past the two hours of CI).
 
    Each block's current at typ (operating point of bomgain_core with a
    source on each block's supply, schematic, code 128 with the half-LSB
@@ -1606,6 +1607,38 @@ Startup runs stopped inside a clock edge
    +20 uA, and was not kept. The clock has 200 ps edges, and in the
    fresh-clone sign-off run of 612b8c5 all 24 startup runs finish within 99
    cycles, at 12.3 mV or less after calibration.
+
+Sign-off run past the two hours of CI
+   The fresh-clone sign-off run of eeda4ee took 135 minutes (831 CPU
+   minutes: spec 112 minutes, faults 21), and CI stops a run at two hours.
+   Each of the 24 startup runs took 14 to 21 minutes: the 5 ns step limit
+   held over all 88 us, ngspice held trtol at 1 for the logic's A devices,
+   and the supply at vc = 0.3 V was read 20 us after the step. Every
+   operating point of the ac bench (41 on the law) fails plain Newton and
+   goes through gmin stepping, so an ac run took 8 to 9 minutes, and the
+   faults rerun it at four corners.
+
+   The startup bench now keeps trtol at 7 (xtrtol) and limits the step to
+   50 ns. A sine on 1 pF holds the steps short by its truncation error where
+   that limit would not do: at 16 MHz, steps near 5 ns, from the tone's
+   start to the end of its window, since a 25 ns limit took 0.03 dB off the
+   tone, and at 32 MHz over the power-up, since with 50 ns there cold
+   samples 1 and 2 stopped at iref at 4.7 us with a time step too small,
+   and with the 16 MHz pilot there the fast run stopped at 3.8 us. The
+   supply at vc = 0.3 V is read 12 us after the step, where at typ the
+   current was within 0.1 uA of its value at 16 us. At typ, trtol at 7 with
+   the pilot over the tone took a run from 850 to 400 s of CPU time (signoff
+   sim, vga1 extracted, each beside other runs), and the final bench gives 99
+   cycles, 10.997 mV, 1.4660 and 1.7588 mA and 41.3580 dB against 41.3583 dB
+   with a 5 ns limit throughout.
+
+   The ac bench skips the plain Newton attempt (option noopiter): the typ
+   run took about 300 s against 476 s (each beside other runs), with the law
+   within 1e-5 dB. KLU as well took it to 205 s, but at cold gmin stepping
+   then failed at two points and source stepping gave them 0.38 and 0.34 dB
+   more gain, so the solver stays the default one. Neither option shortened
+   the clamp bench (762 and 786 s against 729 s at typ) or, with noopiter,
+   the offset bench (125 against 123 s), which stay as they were.
 
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V

@@ -344,7 +344,7 @@ Cases found after release
      - The supply at vc = 0.3 V was read before the gain controller settled
        (1.686 against 1.790 mA).
      - serious
-     - Read 20 us after the step; DAC replica at half a finger.
+     - Read 12 us after the step, settled; DAC replica at half a finger.
      - supply_current_min_gain. Result: 1.759 mA, open.
    * - L1
      - A 50 mV grid hid the law's steep ends (1.31 against 1.69 dB).

@@ -122,7 +122,7 @@ Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
 mismatch runs and the four plain runs calibrates within 99 cycles, to 12.3 mV
 or less on the samples and 9.4 to 12.3 mV on the plain runs. The supply
 current after ready is 1.466 mA at typ with vc at 0.8 V, which the
-supply_current row judges, and 1.759 mA with vc at 0.3 V, read 20 us after vc
+supply_current row judges, and 1.759 mA with vc at 0.3 V, read 12 us after vc
 steps down, once the gain controller has settled, which misses the 1.6 mA of
 supply_current_min_gain. vga1's Gm quad draws about 210 uA more at minimum
 gain, where all four of its devices run near the upper overdrive. The tone
@@ -186,10 +186,11 @@ every bench against the specification's limits. Only a last line of
 every miss stands in `signoff/pending`, which CI prints.
 
 `.ci/run` took 135 minutes on 8 cores on a fresh clone with an empty HOME
-(commit eeda4ee; 831 CPU minutes), against the 30 minutes aimed at. The 24
-startup runs now go on for 20 us after vc steps down, the ac bench takes 41
-points, and the four clamp runs, which start after the startup runs, and the
-faults' ac runs set the end of the run.
+(commit eeda4ee; 831 CPU minutes), past the two hours at which CI stops a
+run, against the 30 minutes aimed at. A startup run now takes about half its
+CPU time and an ac run about two thirds (design notes, sign-off run past the
+two hours of CI); the 24 startup runs, the four clamp runs and the faults'
+ac and clamp runs still set most of the time.
 
 ## Layout of the repository
 
