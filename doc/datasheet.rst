@@ -139,14 +139,8 @@ also passes DRC and LVS.
 
 .. include:: datasheet_table.rst
 
-The table above was generated from the sign-off run of commit 612b8c5. Three
-rows have changed since. The gain law error is now taken on 12.5 mV steps
-with the line fitted over the whole range, which gives 1.59 dB at typ and
-1.69 dB at fast, so the row is open at every corner. The supply current with
-vc at 0.3 V is read once the gain controller has settled (below). The
-stretch row supply_min_gain is gone. These figures come from the fresh-clone
-run of commit eeda4ee, whose run folder was not kept, so ``make datasheet``
-regenerates the table from the next sign-off run.
+The table above was generated from the fresh-clone sign-off run of commit
+61b68d2.
 
 The supply current is judged at typ after calibration, with vc at 0.8 V
 (supply_current) and with vc at 0.3 V once the gain controller has settled,

@@ -1627,10 +1627,10 @@ Sign-off run past the two hours of CI
    and with the 16 MHz pilot there the fast run stopped at 3.8 us. The
    supply at vc = 0.3 V is read 12 us after the step, where at typ the
    current was within 0.1 uA of its value at 16 us. At typ, trtol at 7 with
-   the pilot over the tone took a run from 850 to 400 s of CPU time (signoff
-   sim, vga1 extracted, each beside other runs), and the final bench gives 99
-   cycles, 10.997 mV, 1.4660 and 1.7588 mA and 41.3580 dB against 41.3583 dB
-   with a 5 ns limit throughout.
+   the pilot over the tone took a run from 850 to 400 s of CPU time (decks
+   from signoff sim's run folders, vga1 extracted, each beside other runs),
+   and the final bench gives 99 cycles, 10.997 mV, 1.4660 and 1.7588 mA and
+   41.3580 dB against 41.3583 dB with a 5 ns limit throughout.
 
    The ac bench skips the plain Newton attempt (option noopiter): the typ
    run took about 300 s against 476 s (each beside other runs), with the law
@@ -1639,6 +1639,12 @@ Sign-off run past the two hours of CI
    more gain, so the solver stays the default one. Neither option shortened
    the clamp bench (762 and 786 s against 729 s at typ) or, with noopiter,
    the offset bench (125 against 123 s), which stay as they were.
+
+   The fresh-clone sign-off run of 61b68d2 took 80 minutes (448 CPU
+   minutes). All 24 startup runs finish, within 99 cycles and at 12.1 mV or
+   less after calibration, in about 7 minutes each; the four clamp runs (13
+   to 24 minutes) set the end of the spec check at 65 minutes, and the
+   faults took 13 minutes more.
 
 Supply trip of the power-on reset read at 0.756 V
    The por block testbench at ss, -20 C and 1.08 V printed a trip at 0.756 V

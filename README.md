@@ -55,15 +55,10 @@ power-up until ready is high, and again from a dip until ready returns.
 ## Results
 
 The figures below come from one `signoff run` of `signoff/bomgain.toml`, the
-one that `.ci/run` made on a fresh clone with an empty HOME (commit 612b8c5;
-the commit after it changed documents, the datasheet's generator, its tests
-and its generated files only), with vga1 extracted from its drawn layout and
-every other block on its schematic. The gain law error and the supply current
-at vc = 0.3 V come instead from the fresh-clone run of commit eeda4ee, which
-changed the law's grid, the supply reading at vc = 0.3 V and the DAC's
-replica, and the supply current at vc = 0.8 V from a `signoff sim` run of the
-startup bench at typ on the same circuit. The other figures of that run were
-not compared row by row with this table.
+one that `.ci/run` made on a fresh clone with an empty HOME (commit 61b68d2;
+the commit after it changed documents and the datasheet's generated files
+only), with vga1 extracted from its drawn layout and every other block on its
+schematic.
 Typical is tt, 1.20 V, 27 C. The worst corner is taken over typ, slow (ss,
 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), and
 over five mismatch samples where the row has them. Rows not met stand in
@@ -81,12 +76,12 @@ from the last sign-off run.
 | gain at vc = 0.8 V (gain_max_control) | at least 40 dB | 41.36 dB | 39.34 dB, slow | open at slow |
 | gain law error on 12.5 mV steps (gain_law_error) | at most 1.5 dB | 1.59 dB | 1.69 dB, fast | open at every corner |
 | -3 dB bandwidth at vc = 0.8 V (bandwidth) | at least 10 MHz | 10.00 MHz | 6.55 MHz, slow | open at slow |
-| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -48.8 dBc | -30.7 dBc, slow | open at slow and cold |
+| IM3 at vc = 0.3 V (im3_min_gain) | at most -40 dBc | -48.8 dBc | -30.9 dBc, slow | open at slow and cold |
 | IM3 at vc = 0.8 V (im3_max_gain) | at most -40 dBc | -64.3 dBc | -50.3 dBc, slow | met |
 | input noise at 2 MHz, vc = 0.8 V (input_noise) | at most 15 nV/rtHz | 12.44 nV/rtHz | 17.59 nV/rtHz, slow | open at slow |
-| offset after calibration (offset_calibrated) | at most 25 mV | 12.3 mV (worst of 5 samples) | 12.3 mV, typ sample 4 | met |
+| offset after calibration (offset_calibrated) | at most 25 mV | 9.9 mV (worst of 5 samples) | 11.3 mV, cold sample 1 | met |
 | calibration cycles (calibration_cycles) | at most 128 | 99 | 99 | met |
-| offset before calibration (offset_uncalibrated) | reported | 240 mV (worst of 5 samples) | 261 mV, fast sample 5 | reported |
+| offset before calibration (offset_uncalibrated) | reported | 233 mV (worst of 5 samples) | 257 mV, fast sample 5 | reported |
 | supply current after calibration, vc = 0.8 V (supply_current) | at most 1.6 mA | 1.466 mA | typical only | met |
 | supply current after calibration, vc = 0.3 V, settled (supply_current_min_gain) | at most 1.6 mA | 1.759 mA | typical only | open at typ |
 | tone gain through the whole circuit (function_typical) | at least 40 dB | 41.36 dB | typical only | met |
@@ -106,27 +101,27 @@ from the last sign-off run.
 | range at 85 C, ff devices, vdd 1.20 and 1.32 V (gain_range_hot_fast, project) | at least 40 dB | not run at 27 C | 38.80 dB, ff at 1.20 V (39.47 dB at 1.32 V) | open |
 | range at 85 C, ff devices, vdd 1.08 V (gain_range_hot_fast_low, project) | at least 40 dB | not run at 27 C | 38.06 dB | open |
 | gain at vc = 0.8 V, upper bound (gain_top_window, project) | at most 42.5 dB | 41.36 dB | 42.28 dB, fast | met |
-| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 22.18 mV (worst of 5 samples) | 21.29 mV, cold sample 1 | met |
-| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 24.19 mV (worst of 5 samples) | 24.27 mV, fast sample 3 | met |
+| DAC span referred to the input, smaller side (dac_span, project) | at least 20 mV | 21.59 mV (worst of 5 samples) | 20.57 mV, cold sample 1 | met |
+| DAC span referred to the input, larger side (dac_span_max, project) | at most 25 mV | 23.90 mV (worst of 5 samples) | 24.08 mV, fast sample 3 | met |
 | largest gain for vc from 0 V to vdd (gain_beyond_range, project) | at most 46 dB | 44.00 dB | 45.75 dB, fast | met |
 | falling steps of the gain over vc 0 V to vdd (gain_monotonic, project) | 0 | 0 | 0 | met |
 | vcm movement under 1 uA (vcm_load, project) | at most 10 mV | 0.91 mV | 1.64 mV, slow | met |
-| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 6.8 mV | 17.0 mV, cold | met |
-| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 2.6 mV | 12.6 mV, cold | met |
-| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.20 mV | 1.04 mV, cold | met |
-| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 57.7 deg | 48.8 deg, fast | met |
+| vga1 output common-mode shift over vc (cm_shift_vga1, project) | at most 20 mV | 6.8 mV | 17.2 mV, cold | met |
+| vga2 output common-mode shift over vc (cm_shift_vga2, project) | at most 20 mV | 2.5 mV | 12.7 mV, cold | met |
+| FGA load drop shift over vc (cm_shift_fga, project) | at most 20 mV | 0.20 mV | 1.05 mV, cold | met |
+| phase margin of vga2's common-mode loop (cm_loop_vga2, project) | at least 45 deg | 58.1 deg | 49.1 deg, fast | met |
 
 The startup bench powers the whole circuit up on a 5 us supply ramp. The
 power-on reset releases at about 6.6 us, the search runs with the logic in
 Icarus, and ready rises at 56 us at the typical corner. Every one of the 20
-mismatch runs and the four plain runs calibrates within 99 cycles, to 12.3 mV
-or less on the samples and 9.4 to 12.3 mV on the plain runs. The supply
+mismatch runs and the four plain runs calibrates within 99 cycles, to 11.3 mV
+or less on the samples and 9.1 to 12.1 mV on the plain runs. The supply
 current after ready is 1.466 mA at typ with vc at 0.8 V, which the
 supply_current row judges, and 1.759 mA with vc at 0.3 V, read 12 us after vc
 steps down, once the gain controller has settled, which misses the 1.6 mA of
 supply_current_min_gain. vga1's Gm quad draws about 210 uA more at minimum
 gain, where all four of its devices run near the upper overdrive. The tone
-gain on the mismatch samples spans 37.4 to 43.6 dB over the corners (39.18 to
+gain on the mismatch samples spans 37.4 to 43.6 dB over the corners (39.19 to
 42.70 dB at typ), since no row holds the gain windows on samples yet (open
 items).
 
@@ -185,12 +180,12 @@ every bench against the specification's limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every miss stands in `signoff/pending`, which CI prints.
 
-`.ci/run` took 135 minutes on 8 cores on a fresh clone with an empty HOME
-(commit eeda4ee; 831 CPU minutes), past the two hours at which CI stops a
-run, against the 30 minutes aimed at. A startup run now takes about half its
-CPU time and an ac run about two thirds (design notes, sign-off run past the
-two hours of CI); the 24 startup runs, the four clamp runs and the faults'
-ac and clamp runs still set most of the time.
+`.ci/run` took 80 minutes on 8 cores on a fresh clone with an empty HOME
+(commit 61b68d2; 448 CPU minutes), against the 30 minutes aimed at and the
+two hours at which CI stops a run. The startup runs took about 7 minutes
+each, and the four clamp runs, which start last and took 13 to 24 minutes,
+set the end of the spec check (65 minutes); the faults took 13 minutes
+more.
 
 ## Layout of the repository
 
